@@ -4,7 +4,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/nisrx.toml
 CORNER ?= tt
 
-.PHONY: all netlists cosim test check signoff channel clean
+.PHONY: all netlists cosim test check signoff channel block clean
 
 all: netlists cosim
 
@@ -15,6 +15,21 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
+
+cosim: build/cosim/rx_controller.so
+
+# vlnggen names its library after a .v source, so the .sv build comes out as .so and is renamed
+build/cosim/rx_controller.so: rtl/rx_controller.sv rtl/rx_controller_cosim.sv
+	rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen -- --top-module rx_controller_cosim -Wall \
+	  $(abspath rtl/rx_controller.sv) $(abspath rtl/rx_controller_cosim.sv) > vlnggen.log 2>&1 \
+	  || { tail -20 vlnggen.log; exit 1; }
+	test -f build/cosim/.so || { tail -20 build/cosim/vlnggen.log; exit 1; }
+	mv build/cosim/.so $@
+
+# one channel run at typical: output for a 300 fF touch
+channel: all
+	signoff sim $(CONFIG) channel --corner tt
 
 # block testbench while designing: make block BENCH=frontend_tb
 block: netlists

@@ -12,3 +12,245 @@ C {devices/iopin.sym} 0 80 0 0 {name=p5 lab=out_a}
 C {devices/iopin.sym} 0 100 0 0 {name=p6 lab=out_b}
 C {devices/iopin.sym} 0 120 0 0 {name=p7 lab=vcm}
 C {devices/iopin.sym} 0 140 0 0 {name=p8 lab=ib}
+T {input capacitors} 200 -80 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 240 0 0 0 {name=C1 model=cap_mim_m3_1 W=22.21 L=22.21 MF=1 spiceprefix=X}
+T {1 pF unit, four per side, bottom plate on the pin} 280 -20 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 240 -30 0 0 {name=l1 lab=ina}
+C {devices/lab_pin.sym} 240 30 0 0 {name=l2 lab=rx_a}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 240 120 0 0 {name=C5 model=cap_mim_m3_1 W=22.21 L=22.21 MF=1 spiceprefix=X}
+T {same as C1} 280 100 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 240 90 0 0 {name=l3 lab=inb}
+C {devices/lab_pin.sym} 240 150 0 0 {name=l4 lab=rx_b}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 0 0 0 {name=C2 model=cap_mim_m3_1 W=22.21 L=22.21 MF=1 spiceprefix=X}
+T {same as C1} 400 -20 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 360 -30 0 0 {name=l5 lab=ina}
+C {devices/lab_pin.sym} 360 30 0 0 {name=l6 lab=rx_a}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 120 0 0 {name=C6 model=cap_mim_m3_1 W=22.21 L=22.21 MF=1 spiceprefix=X}
+T {same as C1} 400 100 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 360 90 0 0 {name=l7 lab=inb}
+C {devices/lab_pin.sym} 360 150 0 0 {name=l8 lab=rx_b}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 0 0 0 {name=C3 model=cap_mim_m3_1 W=22.21 L=22.21 MF=1 spiceprefix=X}
+T {same as C1} 520 -20 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 480 -30 0 0 {name=l9 lab=ina}
+C {devices/lab_pin.sym} 480 30 0 0 {name=l10 lab=rx_a}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 120 0 0 {name=C7 model=cap_mim_m3_1 W=22.21 L=22.21 MF=1 spiceprefix=X}
+T {same as C1} 520 100 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 480 90 0 0 {name=l11 lab=inb}
+C {devices/lab_pin.sym} 480 150 0 0 {name=l12 lab=rx_b}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=C4 model=cap_mim_m3_1 W=22.21 L=22.21 MF=1 spiceprefix=X}
+T {same as C1} 640 -20 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 600 -30 0 0 {name=l13 lab=ina}
+C {devices/lab_pin.sym} 600 30 0 0 {name=l14 lab=rx_a}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 120 0 0 {name=C8 model=cap_mim_m3_1 W=22.21 L=22.21 MF=1 spiceprefix=X}
+T {same as C1} 640 100 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 600 90 0 0 {name=l15 lab=inb}
+C {devices/lab_pin.sym} 600 150 0 0 {name=l16 lab=rx_b}
+T {feedback} 800 -80 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 840 0 0 0 {name=R1 W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
+T {200 k: 40 ns with cfb} 900 -20 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 840 -30 0 0 {name=l17 lab=out_a}
+C {devices/lab_pin.sym} 840 30 0 0 {name=l18 lab=ina}
+C {devices/lab_pin.sym} 820 0 0 0 {name=l19 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 840 120 0 0 {name=R2 W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
+T {same as R1} 900 100 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 840 90 0 0 {name=l20 lab=out_b}
+C {devices/lab_pin.sym} 840 150 0 0 {name=l21 lab=inb}
+C {devices/lab_pin.sym} 820 120 0 0 {name=l22 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 0 0 0 {name=C9 model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
+T {200 fF} 1140 -20 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1100 -30 0 0 {name=l23 lab=ina}
+C {devices/lab_pin.sym} 1100 30 0 0 {name=l24 lab=out_a}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 120 0 0 {name=C10 model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
+T {same as C9} 1140 100 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1100 90 0 0 {name=l25 lab=inb}
+C {devices/lab_pin.sym} 1100 150 0 0 {name=l26 lab=out_b}
+T {folded cascode} 200 260 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 340 0 0 {name=M1 W=87 L=1 nf=29 mult=1 ad=12.615 as=12.615 pd=95.41 ps=95.41 nrd=0.003 nrs=0.003 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {150 uA: 29 fingers of the 5 uA unit} 300 320 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 260 370 0 0 {name=l27 lab=tail}
+C {devices/lab_pin.sym} 220 340 0 0 {name=l28 lab=vbp}
+C {devices/lab_pin.sym} 260 310 0 0 {name=l29 lab=vdd}
+C {devices/lab_pin.sym} 260 340 0 0 {name=l30 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 480 0 0 {name=M2 W=200 L=0.35 nf=20 mult=1 ad=29 as=29 pd=205.8 ps=205.8 nrd=0.001 nrs=0.001 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {75 uA each, gm/Id 15, lvt for headroom at ss} 300 460 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 260 510 0 0 {name=l31 lab=fa}
+C {devices/lab_pin.sym} 220 480 0 0 {name=l32 lab=ina}
+C {devices/lab_pin.sym} 260 450 0 0 {name=l33 lab=tail}
+C {devices/lab_pin.sym} 260 480 0 0 {name=l34 lab=tail}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 540 480 0 0 {name=M3 W=200 L=0.35 nf=20 mult=1 ad=29 as=29 pd=205.8 ps=205.8 nrd=0.001 nrs=0.001 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {same as M2} 600 460 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 560 510 0 0 {name=l35 lab=fb}
+C {devices/lab_pin.sym} 520 480 0 0 {name=l36 lab=inb}
+C {devices/lab_pin.sym} 560 450 0 0 {name=l37 lab=tail}
+C {devices/lab_pin.sym} 560 480 0 0 {name=l38 lab=tail}
+C {sky130_fd_pr/nfet_01v8.sym} 240 640 0 0 {name=M4 W=24 L=1 nf=12 mult=1 ad=3.48 as=3.48 pd=27.48 ps=27.48 nrd=0.012 nrs=0.012 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {55 uA fixed share of the fold} 300 620 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 260 610 0 0 {name=l39 lab=fa}
+C {devices/lab_pin.sym} 220 640 0 0 {name=l40 lab=ib}
+C {devices/lab_pin.sym} 260 670 0 0 {name=l41 lab=vss}
+C {devices/lab_pin.sym} 260 640 0 0 {name=l42 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 540 640 0 0 {name=M5 W=24 L=1 nf=12 mult=1 ad=3.48 as=3.48 pd=27.48 ps=27.48 nrd=0.012 nrs=0.012 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {same as M4} 600 620 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 560 610 0 0 {name=l43 lab=fb}
+C {devices/lab_pin.sym} 520 640 0 0 {name=l44 lab=ib}
+C {devices/lab_pin.sym} 560 670 0 0 {name=l45 lab=vss}
+C {devices/lab_pin.sym} 560 640 0 0 {name=l46 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 240 780 0 0 {name=M6 W=32 L=1 nf=16 mult=1 ad=4.64 as=4.64 pd=36.64 ps=36.64 nrd=0.009 nrs=0.009 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {30 uA cmfb share, 4x m18} 300 760 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 260 750 0 0 {name=l47 lab=fa}
+C {devices/lab_pin.sym} 220 780 0 0 {name=l48 lab=vcmfb}
+C {devices/lab_pin.sym} 260 810 0 0 {name=l49 lab=vss}
+C {devices/lab_pin.sym} 260 780 0 0 {name=l50 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 540 780 0 0 {name=M7 W=32 L=1 nf=16 mult=1 ad=4.64 as=4.64 pd=36.64 ps=36.64 nrd=0.009 nrs=0.009 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {same as M6} 600 760 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 560 750 0 0 {name=l51 lab=fb}
+C {devices/lab_pin.sym} 520 780 0 0 {name=l52 lab=vcmfb}
+C {devices/lab_pin.sym} 560 810 0 0 {name=l53 lab=vss}
+C {devices/lab_pin.sym} 560 780 0 0 {name=l54 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 840 640 0 0 {name=M8 W=20 L=0.5 nf=4 mult=1 ad=2.9 as=2.9 pd=21.16 ps=21.16 nrd=0.014 nrs=0.014 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {10 uA, wide for gm into the fold} 900 620 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 860 610 0 0 {name=l55 lab=out_a}
+C {devices/lab_pin.sym} 820 640 0 0 {name=l56 lab=vncas}
+C {devices/lab_pin.sym} 860 670 0 0 {name=l57 lab=fa}
+C {devices/lab_pin.sym} 860 640 0 0 {name=l58 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 640 0 0 {name=M9 W=20 L=0.5 nf=4 mult=1 ad=2.9 as=2.9 pd=21.16 ps=21.16 nrd=0.014 nrs=0.014 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {same as M8} 1200 620 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1160 610 0 0 {name=l59 lab=out_b}
+C {devices/lab_pin.sym} 1120 640 0 0 {name=l60 lab=vncas}
+C {devices/lab_pin.sym} 1160 670 0 0 {name=l61 lab=fb}
+C {devices/lab_pin.sym} 1160 640 0 0 {name=l62 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 340 0 0 {name=M10 W=6 L=1 nf=2 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.048 nrs=0.048 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {10 uA output branch} 900 320 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 860 370 0 0 {name=l63 lab=pa}
+C {devices/lab_pin.sym} 820 340 0 0 {name=l64 lab=vbp}
+C {devices/lab_pin.sym} 860 310 0 0 {name=l65 lab=vdd}
+C {devices/lab_pin.sym} 860 340 0 0 {name=l66 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 340 0 0 {name=M11 W=6 L=1 nf=2 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.048 nrs=0.048 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {same as M10} 1200 320 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1160 370 0 0 {name=l67 lab=pb}
+C {devices/lab_pin.sym} 1120 340 0 0 {name=l68 lab=vbp}
+C {devices/lab_pin.sym} 1160 310 0 0 {name=l69 lab=vdd}
+C {devices/lab_pin.sym} 1160 340 0 0 {name=l70 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 480 0 0 {name=M12 W=9 L=0.5 nf=3 mult=1 ad=1.305 as=1.305 pd=9.87 ps=9.87 nrd=0.032 nrs=0.032 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {10 uA} 900 460 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 860 510 0 0 {name=l71 lab=out_a}
+C {devices/lab_pin.sym} 820 480 0 0 {name=l72 lab=vpcas}
+C {devices/lab_pin.sym} 860 450 0 0 {name=l73 lab=pa}
+C {devices/lab_pin.sym} 860 480 0 0 {name=l74 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 480 0 0 {name=M13 W=9 L=0.5 nf=3 mult=1 ad=1.305 as=1.305 pd=9.87 ps=9.87 nrd=0.032 nrs=0.032 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {same as M12} 1200 460 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1160 510 0 0 {name=l75 lab=out_b}
+C {devices/lab_pin.sym} 1120 480 0 0 {name=l76 lab=vpcas}
+C {devices/lab_pin.sym} 1160 450 0 0 {name=l77 lab=pb}
+C {devices/lab_pin.sym} 1160 480 0 0 {name=l78 lab=vdd}
+T {common-mode feedback} 1500 260 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 1540 340 0 0 {name=R3 W=0.35 L=400 model=res_high_po spiceprefix=X mult=1}
+T {400 k: light load on the outputs} 1600 320 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1540 310 0 0 {name=l79 lab=out_a}
+C {devices/lab_pin.sym} 1540 370 0 0 {name=l80 lab=cms}
+C {devices/lab_pin.sym} 1520 340 0 0 {name=l81 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1540 480 0 0 {name=R4 W=0.35 L=400 model=res_high_po spiceprefix=X mult=1}
+T {same as R3} 1600 460 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1540 450 0 0 {name=l82 lab=out_b}
+C {devices/lab_pin.sym} 1540 510 0 0 {name=l83 lab=cms}
+C {devices/lab_pin.sym} 1520 480 0 0 {name=l84 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 340 0 0 {name=C11 model=cap_mim_m3_1 W=4.3 L=4.3 MF=1 spiceprefix=X}
+T {40 fF: cancels the cms pole} 1740 320 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1700 310 0 0 {name=l85 lab=out_a}
+C {devices/lab_pin.sym} 1700 370 0 0 {name=l86 lab=cms}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 480 0 0 {name=C12 model=cap_mim_m3_1 W=4.3 L=4.3 MF=1 spiceprefix=X}
+T {same as C11} 1740 460 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1700 450 0 0 {name=l87 lab=out_b}
+C {devices/lab_pin.sym} 1700 510 0 0 {name=l88 lab=cms}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1840 340 0 0 {name=M14 W=9 L=1 nf=3 mult=1 ad=1.305 as=1.305 pd=9.87 ps=9.87 nrd=0.032 nrs=0.032 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {15 uA cmfb tail} 1900 320 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1860 370 0 0 {name=l89 lab=ctail}
+C {devices/lab_pin.sym} 1820 340 0 0 {name=l90 lab=vbp}
+C {devices/lab_pin.sym} 1860 310 0 0 {name=l91 lab=vdd}
+C {devices/lab_pin.sym} 1860 340 0 0 {name=l92 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1840 480 0 0 {name=M15 W=8 L=0.5 nf=2 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {lvt: inputs near vdd/3} 1900 460 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1860 510 0 0 {name=l93 lab=cdump}
+C {devices/lab_pin.sym} 1820 480 0 0 {name=l94 lab=cms}
+C {devices/lab_pin.sym} 1860 450 0 0 {name=l95 lab=ctail}
+C {devices/lab_pin.sym} 1860 480 0 0 {name=l96 lab=ctail}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2140 480 0 0 {name=M16 W=8 L=0.5 nf=2 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {same as M15} 2200 460 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2160 510 0 0 {name=l97 lab=vcmfb}
+C {devices/lab_pin.sym} 2120 480 0 0 {name=l98 lab=vcm}
+C {devices/lab_pin.sym} 2160 450 0 0 {name=l99 lab=ctail}
+C {devices/lab_pin.sym} 2160 480 0 0 {name=l100 lab=ctail}
+C {sky130_fd_pr/nfet_01v8.sym} 1840 640 0 0 {name=M17 W=8 L=1 nf=4 mult=1 ad=1.16 as=1.16 pd=9.16 ps=9.16 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {diode, 4x down from the cmfb sinks} 1900 620 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1860 610 0 0 {name=l101 lab=cdump}
+C {devices/lab_pin.sym} 1820 640 0 0 {name=l102 lab=cdump}
+C {devices/lab_pin.sym} 1860 670 0 0 {name=l103 lab=vss}
+C {devices/lab_pin.sym} 1860 640 0 0 {name=l104 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2140 640 0 0 {name=M18 W=8 L=1 nf=4 mult=1 ad=1.16 as=1.16 pd=9.16 ps=9.16 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {same as M17} 2200 620 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2160 610 0 0 {name=l105 lab=vcmfb}
+C {devices/lab_pin.sym} 2120 640 0 0 {name=l106 lab=vcmfb}
+C {devices/lab_pin.sym} 2160 670 0 0 {name=l107 lab=vss}
+C {devices/lab_pin.sym} 2160 640 0 0 {name=l108 lab=vss}
+T {bias} 2500 260 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2540 640 0 0 {name=M19 W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {5 uA unit, diode takes ib} 2600 620 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2560 610 0 0 {name=l109 lab=ib}
+C {devices/lab_pin.sym} 2520 640 0 0 {name=l110 lab=ib}
+C {devices/lab_pin.sym} 2560 670 0 0 {name=l111 lab=vss}
+C {devices/lab_pin.sym} 2560 640 0 0 {name=l112 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2840 340 0 0 {name=M21 W=3 L=1 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.097 nrs=0.097 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {5 uA unit} 2900 320 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2860 370 0 0 {name=l113 lab=vbp}
+C {devices/lab_pin.sym} 2820 340 0 0 {name=l114 lab=vbp}
+C {devices/lab_pin.sym} 2860 310 0 0 {name=l115 lab=vdd}
+C {devices/lab_pin.sym} 2860 340 0 0 {name=l116 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2840 640 0 0 {name=M22 W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {same as M19} 2900 620 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2860 610 0 0 {name=l117 lab=vbp}
+C {devices/lab_pin.sym} 2820 640 0 0 {name=l118 lab=ib}
+C {devices/lab_pin.sym} 2860 670 0 0 {name=l119 lab=vss}
+C {devices/lab_pin.sym} 2860 640 0 0 {name=l120 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3140 340 0 0 {name=M23 W=3 L=1 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.097 nrs=0.097 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {same as M21} 3200 320 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3160 370 0 0 {name=l121 lab=vncas}
+C {devices/lab_pin.sym} 3120 340 0 0 {name=l122 lab=vbp}
+C {devices/lab_pin.sym} 3160 310 0 0 {name=l123 lab=vdd}
+C {devices/lab_pin.sym} 3160 340 0 0 {name=l124 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3140 640 0 0 {name=M24 W=0.5 L=1.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {long diode: fold node near 0.27 V} 3200 620 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3160 610 0 0 {name=l125 lab=vncas}
+C {devices/lab_pin.sym} 3120 640 0 0 {name=l126 lab=vncas}
+C {devices/lab_pin.sym} 3160 670 0 0 {name=l127 lab=vss}
+C {devices/lab_pin.sym} 3160 640 0 0 {name=l128 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3440 340 0 0 {name=M25 W=0.6 L=2 nf=1 mult=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0.483 nrs=0.483 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {long diode: 0.6 V across m10} 3500 320 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3460 370 0 0 {name=l129 lab=vpcas}
+C {devices/lab_pin.sym} 3420 340 0 0 {name=l130 lab=vpcas}
+C {devices/lab_pin.sym} 3460 310 0 0 {name=l131 lab=vdd}
+C {devices/lab_pin.sym} 3460 340 0 0 {name=l132 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3440 640 0 0 {name=M26 W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {same as M19} 3500 620 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3460 610 0 0 {name=l133 lab=vpcas}
+C {devices/lab_pin.sym} 3420 640 0 0 {name=l134 lab=ib}
+C {devices/lab_pin.sym} 3460 670 0 0 {name=l135 lab=vss}
+C {devices/lab_pin.sym} 3460 640 0 0 {name=l136 lab=vss}
+T {estimated wire loads} 200 940 0 0 0.3 0.3 {}
+C {devices/capa.sym} 240 1040 0 0 {name=cw1 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 240 1010 0 0 {name=l137 lab=ina}
+C {devices/lab_pin.sym} 240 1070 0 0 {name=l138 lab=vss}
+C {devices/capa.sym} 360 1040 0 0 {name=cw2 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 360 1010 0 0 {name=l139 lab=inb}
+C {devices/lab_pin.sym} 360 1070 0 0 {name=l140 lab=vss}
+C {devices/capa.sym} 480 1040 0 0 {name=cw3 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 480 1010 0 0 {name=l141 lab=fa}
+C {devices/lab_pin.sym} 480 1070 0 0 {name=l142 lab=vss}
+C {devices/capa.sym} 600 1040 0 0 {name=cw4 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 600 1010 0 0 {name=l143 lab=fb}
+C {devices/lab_pin.sym} 600 1070 0 0 {name=l144 lab=vss}
+C {devices/capa.sym} 720 1040 0 0 {name=cw5 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 720 1010 0 0 {name=l145 lab=out_a}
+C {devices/lab_pin.sym} 720 1070 0 0 {name=l146 lab=vss}
+C {devices/capa.sym} 840 1040 0 0 {name=cw6 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 840 1010 0 0 {name=l147 lab=out_b}
+C {devices/lab_pin.sym} 840 1070 0 0 {name=l148 lab=vss}

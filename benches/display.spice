@@ -1,0 +1,31 @@
+nisrx display: shift of a 300 fF output by a 1 V pulse on the common electrode
+* two 32-period frames at 400 kHz, the pulse off in the first and on in the second, then a no-touch frame.
+* the pulse is 100 kHz, 50 % duty, 1 us edges, starting after the first frame's read.
+.param dcm=300f code=0 rate=1 len=2 cal_en=0 votes=0 vdisplay=1 tdisplay=87u
+.include benches/stimulus.spice
+
+.control
+save out_p out_n valid
+tran 10n 172u
+meas tran tfirst when v(valid)=0.9 rise=1
+meas tran tsecond when v(valid)=0.9 rise=2
+let tread = tfirst + 1u
+meas tran quiet find v(out_p,out_n) at=$&tread
+let tread = tsecond + 1u
+meas tran noisy find v(out_p,out_n) at=$&tread
+
+alterparam dcm=0
+alterparam vdisplay=0
+reset
+save out_p out_n valid
+tran 10n 87u
+meas tran tvalid when v(valid)=0.9 rise=1
+let tread = tvalid + 1u
+meas tran zero find v(out_p,out_n) at=$&tread
+
+let shift_pct = 100 * abs(noisy - quiet) / abs(quiet - zero)
+let signal_mv = 1000 * (quiet - zero)
+echo "signal_mv = $&signal_mv"
+echo "shift_pct = $&shift_pct"
+.endc
+.end

@@ -1,0 +1,32 @@
+* channel testbench common part: supply, reference, clock, panel, tx driver and channel.
+* a deck sets dcm, code, rate, len, cal_en, votes and the display pulse through .param.
+
+.include benches/panel.spice
+.include spice/rx_channel.spice
+
+vdd vdd 0 {vdd}
+iref vdd iref 5u
+aclock 0 clk master_clock
+.model master_clock d_osc cntl_array=[-1 1] freq_array=[25.6meg 25.6meg]
+vrst rst_n 0 pwl(0 0 100n 0 102n {vdd})
+
+vrate rate 0 {vdd*rate}
+vlen1 len1 0 {vdd*floor(len/2)}
+vlen0 len0 0 {vdd*(len-2*floor(len/2))}
+vcal cal_en 0 {vdd*cal_en}
+vvotes1 votes1 0 {vdd*floor(votes/2)}
+vvotes0 votes0 0 {vdd*(votes-2*floor(votes/2))}
+vcode5 code_in5 0 {vdd*(code<0)}
+vcode4 code_in4 0 {vdd*(floor(abs(code)/16)-2*floor(abs(code)/32))}
+vcode3 code_in3 0 {vdd*(floor(abs(code)/8)-2*floor(abs(code)/16))}
+vcode2 code_in2 0 {vdd*(floor(abs(code)/4)-2*floor(abs(code)/8))}
+vcode1 code_in1 0 {vdd*(floor(abs(code)/2)-2*floor(abs(code)/4))}
+vcode0 code_in0 0 {vdd*(abs(code)-2*floor(abs(code)/2))}
+
+vcom vcom 0 pulse(0 {vdisplay} {tdisplay} 1u 1u 4u 10u)
+xpanel txl vcom rx_a rx_b panel cma=2p cmb={2p-dcm}
+xtx tx txl tx_driver
+
+xchannel vdd 0 rx_a rx_b out_p out_n iref clk rst_n rate len1 len0 cal_en votes1 votes0
++ code_in5 code_in4 code_in3 code_in2 code_in1 code_in0 tx valid cal_done code5 code4 code3 code2 code1 code0
++ rx_channel

@@ -1,0 +1,42 @@
+// d_cosim top: vlnggen reorders ports, so every signal travels in one input and one output vector.
+// d_cosim hands a vector over from its most significant bit, so the bench lists clk first.
+module rx_controller_cosim (
+  input  logic [14:0] din,
+  output logic [27:0] dout
+);
+
+  logic [4:0] bits_a, bits_b;
+  logic [5:0] code;
+
+  rx_controller controller (
+    .clk      (din[14]),
+    .rst_n    (din[13]),
+    .rate     (din[12]),
+    .len      ({din[10], din[11]}),
+    .cal_en   (din[9]),
+    .votes    ({din[7], din[8]}),
+    .code_in  ({din[1], din[2], din[3], din[4], din[5], din[6]}),
+    .cmp      (din[0]),
+    .tx       (dout[27]),
+    .chop     (dout[26]),
+    .cph      (dout[25]),
+    .int_rst  (dout[24]),
+    .int_os   (dout[23]),
+    .int_cal  (dout[22]),
+    .int_hold (dout[21]),
+    .cmp_clk  (dout[20]),
+    .bits_a   (bits_a),
+    .half_a   (dout[14]),
+    .bits_b   (bits_b),
+    .half_b   (dout[8]),
+    .valid    (dout[7]),
+    .cal_done (dout[6]),
+    .code     (code)
+  );
+
+  // vectors go least significant bit first in the bench's lists
+  assign dout[19:15] = {bits_a[0], bits_a[1], bits_a[2], bits_a[3], bits_a[4]};
+  assign dout[13:9]  = {bits_b[0], bits_b[1], bits_b[2], bits_b[3], bits_b[4]};
+  assign dout[5:0]   = {code[0], code[1], code[2], code[3], code[4], code[5]};
+
+endmodule

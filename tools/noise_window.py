@@ -1,0 +1,133 @@
+#!/usr/bin/env python3
+"""Input-referred noise of the chopped integrator from ngspice .noise spectra.
+
+Every spectrum is a voltage density (V/rtHz) at the buffer output, the plane at
+which the integrator converts voltage into charge, so the integrator's own
+Rint*Cint cancels between the noise and the signal.
+"""
+
+import argparse
+import math
+import sys
+
+import numpy as np
+
+
+class SpectrumError(Exception):
+    pass
+
+
+def chopped_window(f, f_tx, periods):
+    """|W(f)|^2 of a window of `periods` Tx periods, chopped at every half period."""
+    f = np.asarray(f, dtype=float)
+    theta = math.pi * f / f_tx
+    omega = 2 * math.pi * f
+    with np.errstate(divide="ignore", invalid="ignore"):
+        w2 = (2 * (1 - np.cos(theta)) * (1 - np.cos(2 * periods * theta))
+              / (omega ** 2 * (1 + np.cos(theta))))
+    # the odd harmonics are removable 0/0 points: take the limit
+    odd = np.isclose(np.cos(theta), -1.0, atol=1e-12)
+    w2 = np.where(odd, 2 * 2 * (2 * periods) ** 2 / (omega ** 2 + (omega == 0)), w2)
+    return np.where(f == 0, 0.0, w2)
+
+
+def plain_window(f, window):
+    """|W(f)|^2 of plain integration over `window` seconds."""
+    f = np.asarray(f, dtype=float)
+    omega = 2 * math.pi * f
+    with np.errstate(divide="ignore", invalid="ignore"):
+        w2 = 2 * (1 - np.cos(omega * window)) / omega ** 2
+    return np.where(f == 0, window ** 2, w2)
+
+
+def plain_window_less_sample(f, window):
+    """|W(f)|^2 of integrating v(t) - v(0) over `window` seconds (offset sampled at t = 0)."""
+    f = np.asarray(f, dtype=float)
+    omega = 2 * math.pi * f
+    with np.errstate(divide="ignore", invalid="ignore"):
+        w2 = (2 * (1 - np.cos(omega * window)) / omega ** 2 + window ** 2
+              - 2 * window * np.sin(omega * window) / omega)
+    return np.where(f == 0, 0.0, np.maximum(w2, 0.0))
+
+
+def resample(freq, density, step):
+    """Log-log interpolation of a density onto a linear grid from 0 to the last frequency."""
+    grid = np.arange(0.0, freq[-1], step)
+    grid = grid[grid >= freq[0]]
+    log_density = np.interp(np.log(grid), np.log(freq), np.log(density))
+    return grid, np.exp(log_density)
+
+
+def weighted_variance(freq, density, weight, step):
+    grid, dens = resample(freq, density, step)
+    return float(np.trapezoid(dens ** 2 * weight(grid), grid))
+
+
+def read_spectrum(path):
+    """Two columns (frequency, value) as ngspice's wrdata writes them."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise SpectrumError(f"{path}: {error}") from None
+    if data.shape[0] < 2 or data.shape[1] < 2:
+        raise SpectrumError(f"{path}: fewer than two points")
+    freq, value = data[:, 0], data[:, 1]
+    if not (np.all(np.isfinite(data[:, :2])) and np.all(freq > 0) and np.all(value >= 0)):
+        raise SpectrumError(f"{path}: non-finite, negative or zero-frequency entries")
+    if np.any(np.diff(freq) <= 0):
+        raise SpectrumError(f"{path}: frequencies do not rise")
+    if np.all(value == 0):
+        raise SpectrumError(f"{path}: spectrum is zero everywhere")
+    return freq, value
+
+
+def low_frequency_gain(freq, magnitude, decade=10.0):
+    """Charge-like gain K in V*s: |H(f)|/(2 pi f) where the chain still differentiates."""
+    low = freq <= freq[0] * decade
+    k = magnitude[low] / (2 * math.pi * freq[low])
+    if k.size == 0 or not np.all(np.isfinite(k)) or np.any(k <= 0):
+        raise SpectrumError("gain: no usable low-frequency points")
+    return float(np.median(k))
+
+
+def input_referred(ahead, behind, frozen, gain, f_tx, periods):
+    """Noise at the electrode in V rms, with its three parts."""
+    period = 1.0 / f_tx
+    window = periods * period
+    step = f_tx / (16 * periods)
+    signal = 2 * periods * gain
+    parts = {
+        "ahead": weighted_variance(*ahead, lambda f: chopped_window(f, f_tx, periods), step),
+        "behind": weighted_variance(*behind, lambda f: plain_window_less_sample(f, window), step),
+        "frozen": weighted_variance(*frozen, lambda f: np.ones_like(f), step) * window ** 2,
+    }
+    referred = {name: math.sqrt(value) / signal for name, value in parts.items()}
+    total = math.sqrt(sum(v ** 2 for v in referred.values()))
+    return total, referred
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--ahead", required=True)
+    parser.add_argument("--behind", required=True)
+    parser.add_argument("--frozen", required=True)
+    parser.add_argument("--gain", required=True)
+    parser.add_argument("--ftx", type=float, default=400e3)
+    parser.add_argument("--periods", type=int, default=32)
+    args = parser.parse_args(argv)
+    try:
+        gain = low_frequency_gain(*read_spectrum(args.gain))
+        total, parts = input_referred(read_spectrum(args.ahead), read_spectrum(args.behind),
+                                      read_spectrum(args.frozen), gain, args.ftx, args.periods)
+    except SpectrumError as error:
+        print(f"noise_window: {error}", file=sys.stderr)
+        return 1
+    for name, value in parts.items():
+        print(f"{name}_uv = {value * 1e6:.4g}")
+    print(f"gain_ns = {gain * 1e9:.4g}")
+    print(f"input_uv = {total * 1e6:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

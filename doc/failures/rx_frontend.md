@@ -1,0 +1,17 @@
+# rx_frontend design failures
+
+## Mirrors short of their ratio
+
+The first cut gave a 103 uA tail from 24 fingers of the 5 uA unit, and the output common mode sat at 0.52 V because the CMFB ran out of range. The series-resistance squares (nrd, nrs) had been written per finger, so the wide devices carried the unit's resistance at many times its current. They are now 0.29/W for the whole device, and the fixed and CMFB shares of the folding sinks are set from simulated currents.
+
+## Differential crossover too low
+
+With a 53 uA, gm/Id 10 input pair the loop crossed at 3 MHz. The 40 kOhm rx_buffer input to vcm holds the amplifier's DC gain to gm times about 30 kOhm, so only gm helps, and a unity-gain frequency near 250 MHz says little here. The pair is now 200/0.35 at 75 uA (gm 1.12 mS), and wider NMOS cascodes keep more of the signal current out of the folding node, which gives 8.7 MHz at tt.
+
+## CMFB phase margin
+
+The CMFB loop first had 39 deg of margin because of the pole at the sense midpoint (200 kOhm into the error pair's gates) and a second one at the sink mirror gate. A 40 fF MIM bypass across each sense resistor removes the first.
+
+## Device parameters in a bench loop
+
+In the ngspice control language `@m.x1.$dev[vds]` reads `[vds]` as an index into `$dev` and returns a wrong value without an error. The bench keeps the bracket in its own variable (`$pvds`) and appends it.
