@@ -27,6 +27,16 @@ build/cosim/rx_controller.so: rtl/rx_controller.sv rtl/rx_controller_cosim.sv
 	test -f build/cosim/.so || { tail -20 build/cosim/vlnggen.log; exit 1; }
 	mv build/cosim/.so $@
 
+# measurement code and kit checks
+test: all
+	python3 -m pytest -q tests
+
+# the whole sign-off; only SIGNOFF PASS is signed off
+signoff: all
+	signoff run $(CONFIG)
+
+check: test signoff
+
 # one channel run at typical: output for a 300 fF touch
 channel: all
 	signoff sim $(CONFIG) channel --corner tt
