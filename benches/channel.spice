@@ -3,22 +3,24 @@ nisrx channel: 300 fF touch over 32 periods at 400 kHz
 .include benches/stimulus.spice
 
 .control
-save out_p out_n valid
-tran 10n 87u
-meas tran tvalid when v(valid)=0.9 rise=1
-let tread = tvalid + 1u
-meas tran zero find v(out_p,out_n) at=$&tread
+* results live in the constant plot, which every later run can still read
+let out = vector(2)
+let index = 0
+foreach touch 0 300f
+  alterparam dcm=$touch
+  reset
+  save out_p out_n valid
+  tran 10n 87u
+  meas tran tvalid when v(valid)=0.9 rise=1
+  let tread = tvalid + 1u
+  let vdiff = v(out_p) - v(out_n)
+  meas tran vout find vdiff at=$&tread
+  let out[index] = vout
+  let index = index + 1
+end
 
-alterparam dcm=300f
-reset
-save out_p out_n valid
-tran 10n 87u
-meas tran tvalid when v(valid)=0.9 rise=1
-let tread = tvalid + 1u
-meas tran touch find v(out_p,out_n) at=$&tread
-
-let out_mv = 1000 * (touch - zero)
-let zero_mv = 1000 * zero
+let out_mv = 1000 * (out[1] - out[0])
+let zero_mv = 1000 * out[0]
 echo "out_mv = $&out_mv"
 echo "zero_mv = $&zero_mv"
 .endc

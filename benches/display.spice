@@ -5,14 +5,18 @@ nisrx display: shift of a 300 fF output by a 1 V pulse on the common electrode
 .include benches/stimulus.spice
 
 .control
+let out = vector(3)
 save out_p out_n valid
 tran 10n 172u
 meas tran tfirst when v(valid)=0.9 rise=1
 meas tran tsecond when v(valid)=0.9 rise=2
+let vdiff = v(out_p) - v(out_n)
 let tread = tfirst + 1u
-meas tran quiet find v(out_p,out_n) at=$&tread
+meas tran quiet find vdiff at=$&tread
+let out[0] = quiet
 let tread = tsecond + 1u
-meas tran noisy find v(out_p,out_n) at=$&tread
+meas tran noisy find vdiff at=$&tread
+let out[1] = noisy
 
 alterparam dcm=0
 alterparam vdisplay=0
@@ -21,10 +25,12 @@ save out_p out_n valid
 tran 10n 87u
 meas tran tvalid when v(valid)=0.9 rise=1
 let tread = tvalid + 1u
-meas tran zero find v(out_p,out_n) at=$&tread
+let vdiff = v(out_p) - v(out_n)
+meas tran zero find vdiff at=$&tread
+let out[2] = zero
 
-let shift_pct = 100 * abs(noisy - quiet) / abs(quiet - zero)
-let signal_mv = 1000 * (quiet - zero)
+let shift_pct = 100 * abs(out[1] - out[0]) / abs(out[0] - out[2])
+let signal_mv = 1000 * (out[0] - out[2])
 echo "signal_mv = $&signal_mv"
 echo "shift_pct = $&shift_pct"
 .endc

@@ -13,7 +13,8 @@ foreach step 0 100f 200f 300f
   tran 10n 87u
   meas tran tvalid when v(valid)=0.9 rise=1
   let tread = tvalid + 1u
-  meas tran vout find v(out_p,out_n) at=$&tread
+  let vdiff = v(out_p) - v(out_n)
+  meas tran vout find vdiff at=$&tread
   let out[index] = vout
   let touch[index] = 100 * index
   let index = index + 1
@@ -22,10 +23,12 @@ end
 let slope = (out[3] - out[0]) / 300
 let deviation = abs(out - out[0] - slope * touch)
 let error_pct = 100 * vecmax(deviation) / abs(out[3] - out[0])
-let out_mv = 1000 * out
-echo "out100_mv = $&out_mv[1]"
-echo "out200_mv = $&out_mv[2]"
-echo "out300_mv = $&out_mv[3]"
+let out100_mv = 1000 * (out[1] - out[0])
+let out200_mv = 1000 * (out[2] - out[0])
+let out300_mv = 1000 * (out[3] - out[0])
+echo "out100_mv = $&out100_mv"
+echo "out200_mv = $&out200_mv"
+echo "out300_mv = $&out300_mv"
 echo "error_pct = $&error_pct"
 .endc
 .end

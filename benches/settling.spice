@@ -6,41 +6,32 @@ nisrx settling: charge per tx period at 400 kHz against 100 kHz
 .include benches/stimulus.spice
 
 .control
-let scale = 410e3 * 2e-12 / (8 * 10 * 200e3)
+let out = vector(4)
+let index = 0
+foreach speed 1 0
+  alterparam rate=$speed
+  if $speed = 1
+    set stop = 27u
+  else
+    set stop = 102u
+  end
+  foreach touch 0 300f
+    alterparam dcm=$touch
+    reset
+    save out_p out_n valid
+    tran 10n $stop
+    meas tran tvalid when v(valid)=0.9 rise=1
+    let tread = tvalid + 0.5u
+    let vdiff = v(out_p) - v(out_n)
+    meas tran vout find vdiff at=$&tread
+    let out[index] = vout
+    let index = index + 1
+  end
+end
 
-save out_p out_n valid
-tran 10n 27u
-meas tran tvalid when v(valid)=0.9 rise=1
-let tread = tvalid + 0.5u
-meas tran fast_zero find v(out_p,out_n) at=$&tread
-
-alterparam dcm=300f
-reset
-save out_p out_n valid
-tran 10n 27u
-meas tran tvalid when v(valid)=0.9 rise=1
-let tread = tvalid + 0.5u
-meas tran fast_touch find v(out_p,out_n) at=$&tread
-
-alterparam rate=0
-alterparam dcm=0
-reset
-save out_p out_n valid
-tran 10n 102u
-meas tran tvalid when v(valid)=0.9 rise=1
-let tread = tvalid + 0.5u
-meas tran slow_zero find v(out_p,out_n) at=$&tread
-
-alterparam dcm=300f
-reset
-save out_p out_n valid
-tran 10n 102u
-meas tran tvalid when v(valid)=0.9 rise=1
-let tread = tvalid + 0.5u
-meas tran slow_touch find v(out_p,out_n) at=$&tread
-
-let q400_fc = 1e15 * scale * (fast_touch - fast_zero)
-let q100_fc = 1e15 * scale * (slow_touch - slow_zero)
+let scale = 1e15 * 410e3 * 2e-12 / (8 * 10 * 200e3)
+let q400_fc = scale * (out[1] - out[0])
+let q100_fc = scale * (out[3] - out[2])
 let error_pct = 100 * abs(1 - q400_fc / q100_fc)
 echo "q400_fc = $&q400_fc"
 echo "q100_fc = $&q100_fc"

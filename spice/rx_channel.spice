@@ -30,7 +30,7 @@ xintegrator vdd vss buf_b buf_a out_p out_n vcm vmid ib_int chop int_rst int_os 
 xcomparator vdd vss out_p out_n cmp_clk cmp rx_comparator
 
 * controller
-acontroller [clk rst_nd rated len1d len0d cal_end votes1d votes0d
+acontroller [clk rst_nd rated len0d len1d cal_end votes0d votes1d
 + code_in0d code_in1d code_in2d code_in3d code_in4d code_in5d cmpd]
 + [txd chopd cphd int_rstd int_osd int_cald int_holdd cmp_clkd
 + bits_a0d bits_a1d bits_a2d bits_a3d bits_a4d half_ad

@@ -54,30 +54,31 @@ def test_chopped_window_rejects_low_frequencies():
     assert np.all(nw.chopped_window(low, 400e3, 32) < 1e-3 * nw.plain_window(low, 80e-6))
 
 
-def test_sample_subtraction_against_time_domain():
-    window, density, cutoff = 1.0, 1.0, 0.5
+def test_plain_window_against_time_domain():
+    window, density, cutoff = 1.0, 1.0, 3.0
     dt = 1 / 2000
-    n = int(window / dt)
-    lags = np.arange(n) * dt
-    r = band_limited_autocorrelation(density, cutoff, lags)
-    c = np.correlate(np.ones(n), np.ones(n), mode="full")[n - 1:]
-    integral = dt * dt * (c[0] * r[0] + 2 * np.sum(c[1:] * r[1:]))
-    cross = window * dt * np.sum(r)
-    expected = integral - 2 * cross + window ** 2 * r[0]
+    expected = time_domain_variance(np.ones(int(window / dt)), dt, density, cutoff)
     freq = np.array([1e-5, cutoff])
     value = np.full(2, math.sqrt(density))
-    got = nw.weighted_variance(freq, value, lambda f: nw.plain_window_less_sample(f, window),
-                               1 / 4096)
+    got = nw.weighted_variance(freq, value, lambda f: nw.plain_window(f, window), 1 / 4096)
     assert got == pytest.approx(expected, rel=0.02)
-    # a swapped cross term would give integral + 2 cross + T^2 r(0): far off
-    assert abs(integral + 2 * cross + window ** 2 * r[0] - got) > 0.5 * got
+    # white noise integrated plainly: S T / 2
+    assert got == pytest.approx(density * window / 2, rel=0.1)
 
 
 def test_low_frequency_gain_recovers_a_differentiator():
-    k = 8e-7
-    freq = np.logspace(2, 6, 41)
-    magnitude = 2 * math.pi * freq * k / np.sqrt(1 + (freq / 4e6) ** 2)
-    assert nw.low_frequency_gain(freq, magnitude) == pytest.approx(k, rel=1e-3)
+    # pin bias corner at 160 Hz, feedback pole at 4 MHz, as in the channel
+    k = 8e-6
+    freq = np.logspace(1, 8, 71)
+    magnitude = (2 * math.pi * freq * k / np.sqrt(1 + (160 / freq) ** 2)
+                 / np.sqrt(1 + (freq / 4e6) ** 2))
+    assert nw.low_frequency_gain(freq, magnitude) == pytest.approx(k, rel=0.01)
+
+
+def test_low_frequency_gain_needs_the_band():
+    freq = np.logspace(6, 8, 21)
+    with pytest.raises(nw.SpectrumError):
+        nw.low_frequency_gain(freq, 2 * math.pi * freq * 8e-6)
 
 
 def test_input_referred_known_answer():
@@ -89,6 +90,15 @@ def test_input_referred_known_answer():
     expected = math.sqrt(density * periods / f_tx / 2) / (2 * periods * k)
     assert total == pytest.approx(expected, rel=0.02)
     assert parts["behind"] < 1e-6 * total
+
+
+def test_behind_noise_takes_the_plain_window():
+    f_tx, periods, k, density = 400e3, 32, 8e-7, 1e-14
+    flat = (np.array([1.0, 100e6]), np.full(2, math.sqrt(density)))
+    silent = (np.array([1.0, 100e6]), np.full(2, 1e-30))
+    _, parts = nw.input_referred(silent, flat, silent, k, f_tx, periods)
+    expected = math.sqrt(density * periods / f_tx / 2) / (2 * periods * k)
+    assert parts["behind"] == pytest.approx(expected, rel=0.02)
 
 
 def test_frozen_error_refers_by_half_period_over_gain():
@@ -112,7 +122,7 @@ def run_main(tmp_path, **override):
         "ahead": write(tmp_path / "ahead.txt", [(f, 1e-7) for f in freq]),
         "behind": write(tmp_path / "behind.txt", [(f, 1e-8) for f in freq]),
         "frozen": write(tmp_path / "frozen.txt", [(f, 1e-9) for f in freq]),
-        "gain": write(tmp_path / "gain.txt", [(f, 2 * math.pi * f * 8e-7) for f in freq]),
+        "gain": write(tmp_path / "gain.txt", [(f, 2 * math.pi * f * 8e-6) for f in freq]),
     }
     files.update(override)
     args = [sys.executable, str(ROOT / "tools" / "noise_window.py")]

@@ -3,11 +3,16 @@
 
 Every spectrum is a voltage density (V/rtHz) at the buffer output, the plane at
 which the integrator converts voltage into charge, so the integrator's own
-Rint*Cint cancels between the noise and the signal.
+Rint*Cint cancels between the noise and the signal. Sources ahead of the chopper
+take the chopped window, sources behind it the plain window, and the error
+sampled onto COFF stays for the whole window. No credit is taken for the
+correlation between the sampled error and the amplifier's later noise, which
+makes the estimate high for flicker noise.
 """
 
 import argparse
 import math
+import os
 import sys
 
 import numpy as np
@@ -40,20 +45,12 @@ def plain_window(f, window):
     return np.where(f == 0, window ** 2, w2)
 
 
-def plain_window_less_sample(f, window):
-    """|W(f)|^2 of integrating v(t) - v(0) over `window` seconds (offset sampled at t = 0)."""
-    f = np.asarray(f, dtype=float)
-    omega = 2 * math.pi * f
-    with np.errstate(divide="ignore", invalid="ignore"):
-        w2 = (2 * (1 - np.cos(omega * window)) / omega ** 2 + window ** 2
-              - 2 * window * np.sin(omega * window) / omega)
-    return np.where(f == 0, 0.0, np.maximum(w2, 0.0))
-
-
 def resample(freq, density, step):
-    """Log-log interpolation of a density onto a linear grid from 0 to the last frequency."""
-    grid = np.arange(0.0, freq[-1], step)
-    grid = grid[grid >= freq[0]]
+    """Log-log interpolation of a density onto a grid that is logarithmic below `step`
+    and linear from there to the last frequency."""
+    low = np.logspace(np.log10(freq[0]), np.log10(step), 200) if freq[0] < step else np.empty(0)
+    grid = np.unique(np.concatenate([low, np.arange(step, freq[-1], step)]))
+    grid = grid[(grid >= freq[0]) & (grid <= freq[-1])]
     log_density = np.interp(np.log(grid), np.log(freq), np.log(density))
     return grid, np.exp(log_density)
 
@@ -81,12 +78,15 @@ def read_spectrum(path):
     return freq, value
 
 
-def low_frequency_gain(freq, magnitude, decade=10.0):
-    """Charge-like gain K in V*s: |H(f)|/(2 pi f) where the chain still differentiates."""
-    low = freq <= freq[0] * decade
-    k = magnitude[low] / (2 * math.pi * freq[low])
+def low_frequency_gain(freq, magnitude, band=(10e3, 100e3)):
+    """Charge-like gain K in V*s: |H(f)|/(2 pi f) where the chain differentiates.
+
+    Below the band the pin bias against the line's capacitance takes the signal,
+    above it the feedback pole of the charge amplifier does."""
+    inside = (freq >= band[0]) & (freq <= band[1])
+    k = magnitude[inside] / (2 * math.pi * freq[inside])
     if k.size == 0 or not np.all(np.isfinite(k)) or np.any(k <= 0):
-        raise SpectrumError("gain: no usable low-frequency points")
+        raise SpectrumError("gain: no usable points between 10 and 100 kHz")
     return float(np.median(k))
 
 
@@ -98,7 +98,7 @@ def input_referred(ahead, behind, frozen, gain, f_tx, periods):
     signal = 2 * periods * gain
     parts = {
         "ahead": weighted_variance(*ahead, lambda f: chopped_window(f, f_tx, periods), step),
-        "behind": weighted_variance(*behind, lambda f: plain_window_less_sample(f, window), step),
+        "behind": weighted_variance(*behind, lambda f: plain_window(f, window), step),
         "frozen": weighted_variance(*frozen, lambda f: np.ones_like(f), step) * window ** 2,
     }
     referred = {name: math.sqrt(value) / signal for name, value in parts.items()}
@@ -108,13 +108,18 @@ def input_referred(ahead, behind, frozen, gain, f_tx, periods):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--ahead", required=True)
-    parser.add_argument("--behind", required=True)
-    parser.add_argument("--frozen", required=True)
-    parser.add_argument("--gain", required=True)
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."),
+                        help="folder of the spectra (default: $SIGNOFF_DIR)")
+    parser.add_argument("--ahead", help="default: DIR/ahead.txt")
+    parser.add_argument("--behind", help="default: DIR/behind.txt")
+    parser.add_argument("--frozen", help="default: DIR/frozen.txt")
+    parser.add_argument("--gain", help="default: DIR/gain.txt")
     parser.add_argument("--ftx", type=float, default=400e3)
     parser.add_argument("--periods", type=int, default=32)
     args = parser.parse_args(argv)
+    for name in ("ahead", "behind", "frozen", "gain"):
+        if getattr(args, name) is None:
+            setattr(args, name, os.path.join(args.dir, f"{name}.txt"))
     try:
         gain = low_frequency_gain(*read_spectrum(args.gain))
         total, parts = input_referred(read_spectrum(args.ahead), read_spectrum(args.behind),

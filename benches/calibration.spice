@@ -1,0 +1,137 @@
+nisrx calibration: baseline residual after a one-vote power-up calibration
+* reference frames without cancellation give the gain per fF against +100 fF. a frame at code 31
+* prints the peak of every stage. each calibration is followed by one 8-period frame.
+* the third baseline sits just below the step from code 12 to 13 at typical (12.5 LSB of 4.46 fF).
+.param dcm=0 code=0 rate=1 len=0 cal_en=0 votes=0 vdisplay=0 tdisplay=0
+.include benches/stimulus.spice
+
+.control
+let baseline = vector(3)
+let baseline[0] = 100
+let baseline[1] = -100
+let baseline[2] = 55.3
+let before = vector(3)
+let after = vector(3)
+let found = vector(3)
+let step_peak = vector(6) * 0
+let ref = vector(3)
+let index = 0
+let decision = 1
+
+* no touch
+save out_p out_n valid
+tran 10n 27u
+meas tran tvalid when v(valid)=0.9 rise=1
+let tread = tvalid + 0.5u
+let vdiff = v(out_p) - v(out_n)
+meas tran zero find vdiff at=$&tread
+let ref[0] = zero
+
+* baselines before calibration
+foreach step 100f -100f 55.3f
+  alterparam dcm=$step
+  reset
+  save out_p out_n valid
+  tran 10n 27u
+  meas tran tvalid when v(valid)=0.9 rise=1
+  let tread = tvalid + 0.5u
+  let vdiff = v(out_p) - v(out_n)
+  meas tran vout find vdiff at=$&tread
+  let before[index] = vout
+  let index = index + 1
+end
+let ref[2] = (before[0] - ref[0]) / 100
+
+* full code on line a, no baseline: peak of every stage
+alterparam dcm=0
+alterparam code=31
+reset
+save out_p out_n valid xchannel.ca_a xchannel.ca_b xchannel.buf_a xchannel.buf_b
+tran 10n 27u
+meas tran tvalid when v(valid)=0.9 rise=1
+let tread = tvalid + 0.5u
+let vdiff = v(out_p) - v(out_n)
+meas tran full find vdiff at=$&tread
+let ref[1] = full
+let ca = abs(v(xchannel.ca_a) - v(xchannel.ca_b))
+let buf = abs(v(xchannel.buf_a) - v(xchannel.buf_b))
+let integ = abs(vdiff)
+meas tran ca_peak max ca from=5u
+meas tran buf_peak max buf from=5u
+meas tran int_peak max integ from=5u
+let lsb_ff = (ref[0] - ref[1]) / ref[2] / 31
+let ca_peak_mv = 1000 * ca_peak
+let buf_peak_mv = 1000 * buf_peak
+let int_peak_mv = 1000 * int_peak
+echo "lsb_ff = $&lsb_ff"
+echo "full_code_ca_peak_mv = $&ca_peak_mv"
+echo "full_code_buffer_peak_mv = $&buf_peak_mv"
+echo "full_code_integrator_peak_mv = $&int_peak_mv"
+
+* power-up calibrations
+alterparam code=0
+alterparam cal_en=1
+let index = 0
+foreach step 100f -100f 55.3f
+  alterparam dcm=$step
+  reset
+  save out_p out_n valid vdd cal_done xchannel.cmp_clk code5 code4 code3 code2 code1 code0
+  tran 10n 118u
+  meas tran tdone when v(cal_done)=0.9 rise=1
+  meas tran tvalid when v(valid)=0.9 rise=1
+  let tread = tvalid + 0.5u
+  let vdiff = v(out_p) - v(out_n)
+  meas tran vout find vdiff at=$&tread
+  let after[index] = vout
+  let bits = (v(code4) * 16 + v(code3) * 8 + v(code2) * 4 + v(code1) * 2 + v(code0)) / v(vdd)
+  let side = 1 - 2 * v(code5) / v(vdd)
+  let code_now = side * bits
+  meas tran kept find code_now at=$&tread
+  let found[index] = kept
+  let integ = abs(vdiff)
+  let tstart = 5u
+  let decision = 1
+  repeat 6
+    meas tran tstrobe when v(xchannel.cmp_clk)=0.9 rise=$&decision
+    meas tran peak max integ from=$&tstart to=$&tstrobe
+    if peak > step_peak[decision - 1]
+      let step_peak[decision - 1] = peak
+    end
+    let tstart = tstrobe
+    let decision = decision + 1
+  end
+  let index = index + 1
+end
+
+let sign_step_peak_mv = 1000 * step_peak[0]
+let bit4_step_peak_mv = 1000 * step_peak[1]
+let bit3_step_peak_mv = 1000 * step_peak[2]
+let bit2_step_peak_mv = 1000 * step_peak[3]
+let bit1_step_peak_mv = 1000 * step_peak[4]
+let bit0_step_peak_mv = 1000 * step_peak[5]
+echo "sign_step_peak_mv = $&sign_step_peak_mv"
+echo "bit4_step_peak_mv = $&bit4_step_peak_mv"
+echo "bit3_step_peak_mv = $&bit3_step_peak_mv"
+echo "bit2_step_peak_mv = $&bit2_step_peak_mv"
+echo "bit1_step_peak_mv = $&bit1_step_peak_mv"
+echo "bit0_step_peak_mv = $&bit0_step_peak_mv"
+
+let residual = (after - ref[0]) / ref[2]
+let before_ff = vecmax(abs((before - ref[0]) / ref[2]))
+let residual_ff = vecmax(abs(residual))
+let code_plus = found[0]
+let code_minus = found[1]
+let code_step = found[2]
+let residual_plus_ff = residual[0]
+let residual_minus_ff = residual[1]
+let residual_step_ff = residual[2]
+echo "code_plus = $&code_plus"
+echo "code_minus = $&code_minus"
+echo "code_step = $&code_step"
+echo "residual_plus_ff = $&residual_plus_ff"
+echo "residual_minus_ff = $&residual_minus_ff"
+echo "residual_step_ff = $&residual_step_ff"
+echo "before_ff = $&before_ff"
+echo "residual_ff = $&residual_ff"
+.endc
+.end

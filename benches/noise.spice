@@ -1,0 +1,69 @@
+nisrx noise: input-referred noise at the rx electrode, 32-period window (.noise estimate)
+* ngspice has no periodic noise analysis, so the clocked channel is estimated from three .noise runs
+* in states with a defined operating point, weighted by tools/noise_window.py:
+*   ahead   the buffer output with the integrator's input resistors as load (chopped window)
+*   behind  rint and the integrator amplifier, in the offset-sampling state (plain window)
+*   frozen  the error on coff at the end of offset sampling (held for the whole window)
+* the panel's resistors are noiseless, tx is held low and the control lines are static.
+.option sparse itl1=1000 itl6=500
+.include benches/panel.spice
+
+vdd vdd 0 {vdd}
+iref vdd iref 5u
+xbias vdd 0 iref ib_ca ib_buf ib_int ib_cana ib_canb vcm vmid rx_bias
+
+vtx txl 0 0
+xpanel txl 0 line_a line_b panel
+* series sources between line and pin carry the signal of the gain run
+vsiga line_a rx_a dc 0 ac 0.5
+vsigb line_b rx_b dc 0 ac -0.5
+xra1 rx_a ra1 0 sky130_fd_pr__res_high_po w=0.35 l=200
+xra2 ra1 ra2 0 sky130_fd_pr__res_high_po w=0.35 l=200
+xra3 ra2 ra3 0 sky130_fd_pr__res_high_po w=0.35 l=200
+xra4 ra3 ra4 0 sky130_fd_pr__res_high_po w=0.35 l=200
+xra5 ra4 0 0 sky130_fd_pr__res_high_po w=0.35 l=200
+xrb1 rx_b rb1 0 sky130_fd_pr__res_high_po w=0.35 l=200
+xrb2 rb1 rb2 0 sky130_fd_pr__res_high_po w=0.35 l=200
+xrb3 rb2 rb3 0 sky130_fd_pr__res_high_po w=0.35 l=200
+xrb4 rb3 rb4 0 sky130_fd_pr__res_high_po w=0.35 l=200
+xrb5 rb4 0 0 sky130_fd_pr__res_high_po w=0.35 l=200
+
+* the cancellation arrays idle at code 0
+xcana vdd 0 rx_a 0 0 0 0 0 0 0 ib_cana rx_cancel
+xcanb vdd 0 rx_b 0 0 0 0 0 0 0 ib_canb rx_cancel
+
+xfrontend vdd 0 rx_a rx_b ca_a ca_b vcm ib_ca rx_frontend
+xbuffer vdd 0 ca_a ca_b buf_a buf_b vcm ib_buf rx_buffer
+
+* integrating load for the ahead run: rint into the summing node, which sits at vcm
+xloada buf_a vcm 0 sky130_fd_pr__res_high_po w=0.35 l=410
+xloadb buf_b vcm 0 sky130_fd_pr__res_high_po w=0.35 l=410
+
+* integrator in offset sampling, its inputs at vcm
+vrst int_rst 0 {vdd}
+vos int_os 0 {vdd}
+vcal int_cal 0 0
+vhold int_hold 0 0
+vchop chop 0 0
+xintegrator vdd 0 vcm vcm out_p out_n vcm vmid ib_int chop int_rst int_os int_cal int_hold rx_integrator
+xcomparator vdd 0 out_p out_n 0 cmp rx_comparator
+
+.control
+op
+* each noise run leaves a spectrum plot and a totals plot: noise1, noise3, noise5 and noise7 are the spectra
+noise v(buf_a,buf_b) vsiga dec 20 1 1g
+noise v(xintegrator.ya,xintegrator.yb) vsiga dec 20 1 1g
+noise v(out_p,out_n) vsiga dec 20 1 1g
+noise v(xintegrator.ga,xintegrator.gb) vsiga dec 20 1 1g
+setplot noise1
+wrdata ahead.txt onoise_spectrum
+setplot noise5
+let behind = sqrt(onoise_spectrum^2 + noise3.onoise_spectrum^2)
+wrdata behind.txt behind
+setplot noise7
+wrdata frozen.txt onoise_spectrum
+ac dec 10 10 1g
+let gain = mag(v(buf_a) - v(buf_b))
+wrdata gain.txt gain
+.endc
+.end

@@ -1,0 +1,79 @@
+# nisrx
+
+nisrx is a differential receive channel for the touch controller of large display panels, built from SKY130 1.8 V devices for a 1.62 to 1.98 V supply and -20 to 85 C. It senses the difference between two adjacent Rx lines of a mutual-capacitance panel at a 400 kHz Tx drive. Each Rx pin reaches the channel through a series capacitor, so the panel line floats instead of draining through its own resistance into a virtual ground, and the charge of a Tx edge arrives on the slowest Tx-to-Rx path within the line's diffusion time.
+
+```
+ rx_a ──┬─[Cin]─┐  ┌──Rfb‖Cfb──┐                          ┌─Cint─┐
+        │       ├──┤ rx_frontend ├── rx_buffer ── chopper ─ Rint ─┤ amp  ├──┬── out_p/out_n
+ rx_b ──┼─[Cin]─┘  └──Rfb‖Cfb──┘     (gain 10)     (/8 cal)   COFF  │
+        │                                                           └── rx_comparator ── controller
+ rx_cancel at each pin (5 bits + half unit, slewed rail) ◄──── code, phases ────────┘   (SystemVerilog)
+```
+
+A fully differential folded-cascode charge amplifier (`rx_frontend`) turns the difference current into a voltage pulse, a resistive-gain buffer (`rx_buffer`) scales it, and a chopped integrator (`rx_integrator`) demodulates it against the Tx phase and accumulates it over 8 to 64 Tx periods. A 5-bit MIM array at each pin (`rx_cancel`) removes the baseline difference between the lines, and a SystemVerilog controller finds its code at power-up from a StrongARM comparator (`rx_comparator`). `rx_bias` makes every bias current and the VDD/3 and VDD/2 references from a 5 uA input.
+
+## Results
+
+Figures from the schematic (every leaf as transistors, the controller through d_cosim with Verilator), made by `signoff sim signoff/nisrx.toml BENCH --corner tt` at the commit that carries this table. The whole sign-off over all corners and mismatch samples is `make check`, and its table is written to `spec/table.md`.
+
+| Row | Limit | Figure | Source |
+|---|---|---|---|
+| Output for a 300 fF touch, 32 periods at 400 kHz | 400 to 800 mV | 507.6 mV | schematic, tt, bench `channel` |
+| Charge at 400 kHz against 100 kHz | at most 5 % | 5.62 % (unmet) | schematic, tt, bench `settling` |
+| Input-referred noise, 32 periods | at most 30 uV rms | 51.1 uV at 27 C (unmet) | schematic, tt, bench `noise` (.noise estimate) |
+| Supply power | at most 1.6 mW | 0.93 mW | schematic, tt, bench `power` |
+
+Every row of the specification, with its state, is printed by the sign-off. What is not met or not built yet is listed in `signoff/pending` with its reason.
+
+## Use
+
+Two commands do all the set-up on a fresh machine after a clone:
+
+```
+make channel   # builds the netlists and the controller library, runs the channel at typical
+make check     # unit tests, then the whole sign-off: signoff run signoff/nisrx.toml
+```
+
+`make channel` prints `out_mv`, the output for a 300 fF touch over 32 periods. `make check` is the command that CI runs (`.ci/run`), and it ends with the sign-off's verdict.
+
+## Tools
+
+The project needs these on the machine:
+
+- `signoff`, the project's sign-off command. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+- ngspice 45 with XSPICE's `d_cosim` and its `vlnggen` script, and Verilator, for the controller inside the transistor simulation.
+- xschem, which writes each leaf's netlist into `build/xschem/`.
+- The SKY130 PDK (sky130A) under `PDK_ROOT`.
+- Python 3 with NumPy and pytest.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| rx_a, rx_b | analog in | Rx electrodes |
+| out_p, out_n | analog out | integrator output, valid while `valid` is high |
+| iref | analog in | 5 uA bias current into the channel |
+| clk | in | 25.6 MHz master clock |
+| rst_n | in | asynchronous reset, active low |
+| rate | in | 1 for a 400 kHz Tx, 0 for 100 kHz (characterisation only) |
+| len1, len0 | in | integration window of 8, 16, 32 or 64 Tx periods |
+| cal_en | in | 1 runs the calibration after reset at 400 kHz, 0 loads `code_in` |
+| votes1, votes0 | in | decisions per calibration step: 1, 15, 63 or 255 |
+| code_in5 to code_in0 | in | cancellation code loaded when `cal_en` is 0 (bit 5 selects line b) |
+| tx | out | Tx timing for the panel's driver |
+| valid, cal_done | out | output held, calibration finished |
+| code5 to code0 | out | cancellation side and magnitude in use |
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | one schematic per leaf |
+| `spice/` | the channel above the leaves (`rx_channel.spice`) |
+| `rtl/` | the controller and its d_cosim wrapper |
+| `benches/` | the panel, one ngspice deck per row, and the block testbenches in `blocks/` |
+| `tools/` | the noise window weighting that the noise bench runs after .noise |
+| `tests/` | tests of the measurement code and of the kit's resistor noise |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `doc/` | design review, design failures, attempt records and the CPU table |
