@@ -2,8 +2,9 @@ nisrx calibration: baseline residual after a one-vote power-up calibration
 * reference frames without cancellation give the gain per fF against +100 fF. a frame at code 31
 * prints the peak of every stage. each calibration is followed by one 8-period frame.
 * the third baseline sits just below the step from code 12 to 13 at typical (12.5 LSB of 4.46 fF).
-.param dcm=0 code=0 rate=1 len=0 cal_en=0 votes=0 vdisplay=0 tdisplay=0
+.param dcm=0 code=0 rate=1 len=0 cal_en=0 votes=0 vdisplay=0 tdisplay=0 delay=3
 .include benches/stimulus.spice
+xpanel txl vcom rx_a rx_b panel cma=2p cmb={2p-dcm}
 
 .control
 let baseline = vector(3)

@@ -44,6 +44,14 @@ cma txl fara {cma}
 cmb txl farb {cmb}
 .ends
 
+* the same panel with both cm at the pin end, for a tx line that crosses next to the pins
+.subckt panel_near txl vcom rx_a rx_b cma=2p cmb=2p
+xa rx_a fara vcom panel_line cd=2p
+xb rx_b farb vcom panel_line cd=2.02p
+cma txl rx_a {cma}
+cmb txl rx_b {cmb}
+.ends
+
 * tx driver: 3.3 v from 200 ohm with 20 ns edges, following the channel's tx output
 .subckt tx_driver tx txl
 atxin [tx] [txd] txadc

@@ -1,6 +1,4 @@
-module rx_controller #(
-  parameter int CHOP_DELAY = 3
-) (
+module rx_controller (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       rate,
@@ -8,6 +6,7 @@ module rx_controller #(
   input  logic       cal_en,
   input  logic [1:0] votes,
   input  logic [5:0] code_in,
+  input  logic [1:0] delay,
   input  logic       cmp,
   output logic       tx,
   output logic       chop,
@@ -50,7 +49,8 @@ module rx_controller #(
   logic       fast;
   logic [7:0] phase, phase_next;
   logic [7:0] half_period;
-  logic [CHOP_DELAY:0] tx_history;
+  logic [3:0] tx_history;
+  logic [4:0] tx_delayed;
 
   assign half_period = fast ? 8'd32 : 8'd128;
   assign phase_next  = (phase == 2 * half_period - 1) ? 8'd0 : phase + 8'd1;
@@ -63,17 +63,25 @@ module rx_controller #(
     end else begin
       phase      <= phase_next;
       tx         <= phase_next < half_period;
-      tx_history <= {tx_history[CHOP_DELAY-1:0], tx};
+      tx_history <= {tx_history[2:0], tx};
     end
 
-  // the chopper follows tx by CHOP_DELAY cycles, the cancellation rail by one more
-  assign chop = tx_history[CHOP_DELAY-1];
-  assign cph  = ~tx_history[CHOP_DELAY] && (search != IDLE);
+  // the chopper follows tx by `delay` cycles, the cancellation rail by one more
+  assign tx_delayed = {tx_history, tx};
+  assign chop = tx_delayed[{1'b0, delay}];
+  assign cph  = ~tx_delayed[{1'b0, delay} + 3'd1] && (search != IDLE);
 
   // period boundaries fall on the rising chopper edge
-  logic period_tick, os_release;
-  assign period_tick = (phase == 8'(CHOP_DELAY - 1));
-  assign os_release  = (phase == 8'(CHOP_DELAY - 2));
+  logic [7:0] tick_phase, since_tick;
+  logic       period_tick, os_release;
+  assign tick_phase  = (delay == 2'd0) ? 2 * half_period - 1 : {6'd0, delay} - 8'd1;
+  assign period_tick = (phase == tick_phase);
+  assign os_release  = (since_tick == 2 * half_period - 2);
+
+  always_ff @(posedge clk or posedge rst_q)
+    if (rst_q)            since_tick <= '0;
+    else if (period_tick) since_tick <= '0;
+    else                  since_tick <= since_tick + 8'd1;
 
   // frame sequencer
   logic [6:0] periods_left;
@@ -142,9 +150,9 @@ module rx_controller #(
   localparam logic [7:0] SAMPLE_AT  = 8'd20;
 
   logic strobe_on, strobe_off, sample;
-  assign strobe_on  = calibrating && frame == HOLD && warm_up == 2'd0 && phase == 8'(CHOP_DELAY - 1) + STROBE_ON;
-  assign strobe_off = phase == 8'(CHOP_DELAY - 1) + STROBE_OFF;
-  assign sample     = calibrating && frame == HOLD && warm_up == 2'd0 && phase == 8'(CHOP_DELAY - 1) + SAMPLE_AT;
+  assign strobe_on  = calibrating && frame == HOLD && warm_up == 2'd0 && since_tick == STROBE_ON;
+  assign strobe_off = since_tick == STROBE_OFF;
+  assign sample     = calibrating && frame == HOLD && warm_up == 2'd0 && since_tick == SAMPLE_AT;
 
   always_ff @(posedge clk or posedge rst_q)
     if (rst_q)           cmp_clk <= 1'b0;

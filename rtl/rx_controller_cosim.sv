@@ -1,7 +1,7 @@
 // d_cosim top: vlnggen reorders ports, so every signal travels in one input and one output vector.
 // d_cosim hands a vector over from its most significant bit, so the bench lists clk first.
 module rx_controller_cosim (
-  input  logic [14:0] din,
+  input  logic [16:0] din,
   output logic [27:0] dout
 );
 
@@ -9,13 +9,14 @@ module rx_controller_cosim (
   logic [5:0] code;
 
   rx_controller controller (
-    .clk      (din[14]),
-    .rst_n    (din[13]),
-    .rate     (din[12]),
-    .len      ({din[10], din[11]}),
-    .cal_en   (din[9]),
-    .votes    ({din[7], din[8]}),
-    .code_in  ({din[1], din[2], din[3], din[4], din[5], din[6]}),
+    .clk      (din[16]),
+    .rst_n    (din[15]),
+    .rate     (din[14]),
+    .len      ({din[12], din[13]}),
+    .cal_en   (din[11]),
+    .votes    ({din[9], din[10]}),
+    .code_in  ({din[3], din[4], din[5], din[6], din[7], din[8]}),
+    .delay    ({din[1], din[2]}),
     .cmp      (din[0]),
     .tx       (dout[27]),
     .chop     (dout[26]),

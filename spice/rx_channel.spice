@@ -1,7 +1,7 @@
 * nisrx receive channel
 
 .subckt rx_channel vdd vss rx_a rx_b out_p out_n iref clk rst_n rate len1 len0 cal_en votes1 votes0
-+ code_in5 code_in4 code_in3 code_in2 code_in1 code_in0 tx valid cal_done code5 code4 code3 code2 code1 code0
++ code_in5 code_in4 code_in3 code_in2 code_in1 code_in0 delay1 delay0 tx valid cal_done code5 code4 code3 code2 code1 code0
 
 * bias and references
 xbias vdd vss iref ib_ca ib_buf ib_int ib_cana ib_canb vcm vmid rx_bias
@@ -31,7 +31,7 @@ xcomparator vdd vss out_p out_n cmp_clk cmp rx_comparator
 
 * controller
 acontroller [clk rst_nd rated len0d len1d cal_end votes0d votes1d
-+ code_in0d code_in1d code_in2d code_in3d code_in4d code_in5d cmpd]
++ code_in0d code_in1d code_in2d code_in3d code_in4d code_in5d delay0d delay1d cmpd]
 + [txd chopd cphd int_rstd int_osd int_cald int_holdd cmp_clkd
 + bits_a0d bits_a1d bits_a2d bits_a3d bits_a4d half_ad
 + bits_b0d bits_b1d bits_b2d bits_b3d bits_b4d half_bd
@@ -39,8 +39,9 @@ acontroller [clk rst_nd rated len0d len1d cal_end votes0d votes1d
 .model rx_controller d_cosim simulation="$ROOT/build/cosim/rx_controller.so"
 
 * bridges: inputs at half supply, outputs with 2 ns edges into the leaves' own inverters
-ain [rst_n rate len1 len0 cal_en votes1 votes0 code_in0 code_in1 code_in2 code_in3 code_in4 code_in5 cmp]
-+ [rst_nd rated len1d len0d cal_end votes1d votes0d code_in0d code_in1d code_in2d code_in3d code_in4d code_in5d cmpd]
+ain [rst_n rate len1 len0 cal_en votes1 votes0 code_in0 code_in1 code_in2 code_in3 code_in4 code_in5 delay1 delay0 cmp]
++ [rst_nd rated len1d len0d cal_end votes1d votes0d code_in0d code_in1d code_in2d code_in3d code_in4d code_in5d
++ delay1d delay0d cmpd]
 + rx_channel_in
 .model rx_channel_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n
 aout [txd chopd cphd int_rstd int_osd int_cald int_holdd cmp_clkd

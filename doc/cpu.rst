@@ -1,0 +1,44 @@
+CPU time
+========
+
+The first channel run (``signoff sim signoff/nisrx.toml channel --corner tt``, schematic, two 87 us transients of the whole channel with the controller in d_cosim) took 73 s of CPU for 174 us of simulated time, or 0.42 s per simulated microsecond, on one core of the 8-core development machine. A 32-period frame at 400 kHz therefore costs about 37 s, and a one-vote power-up calibration about 40 s.
+
+Each bench at the typical corner, timed with ``time signoff sim signoff/nisrx.toml BENCH --corner tt`` while other simulations shared the machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Simulated time
+     - Wall time at tt
+     - Runs in a whole sign-off
+   * - channel
+     - 2 x 87 us
+     - 73 s
+     - 3 corners
+   * - settling
+     - 2 x 27 us + 2 x 102 us
+     - 77 s
+     - 3 corners
+   * - linearity
+     - 4 x 87 us
+     - 145 s
+     - 3 corners
+   * - noise
+     - four .noise and one .ac sweep
+     - 4 s
+     - 3 temperatures at tt
+   * - power
+     - 77 us
+     - 53 s
+     - tt
+   * - display
+     - 172 us + 87 us
+     - 124 s per sample
+     - 3 corners x 3 samples
+   * - calibration
+     - 5 x 27 us + 3 x 118 us
+     - 250 s per sample
+     - 3 corners x 3 samples
+
+The whole ``signoff run signoff/nisrx.toml`` took 11 min 22 s of wall time and 66 min of CPU on 8 cores, with two design helpers simulating on the same machine. The calibration samples are the longest single runs and set the floor of the wall time. The target for CI is 30 minutes on 8 cores.

@@ -1,0 +1,21 @@
+# Channel integration failures
+
+## Controller vectors reversed
+
+The first channel run integrated 16 periods for a 32-period setting. d_cosim hands a vector to the Verilator model from its most significant bit, so the first node of the input list is the top bit of `din`. The wrapper now maps each element explicitly, and the netlist lists every multi-bit field least significant bit first.
+
+## Library named `.so`
+
+`ngspice vlnggen` names its library after the last `.v` source, so SystemVerilog sources gave a hidden file called `.so`. The Makefile checks for that file and renames it to `build/cosim/rx_controller.so`.
+
+## Results lost between runs
+
+A `meas` result belongs to the plot of its transient, and the next `tran` makes a new current plot, so a later `let` could not see the first run's figure. Every bench now creates its result vectors before the first run, in the constant plot, and copies each measure into them.
+
+## Differential measure
+
+`meas ... find v(out_p,out_n)` is not accepted by ngspice. The benches measure `v(out_p) - v(out_n)` through a `let` vector.
+
+## Noise gain below the band
+
+The first noise estimate referred the output to the electrode with the chain's gain at 10 to 100 Hz, where the 1 MOhm pin bias against the line's 1 nF takes most of the signal, and came out five times too high. The gain is now read between 10 and 100 kHz, where the chain differentiates.
