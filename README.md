@@ -61,6 +61,7 @@ The project needs these on the machine:
 | cal_en | in | 1 runs the calibration after reset at 400 kHz, 0 loads `code_in` |
 | votes1, votes0 | in | decisions per calibration step: 1, 15, 63 or 255 |
 | code_in5 to code_in0 | in | cancellation code loaded when `cal_en` is 0 (bit 5 selects line b) |
+| delay1, delay0 | in | chopper delay after each Tx edge, 0 to 3 clk cycles, set by the host for each Tx line (3 for the far end) |
 | tx | out | Tx timing for the panel's driver |
 | valid, cal_done | out | output held, calibration finished |
 | code5 to code0 | out | cancellation side and magnitude in use |

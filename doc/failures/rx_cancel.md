@@ -3,3 +3,7 @@
 ## Rail current half of the plan
 
 The pfet source of the rail driver was first drawn as 16 fingers against a two-finger diode, which gives 20 uA instead of 40 uA and doubles the edge. The diode is now a single 2 um finger, so each of the 16 output fingers carries its 2.5 uA.
+
+## Span short with low MIM at 1.62 V
+
+With a 6.5 fF unit the array covered 98 fF of baseline at fast_hot with the supply at 1.62 V (bench `cancel_span`), against the 100 fF that calibration must reach plus the integrator's residual offset. The corners pair low MIM capacitance with 1.98 V, which hid the case. The unit is now 7.1 fF and the half unit 3.55 fF, which gives 108 fF there, while the largest step, with high MIM at 1.98 V, is 6.0 fF times 7.1/6.5.
