@@ -29,6 +29,7 @@ build/cosim/rx_controller.so: rtl/rx_controller.sv rtl/rx_controller_cosim.sv
 
 # measurement code and kit checks
 test: all
+	python3 -c 'import numpy, pytest' 2>/dev/null || python3 -m pip install --quiet numpy pytest
 	python3 -m pytest -q tests
 
 # the whole sign-off; only SIGNOFF PASS is signed off

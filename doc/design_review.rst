@@ -89,17 +89,17 @@ Second review
      - Fix
      - Covered by
    * - S1
-     - A chain with only poles scales the line's late mode by about 1.2. A 150 ns zero with its own 15 ns pole ahead of the chopper would scale it by a further 0.55 and bring the loss to about 4 % with the chopper at two cycles.
+     - A chain with only poles scales the line's late mode by about 1.2. A 150 ns zero with its own 15 ns pole ahead of the chopper would scale it by a further 0.55 and bring the loss under 5 %.
      - the settling row could be met
-     - Not built in the first cut. It is the planned second settling attempt (a capacitor across each buffer input resistor), with noise and the cancellation span checked again.
-     - settling bench (open)
+     - Held: the first cut misses by 0.6 % at tt and 1.4 % at slow_cold. A capacitor across the buffer's input resistors needs a feedback factor near 0.01 at high frequency and a gigahertz amplifier, so the zero is planned as a capacitive branch beside Rint with the chopper moved behind it, where it sees the unchopped signal.
+     - settling bench; ``doc/attempts/``
    * - S2
-     - A Tx line that crosses near the pin delivers its charge before the chopper flips, so its touch is integrated with the wrong sign.
+     - A Tx line that crosses near the pins delivers its charge before the chopper flips, so its touch is integrated with the wrong sign.
      - wrong output for near Tx lines
-     - Not built in the first cut: a per-line delay input of 0 to 3 clk cycles set by the host, with a channel run that has Cm at the pin end.
-     - open
+     - Held: with Cm at the pin end the output was -808 % of the far-end output. The controller now takes a chopper delay of 0 to 3 clk cycles (``delay1``, ``delay0``), set by the host for each Tx line, and the cancellation rail still follows the chopper by one cycle. With no delay the near line gives 87 % of the far-end output, so the sign is right and the size is 13 % short.
+     - project row ``near_tx`` (bench ``near_tx``), unmet and listed
    * - S3
-     - With low MIM capacitance and 1.62 V together, the cancellation span can fall below 100 fF, and the weight ratio at 400 kHz may be lower than planned.
+     - With low MIM capacitance and 1.62 V together, the cancellation span falls below 100 fF.
      - calibration at crossed corners
-     - Not built in the first cut: the unit is to be sized from the measured span at both crossed corners, and calibration run there.
-     - open
+     - Held: 98 fF at fast_hot with 1.62 V. The unit is now 7.1 fF, which gives 108 fF there and a largest step near 6.6 fF with high MIM at 1.98 V.
+     - project rows ``cancellation_span`` and ``calibration_crossed`` at slow_cold and fast_hot with the supply at both ends
