@@ -3,7 +3,8 @@ nisrx noise: input-referred noise at the rx electrode, 32-period window (.noise 
 * in states with a defined operating point, weighted by tools/noise_window.py:
 *   ahead   the buffer output with the integrator's input resistors as load (chopped window)
 *   behind  rint and the integrator amplifier, in the offset-sampling state (plain window)
-*   frozen  the error on coff at the end of offset sampling (held for the whole window)
+*   frozen  the charge on coff's amplifier-side node at the end of offset sampling (held for the
+*           whole window): the voltage across coff plus the share of ga's own capacitance
 * the panel's resistors are noiseless, tx is held low and the control lines are static.
 .option sparse itl1=1000 itl6=500
 .include benches/panel.spice
@@ -48,13 +49,19 @@ vchop chop 0 0
 xintegrator vdd 0 vcm vcm out_p out_n vcm vmid ib_int chop int_rst int_os int_cal int_hold rx_integrator
 xcomparator vdd 0 out_p out_n 0 cmp rx_comparator
 
+* frozen error seen from the summing node: v(ga) - v(sa) + (cp/coff) v(ga) per side, with cp the gate,
+* switch and wire capacitance at ga (about 0.35 pF) against coff (5 pF)
+.param cp_over_coff=0.07
+efrozena frozen_a 0 vol='v(xintegrator.ga) - v(xintegrator.sa) + cp_over_coff * v(xintegrator.ga)'
+efrozenb frozen_b 0 vol='v(xintegrator.gb) - v(xintegrator.sb) + cp_over_coff * v(xintegrator.gb)'
+
 .control
 op
 * each noise run leaves a spectrum plot and a totals plot: noise1, noise3, noise5 and noise7 are the spectra
 noise v(buf_a,buf_b) vsiga dec 20 1 1g
 noise v(xintegrator.ya,xintegrator.yb) vsiga dec 20 1 1g
 noise v(out_p,out_n) vsiga dec 20 1 1g
-noise v(xintegrator.ga,xintegrator.gb) vsiga dec 20 1 1g
+noise v(frozen_a,frozen_b) vsiga dec 20 1 1g
 setplot noise1
 wrdata ahead.txt onoise_spectrum
 setplot noise5

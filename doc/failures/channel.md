@@ -19,3 +19,7 @@ A `meas` result belongs to the plot of its transient, and the next `tran` makes 
 ## Noise gain below the band
 
 The first noise estimate referred the output to the electrode with the chain's gain at 10 to 100 Hz, where the 1 MOhm pin bias against the line's 1 nF takes most of the signal, and came out five times too high. The gain is now read between 10 and 100 kHz, where the chain differentiates.
+
+## Frozen noise read on one plate
+
+The noise bench first took the error frozen at the end of offset sampling as the noise of the amplifier-side plates of COFF against ground, which gave 49 uV at the electrode. Above a few MHz the summing node follows that plate through its switch, so most of that noise is common to both plates and leaves no charge on COFF. The bench now takes the voltage across COFF plus the share of the amplifier-side node's own capacitance (0.07 of COFF), which is the charge that stays on the isolated node. The frozen part is 11.7 uV at 27 C.

@@ -15,3 +15,7 @@ For a constant input the summing node lags by the output slope divided by the un
 ## Load margin at fast_hot
 
 The first-stage loads at 2/2 µm ran at a saturation voltage of 0.39 V and kept only 39 mV of margin at fast_hot. At 4/2 µm the worst margin is 127 mV.
+
+## Frozen noise read on one plate of COFF
+
+The noise bench took the frozen error as the noise of v(ga, gb), which gave 0.29 mV rms and looked like the amplifier's noise bandwidth. Most of that noise is common to both plates of COFF, because the 20 kΩ switch lets sa follow ga above a few MHz, and it changes no charge on COFF. The error that stays for the window is the voltage across COFF, v(ga) − v(sa) per side, which is 63 µV rms differential at tt and refers to 10.4 µV at the electrode. A switched 3.5 pF Miller capacitor with a strong sa switch, with and without a switched 5 pF load on ga, lowered v(ga, gb) to 0.15 to 0.18 mV but raised the noise across COFF to 85 to 95 µV, so the circuit was left unchanged.
