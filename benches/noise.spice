@@ -1,7 +1,7 @@
 nisrx noise: input-referred noise at the rx electrode, 32-period window (.noise estimate)
 * ngspice has no periodic noise analysis, so the clocked channel is estimated from three .noise runs
 * in states with a defined operating point, weighted by tools/noise_window.py:
-*   ahead   the buffer output with the integrator's input resistors as load (chopped window)
+*   ahead   the current into the integrator's input network, times rint (chopped window)
 *   behind  rint and the integrator amplifier, in the offset-sampling state (plain window)
 *   frozen  the charge on coff's amplifier-side node at the end of offset sampling (held for the
 *           whole window): the voltage across coff plus the share of ga's own capacitance
@@ -36,9 +36,18 @@ xcanb vdd 0 rx_b 0 0 0 0 0 0 0 ib_canb rx_cancel
 xfrontend vdd 0 rx_a rx_b ca_a ca_b vcm ib_ca rx_frontend
 xbuffer vdd 0 ca_a ca_b buf_a buf_b vcm ib_buf rx_buffer
 
-* integrating load for the ahead run: rint into the summing node, which sits at vcm
-xloada buf_a vcm 0 sky130_fd_pr__res_high_po w=0.35 l=410
-xloadb buf_b vcm 0 sky130_fd_pr__res_high_po w=0.35 l=410
+* integrating load for the ahead run: the integrator's input network into a virtual ground at vcm,
+* rint with the lead branch beside it (as sized in rx_integrator), read as current times rint
+xrinta buf_a ia 0 sky130_fd_pr__res_high_po w=0.35 l=410
+xrleada buf_a la 0 sky130_fd_pr__res_high_po w=0.35 l=599
+xcleada la ia sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+vprobea ia vcm 0
+hloada current_a 0 vprobea 410k
+xrintb buf_b ib 0 sky130_fd_pr__res_high_po w=0.35 l=410
+xrleadb buf_b lb 0 sky130_fd_pr__res_high_po w=0.35 l=599
+xcleadb lb ib sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+vprobeb ib vcm 0
+hloadb current_b 0 vprobeb 410k
 
 * integrator in offset sampling, its inputs at vcm
 vrst int_rst 0 {vdd}
@@ -58,7 +67,7 @@ efrozenb frozen_b 0 vol='v(xintegrator.gb) - v(xintegrator.sb) + cp_over_coff * 
 .control
 op
 * each noise run leaves a spectrum plot and a totals plot: noise1, noise3, noise5 and noise7 are the spectra
-noise v(buf_a,buf_b) vsiga dec 20 1 1g
+noise v(current_a,current_b) vsiga dec 20 1 1g
 noise v(xintegrator.ya,xintegrator.yb) vsiga dec 20 1 1g
 noise v(out_p,out_n) vsiga dec 20 1 1g
 noise v(frozen_a,frozen_b) vsiga dec 20 1 1g
@@ -70,7 +79,7 @@ wrdata behind.txt behind
 setplot noise7
 wrdata frozen.txt onoise_spectrum
 ac dec 10 10 1g
-let gain = mag(v(buf_a) - v(buf_b))
+let gain = mag(v(current_a) - v(current_b))
 wrdata gain.txt gain
 .endc
 .end

@@ -120,9 +120,9 @@ C {devices/lab_pin.sym} 840 570 0 0 {name=l77 lab=vdd}
 C {devices/lab_pin.sym} 800 600 0 0 {name=l78 lab=hold_b}
 C {devices/lab_pin.sym} 840 630 0 0 {name=l79 lab=hold_t}
 C {devices/lab_pin.sym} 840 600 0 0 {name=l80 lab=vdd}
-T {demodulation chopper} 300 740 0 0 0.3 0.3 {}
+T {demodulation chopper, between the two virtual grounds} 300 740 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 800 0 0 {name=Mnch1 W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 770 0 0 {name=l81 lab=in_a}
+C {devices/lab_pin.sym} 320 770 0 0 {name=l81 lab=sa}
 C {devices/lab_pin.sym} 280 800 0 0 {name=l82 lab=chop_b}
 C {devices/lab_pin.sym} 320 830 0 0 {name=l83 lab=xa}
 C {devices/lab_pin.sym} 320 800 0 0 {name=l84 lab=vss}
@@ -130,37 +130,37 @@ T {2 um: small beside Rint/8} 360 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 820 800 0 0 {name=Mpch1 W=2 L=0.35 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 840 770 0 0 {name=l85 lab=xa}
 C {devices/lab_pin.sym} 800 800 0 0 {name=l86 lab=chop_t}
-C {devices/lab_pin.sym} 840 830 0 0 {name=l87 lab=in_a}
+C {devices/lab_pin.sym} 840 830 0 0 {name=l87 lab=sa}
 C {devices/lab_pin.sym} 840 800 0 0 {name=l88 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1340 800 0 0 {name=Mnch2 W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1360 770 0 0 {name=l89 lab=in_b}
+C {devices/lab_pin.sym} 1360 770 0 0 {name=l89 lab=sb}
 C {devices/lab_pin.sym} 1320 800 0 0 {name=l90 lab=chop_b}
 C {devices/lab_pin.sym} 1360 830 0 0 {name=l91 lab=xb}
 C {devices/lab_pin.sym} 1360 800 0 0 {name=l92 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1860 800 0 0 {name=Mpch2 W=2 L=0.35 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1880 770 0 0 {name=l93 lab=xb}
 C {devices/lab_pin.sym} 1840 800 0 0 {name=l94 lab=chop_t}
-C {devices/lab_pin.sym} 1880 830 0 0 {name=l95 lab=in_b}
+C {devices/lab_pin.sym} 1880 830 0 0 {name=l95 lab=sb}
 C {devices/lab_pin.sym} 1880 800 0 0 {name=l96 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2380 800 0 0 {name=Mnch3 W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2400 770 0 0 {name=l97 lab=in_a}
+C {devices/lab_pin.sym} 2400 770 0 0 {name=l97 lab=xa}
 C {devices/lab_pin.sym} 2360 800 0 0 {name=l98 lab=chop_t}
-C {devices/lab_pin.sym} 2400 830 0 0 {name=l99 lab=xb}
+C {devices/lab_pin.sym} 2400 830 0 0 {name=l99 lab=sb}
 C {devices/lab_pin.sym} 2400 800 0 0 {name=l100 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 800 0 0 {name=Mpch3 W=2 L=0.35 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2920 770 0 0 {name=l101 lab=xb}
+C {devices/lab_pin.sym} 2920 770 0 0 {name=l101 lab=sb}
 C {devices/lab_pin.sym} 2880 800 0 0 {name=l102 lab=chop_b}
-C {devices/lab_pin.sym} 2920 830 0 0 {name=l103 lab=in_a}
+C {devices/lab_pin.sym} 2920 830 0 0 {name=l103 lab=xa}
 C {devices/lab_pin.sym} 2920 800 0 0 {name=l104 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1000 0 0 {name=Mnch4 W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 970 0 0 {name=l105 lab=in_b}
+C {devices/lab_pin.sym} 320 970 0 0 {name=l105 lab=xb}
 C {devices/lab_pin.sym} 280 1000 0 0 {name=l106 lab=chop_t}
-C {devices/lab_pin.sym} 320 1030 0 0 {name=l107 lab=xa}
+C {devices/lab_pin.sym} 320 1030 0 0 {name=l107 lab=sa}
 C {devices/lab_pin.sym} 320 1000 0 0 {name=l108 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 820 1000 0 0 {name=Mpch4 W=2 L=0.35 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 840 970 0 0 {name=l109 lab=xa}
+C {devices/lab_pin.sym} 840 970 0 0 {name=l109 lab=sa}
 C {devices/lab_pin.sym} 800 1000 0 0 {name=l110 lab=chop_b}
-C {devices/lab_pin.sym} 840 1030 0 0 {name=l111 lab=in_b}
+C {devices/lab_pin.sym} 840 1030 0 0 {name=l111 lab=xb}
 C {devices/lab_pin.sym} 840 1000 0 0 {name=l112 lab=vdd}
 T {input path open unless integrating} 300 1140 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1200 0 0 {name=Mnd1 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -205,7 +205,7 @@ C {devices/lab_pin.sym} 800 1400 0 0 {name=l142 lab=run_b}
 C {devices/lab_pin.sym} 840 1430 0 0 {name=l143 lab=run_t}
 C {devices/lab_pin.sym} 840 1400 0 0 {name=l144 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1340 1400 0 0 {name=Mnina W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1360 1370 0 0 {name=l145 lab=xa}
+C {devices/lab_pin.sym} 1360 1370 0 0 {name=l145 lab=in_a}
 C {devices/lab_pin.sym} 1320 1400 0 0 {name=l146 lab=run_t}
 C {devices/lab_pin.sym} 1360 1430 0 0 {name=l147 lab=ya}
 C {devices/lab_pin.sym} 1360 1400 0 0 {name=l148 lab=vss}
@@ -213,17 +213,17 @@ T {open in reset and offset sampling too, so no signal is stored on Coff} 1400 1
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1860 1400 0 0 {name=Mpina W=2 L=0.35 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1880 1370 0 0 {name=l149 lab=ya}
 C {devices/lab_pin.sym} 1840 1400 0 0 {name=l150 lab=run_b}
-C {devices/lab_pin.sym} 1880 1430 0 0 {name=l151 lab=xa}
+C {devices/lab_pin.sym} 1880 1430 0 0 {name=l151 lab=in_a}
 C {devices/lab_pin.sym} 1880 1400 0 0 {name=l152 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2380 1400 0 0 {name=Mninb W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2400 1370 0 0 {name=l153 lab=xb}
+C {devices/lab_pin.sym} 2400 1370 0 0 {name=l153 lab=in_b}
 C {devices/lab_pin.sym} 2360 1400 0 0 {name=l154 lab=run_t}
 C {devices/lab_pin.sym} 2400 1430 0 0 {name=l155 lab=yb}
 C {devices/lab_pin.sym} 2400 1400 0 0 {name=l156 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 1400 0 0 {name=Mpinb W=2 L=0.35 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2920 1370 0 0 {name=l157 lab=yb}
 C {devices/lab_pin.sym} 2880 1400 0 0 {name=l158 lab=run_b}
-C {devices/lab_pin.sym} 2920 1430 0 0 {name=l159 lab=xb}
+C {devices/lab_pin.sym} 2920 1430 0 0 {name=l159 lab=in_b}
 C {devices/lab_pin.sym} 2920 1400 0 0 {name=l160 lab=vdd}
 T {input resistor a, eight 51.25 k units} 300 1540 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 300 1600 0 0 {name=Ria1 W=0.35 L=50.54 model=res_high_po spiceprefix=X mult=1}
@@ -257,7 +257,7 @@ C {devices/lab_pin.sym} 300 1830 0 0 {name=l180 lab=ra7}
 C {devices/lab_pin.sym} 280 1800 0 0 {name=l181 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 820 1800 0 0 {name=Ria8 W=0.35 L=50.54 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 820 1770 0 0 {name=l182 lab=ra7}
-C {devices/lab_pin.sym} 820 1830 0 0 {name=l183 lab=sa}
+C {devices/lab_pin.sym} 820 1830 0 0 {name=l183 lab=xa}
 C {devices/lab_pin.sym} 800 1800 0 0 {name=l184 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1340 1800 0 0 {name=Mncala W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1360 1770 0 0 {name=l185 lab=ya}
@@ -302,7 +302,7 @@ C {devices/lab_pin.sym} 300 2230 0 0 {name=l212 lab=rb7}
 C {devices/lab_pin.sym} 280 2200 0 0 {name=l213 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 820 2200 0 0 {name=Rib8 W=0.35 L=50.54 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 820 2170 0 0 {name=l214 lab=rb7}
-C {devices/lab_pin.sym} 820 2230 0 0 {name=l215 lab=sb}
+C {devices/lab_pin.sym} 820 2230 0 0 {name=l215 lab=xb}
 C {devices/lab_pin.sym} 800 2200 0 0 {name=l216 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1340 2200 0 0 {name=Mncalb W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1360 2170 0 0 {name=l217 lab=yb}
@@ -554,3 +554,21 @@ C {devices/lab_pin.sym} 2380 4630 0 0 {name=l386 lab=vss}
 C {devices/capa.sym} 2900 4600 0 0 {name=cw6 m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 2900 4570 0 0 {name=l387 lab=out_n}
 C {devices/lab_pin.sym} 2900 4630 0 0 {name=l388 lab=vss}
+T {zero ahead of the chopper} 300 4740 0 0 0.3 0.3 {}
+T {moves charge of the panel's 316 ns tail ahead of the next chopper edge. a larger Cla lowers the settling error further but samples the buffer's noise at every edge} 300 4700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 4800 0 0 {name=Rla W=0.35 L=599 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 300 4770 0 0 {name=l389 lab=ya}
+C {devices/lab_pin.sym} 300 4830 0 0 {name=l390 lab=la}
+C {devices/lab_pin.sym} 280 4800 0 0 {name=l391 lab=vss}
+T {600 k: pole at 60 ns with Cla} 360 4780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 820 4800 0 0 {name=Rlb W=0.35 L=599 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 820 4770 0 0 {name=l392 lab=yb}
+C {devices/lab_pin.sym} 820 4830 0 0 {name=l393 lab=lb}
+C {devices/lab_pin.sym} 800 4800 0 0 {name=l394 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 4800 0 0 {name=Cla model=cap_mim_m3_1 W=6.9 L=6.9 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1340 4770 0 0 {name=l395 lab=la}
+C {devices/lab_pin.sym} 1340 4830 0 0 {name=l396 lab=xa}
+T {0.1 pF: zero at 100 ns with Rint, bottom plate on the virtual ground} 1400 4780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1860 4800 0 0 {name=Clb model=cap_mim_m3_1 W=6.9 L=6.9 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1860 4770 0 0 {name=l397 lab=lb}
+C {devices/lab_pin.sym} 1860 4830 0 0 {name=l398 lab=xb}

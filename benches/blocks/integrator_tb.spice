@@ -18,9 +18,14 @@ irref 0 rref 1u
 xcref cref 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1
 vcref cref 0 dc 0 ac 1
 
-* demodulated input is +vsig: the input square wave flips with chop
-vina in_a vcm pulse({vsig/2} {-vsig/2} {tint+thalf} 2n 2n {thalf-2n} {2*thalf})
-vinb in_b vcm pulse({-vsig/2} {vsig/2} {tint+thalf} 2n 2n {thalf-2n} {2*thalf})
+* demodulated input is +vsig, one trapezoid per chopper phase. it returns to vcm well before
+* each edge, because the zero branch would put the charge of a step at an edge into either phase.
+.param gap=300n ramp=50n
+.param width={thalf-2*gap-2*ramp}
+vina1 in_a na pulse(0 {vsig/2*thalf/(width+ramp)} {tint+gap} {ramp} {ramp} {width} {2*thalf})
+vina2 na vcm pulse(0 {-vsig/2*thalf/(width+ramp)} {tint+thalf+gap} {ramp} {ramp} {width} {2*thalf})
+vinb1 in_b nb pulse(0 {-vsig/2*thalf/(width+ramp)} {tint+gap} {ramp} {ramp} {width} {2*thalf})
+vinb2 nb vcm pulse(0 {vsig/2*thalf/(width+ramp)} {tint+thalf+gap} {ramp} {ramp} {width} {2*thalf})
 
 * controller: rst and os together for one Tx period, os drops one clk cycle first
 vrst rst 0 pulse({vdd} 0 {tint} 2n 2n 1 2)

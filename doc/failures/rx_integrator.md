@@ -19,3 +19,15 @@ The first-stage loads at 2/2 µm ran at a saturation voltage of 0.39 V and kept 
 ## Frozen noise read on one plate of COFF
 
 The noise bench took the frozen error as the noise of v(ga, gb), which gave 0.29 mV rms and looked like the amplifier's noise bandwidth. Most of that noise is common to both plates of COFF, because the 20 kΩ switch lets sa follow ga above a few MHz, and it changes no charge on COFF. The error that stays for the window is the voltage across COFF, v(ga) − v(sa) per side, which is 63 µV rms differential at tt and refers to 10.4 µV at the electrode. A switched 3.5 pF Miller capacitor with a strong sa switch, with and without a switched 5 pF load on ga, lowered v(ga, gb) to 0.15 to 0.18 mV but raised the noise across COFF to 85 to 95 µV, so the circuit was left unchanged.
+
+## Panel tail counted in the wrong chopper phase
+
+The settling row missed (5.62 % at tt and 6.37 % at slow_cold), because the panel line's first mode, with a time constant of about 316 ns, was still decaying at the next chopper edge. The chopper now sits behind Rint and steers the current into one summing node or the other, and a branch of Cla in series with Rla, in parallel with Rint and ahead of the chopper, gives a zero at (Rint + Rla) Cla and a pole at Rla Cla. With 0.1 pF and 600 kΩ (zero at 101 ns, pole at 60 ns) the error is 2.16 % at tt, 2.66 % at slow_cold and 1.44 % at fast_hot, against 3.37 %, 4.32 % and 2.32 % without the branch and with the other leaves as they stood. The charge at 100 kHz falls by 0.16 %, because the branch also moves forward the part of the pulse that arrives before the delayed chopper edge.
+
+## Zero branch sized for settling alone
+
+The first branch, 0.33 pF with 45 kΩ (zero at 150 ns, pole at 15 ns), brought the settling error down to 0.14 % at tt, 0.17 % at slow_cold and 0.36 % at fast_hot. It also raised the input-referred noise to about 25.6 µV at 27 °C, because the buffer's output noise is flat up to about 10 MHz and the branch samples it onto the summing nodes at every chopper edge. The capacitor was cut to 0.1 pF and the pole moved to 60 ns, which adds about 1 µV. Note that the noise bench loads the buffer with plain resistors in its ahead run, so these figures come from its ahead spectrum weighted by the branch's transfer.
+
+## Input steps at the chopper edges in the block bench
+
+The block bench drove a square wave that flipped exactly at each chopper edge. With a capacitor ahead of the chopper, the charge of a step that coincides with an edge lands in either phase, so the input is now one trapezoid per phase that returns to vcm 300 ns before each edge. A 100 ns gap was too short for the 60 ns pole, which still carried charge across the edge and read the gain 1.1 % high.
