@@ -260,3 +260,77 @@ C {devices/lab_pin.sym} 1340 2430 0 0 {name=l164 lab=vss}
 C {devices/capa.sym} 1860 2400 0 0 {name=cw4 m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1860 2370 0 0 {name=l165 lab=out_b}
 C {devices/lab_pin.sym} 1860 2430 0 0 {name=l166 lab=vss}
+T {offset servo} 300 2540 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 300 2600 0 0 {name=Rxa W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 300 2570 0 0 {name=l167 lab=out_a}
+C {devices/lab_pin.sym} 300 2630 0 0 {name=l168 lab=sna}
+C {devices/lab_pin.sym} 280 2600 0 0 {name=l169 lab=vss}
+T {200 k: keeps the sense gates off the output} 360 2580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 820 2600 0 0 {name=Rxb W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 820 2570 0 0 {name=l170 lab=out_b}
+C {devices/lab_pin.sym} 820 2630 0 0 {name=l171 lab=snb}
+C {devices/lab_pin.sym} 800 2600 0 0 {name=l172 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1340 2600 0 0 {name=Mst W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1360 2570 0 0 {name=l173 lab=vdd}
+C {devices/lab_pin.sym} 1320 2600 0 0 {name=l174 lab=bp}
+C {devices/lab_pin.sym} 1360 2630 0 0 {name=l175 lab=stail}
+C {devices/lab_pin.sym} 1360 2600 0 0 {name=l176 lab=vdd}
+T {0.42/20: 50 nA from bp, sets the servo gm} 1400 2580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 2800 0 0 {name=Ms1a W=20 L=16 nf=2 mult=1 ad=5.8 as=5.8 pd=41.16 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 320 2770 0 0 {name=l177 lab=stail}
+C {devices/lab_pin.sym} 280 2800 0 0 {name=l178 lab=sna}
+C {devices/lab_pin.sym} 320 2830 0 0 {name=l179 lab=nm}
+C {devices/lab_pin.sym} 320 2800 0 0 {name=l180 lab=stail}
+T {20/16: sets the output offset} 360 2780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 820 2800 0 0 {name=Ms1b W=20 L=16 nf=2 mult=1 ad=5.8 as=5.8 pd=41.16 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 840 2770 0 0 {name=l181 lab=stail}
+C {devices/lab_pin.sym} 800 2800 0 0 {name=l182 lab=snb}
+C {devices/lab_pin.sym} 840 2830 0 0 {name=l183 lab=vc}
+C {devices/lab_pin.sym} 840 2800 0 0 {name=l184 lab=stail}
+T {matched to Ms1a} 880 2780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1340 2800 0 0 {name=Mn1 W=3 L=20 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1360 2770 0 0 {name=l185 lab=nm}
+C {devices/lab_pin.sym} 1320 2800 0 0 {name=l186 lab=nm}
+C {devices/lab_pin.sym} 1360 2830 0 0 {name=l187 lab=vss}
+C {devices/lab_pin.sym} 1360 2800 0 0 {name=l188 lab=vss}
+T {3/20: lifts vc and nr for the headroom of Mj1, Mj2} 1400 2780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1860 2800 0 0 {name=Mn2 W=3 L=20 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1880 2770 0 0 {name=l189 lab=vc}
+C {devices/lab_pin.sym} 1840 2800 0 0 {name=l190 lab=nm}
+C {devices/lab_pin.sym} 1880 2830 0 0 {name=l191 lab=vss}
+C {devices/lab_pin.sym} 1880 2800 0 0 {name=l192 lab=vss}
+T {matched to Mn1} 1920 2780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 3000 0 0 {name=Cint model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 2970 0 0 {name=l193 lab=vc}
+C {devices/lab_pin.sym} 300 3030 0 0 {name=l194 lab=vss}
+T {10 pF: servo corner near 4 kHz} 360 2980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 820 3000 0 0 {name=Mjt W=0.42 L=2.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 840 2970 0 0 {name=l195 lab=vdd}
+C {devices/lab_pin.sym} 800 3000 0 0 {name=l196 lab=bp}
+C {devices/lab_pin.sym} 840 3030 0 0 {name=l197 lab=jtail}
+C {devices/lab_pin.sym} 840 3000 0 0 {name=l198 lab=vdd}
+T {0.4 uA: 160 mV of correction range} 880 2980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1340 3000 0 0 {name=Mj1 W=0.84 L=4 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1360 2970 0 0 {name=l199 lab=jtail}
+C {devices/lab_pin.sym} 1320 3000 0 0 {name=l200 lab=vc}
+C {devices/lab_pin.sym} 1360 3030 0 0 {name=l201 lab=sum_b}
+C {devices/lab_pin.sym} 1360 3000 0 0 {name=l202 lab=jtail}
+T {0.84/4: drives the summing node, which carries no signal} 1400 2980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1860 3000 0 0 {name=Mj2 W=0.84 L=4 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1880 2970 0 0 {name=l203 lab=jtail}
+C {devices/lab_pin.sym} 1840 3000 0 0 {name=l204 lab=nr}
+C {devices/lab_pin.sym} 1880 3030 0 0 {name=l205 lab=sum_a}
+C {devices/lab_pin.sym} 1880 3000 0 0 {name=l206 lab=jtail}
+T {matched to Mj1} 1920 2980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 3200 0 0 {name=Mrt W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 320 3170 0 0 {name=l207 lab=vdd}
+C {devices/lab_pin.sym} 280 3200 0 0 {name=l208 lab=bp}
+C {devices/lab_pin.sym} 320 3230 0 0 {name=l209 lab=nr}
+C {devices/lab_pin.sym} 320 3200 0 0 {name=l210 lab=vdd}
+T {same as Mst} 360 3180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 820 3200 0 0 {name=Mn3 W=6 L=20 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 840 3170 0 0 {name=l211 lab=nr}
+C {devices/lab_pin.sym} 800 3200 0 0 {name=l212 lab=nr}
+C {devices/lab_pin.sym} 840 3230 0 0 {name=l213 lab=vss}
+C {devices/lab_pin.sym} 840 3200 0 0 {name=l214 lab=vss}
+T {replica of Mn1 at twice its current: quiet reference for Mj2} 880 3180 0 0 0.2 0.2 {}

@@ -18,7 +18,7 @@ cla out_a 0 200f
 clb out_b 0 200f
 
 .control
-save out_a out_b in_a in_b vdd#branch
+save out_a out_b in_a in_b vdd#branch x1.vc x1.nr
 
 * operating point and saturation margin
 op
@@ -26,14 +26,14 @@ let idd_ua = -i(vdd)*1e6
 let out_offset_mv = (v(out_a)-v(out_b))*1e3
 let input_offset_mv = out_offset_mv/11
 let margin_mv = 1e4
-foreach dev mt m1a m1b m5a m5b m6 m7a m7b
+foreach dev mt m1a m1b m5a m5b m6 m7a m7b mst ms1a ms1b mjt mj1 mj2 mrt
   let m = (@m.x1.x{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.x1.x{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat])*1e3
   if m < margin_mv
     let margin_mv = m
     set worst = $dev
   end
 end
-foreach dev m3a m3b m4a m4b mb1
+foreach dev m3a m3b m4a m4b mb1 mn1 mn2 mn3
   let m = (@m.x1.x{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.x1.x{$dev}.msky130_fd_pr__nfet_01v8[vdsat])*1e3
   if m < margin_mv
     let margin_mv = m
@@ -45,6 +45,8 @@ echo "out_offset_mv = $&out_offset_mv"
 echo "input_offset_mv = $&input_offset_mv"
 echo "margin_mv = $&margin_mv"
 echo "worst device: $worst"
+let servo_vc_mv = (v(x1.vc)-v(x1.nr))*1e3
+echo "servo_vc_mv = $&servo_vc_mv"
 
 * differential and common-mode ac, then the step, into each load
 foreach rl 410k 51k
@@ -55,24 +57,32 @@ foreach rl 410k 51k
   alter vcm_leaf ac = 0
   ac dec 40 1k 1g
   let hmag = mag(v(out_a)-v(out_b))
-  let gain = hmag[0]
+  * gain and loop gain are read at the tx frequency, because the offset servo removes the low end
+  let gain = 0
+  meas ac gain find hmag at=400k
   let g3 = gain/sqrt(2)
   let hid = -10/(1+j(2*pi*frequency*400k*13f))
   let tl = (v(out_a)-v(out_b))/(hid-(v(out_a)-v(out_b)))
   let tmag = mag(tl)
-  let tph = 180/pi*cph(tl)
+  let tph = 180/pi*ph(tl)
   let bw = 0
   let fc = 0
   let tpc = 0
+  let hp = 0
+  meas ac hp when hmag=g3 rise=1
   meas ac bw when hmag=g3 fall=1
   meas ac fc when tmag=1 fall=1
   meas ac tpc find tph at=fc
   let bw_mhz = bw/1e6
   let dm_pm_deg = 180 + tpc
-  let lg_db = 20*log10(mag(tl[0]))
+  let lg = 0
+  meas ac lg find tmag at=400k
+  let lg_db = 20*log10(lg)
+  let servo_khz = hp/1e3
   echo "gain_$rl = $&gain"
   echo "loop_gain_db_$rl = $&lg_db"
   echo "bw_mhz_$rl = $&bw_mhz"
+  echo "servo_khz_$rl = $&servo_khz"
   echo "dm_pm_deg_$rl = $&dm_pm_deg"
 
   alter vina ac = 0
