@@ -23,3 +23,7 @@ The first noise estimate referred the output to the electrode with the chain's g
 ## Frozen noise read on one plate
 
 The noise bench first took the error frozen at the end of offset sampling as the noise of the amplifier-side plates of COFF against ground, which gave 49 uV at the electrode. Above a few MHz the summing node follows that plate through its switch, so most of that noise is common to both plates and leaves no charge on COFF. The bench now takes the voltage across COFF plus the share of the amplifier-side node's own capacitance (0.07 of COFF), which is the charge that stays on the isolated node. The frozen part is 11.7 uV at 27 C.
+
+## Controller lines lost after a simulator reset
+
+In decks that run several transients, the integrator started some runs without its reset and offset sampling, so the first calibration step began near clipping. The d_cosim shim keeps the last value it sent for each output in a static table that outlives `reset`, and sends an output only when it differs from that value, while the event nodes start every run low. A line that reset high and had ended the previous run high (`int_rst`, `int_os`, `int_hold`) therefore stayed low until it next changed. The wrapper now sends those three lines inverted, so every output is low in reset, and the netlist inverts them back with XSPICE inverters.
