@@ -36,6 +36,10 @@ make check     # unit tests, then the whole sign-off: signoff run signoff/nisrx.
 
 `make channel` prints `out_mv`, the output for a 300 fF touch over 32 periods. `make check` is the command that CI runs (`.ci/run`), and it ends with the sign-off's verdict.
 
+## Power-up
+
+Hold `rst_n` low for at least 200 us after the supply and `iref` are up. The buffer's offset servo has a time constant near 40 us and must settle before the power-up calibration starts, which it does two Tx periods after `rst_n` rises. The testbenches start from a settled operating point, so they do not show this wait.
+
 ## Tools
 
 The project needs these on the machine:
