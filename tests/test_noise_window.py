@@ -81,24 +81,18 @@ def test_low_frequency_gain_needs_the_band():
         nw.low_frequency_gain(freq, 2 * math.pi * freq * 8e-6)
 
 
-def test_input_referred_known_answer():
-    # white ahead-of-chopper noise only: sqrt(S N T / 2) / (2 N K)
-    f_tx, periods, k, density = 400e3, 32, 8e-7, 1e-14
-    flat = (np.array([1e3, 100e6]), np.full(2, math.sqrt(density)))
-    silent = (np.array([1e3, 100e6]), np.full(2, 1e-30))
-    total, parts = nw.input_referred(flat, silent, silent, k, f_tx, periods)
-    expected = math.sqrt(density * periods / f_tx / 2) / (2 * periods * k)
-    assert total == pytest.approx(expected, rel=0.02)
-    assert parts["behind"] < 1e-6 * total
-
-
-def test_behind_noise_takes_the_plain_window():
+@pytest.mark.parametrize("part", ["ahead", "behind"])
+def test_white_noise_known_answer(part):
+    # white noise alone in one part: sqrt(S N T / 2) / (2 N K), for the chopped and the plain window
     f_tx, periods, k, density = 400e3, 32, 8e-7, 1e-14
     flat = (np.array([1.0, 100e6]), np.full(2, math.sqrt(density)))
     silent = (np.array([1.0, 100e6]), np.full(2, 1e-30))
-    _, parts = nw.input_referred(silent, flat, silent, k, f_tx, periods)
+    spectra = {"ahead": silent, "behind": silent, "frozen": silent, part: flat}
+    total, parts = nw.input_referred(spectra["ahead"], spectra["behind"], spectra["frozen"],
+                                     k, f_tx, periods)
     expected = math.sqrt(density * periods / f_tx / 2) / (2 * periods * k)
-    assert parts["behind"] == pytest.approx(expected, rel=0.02)
+    assert parts[part] == pytest.approx(expected, rel=0.02)
+    assert total == pytest.approx(expected, rel=0.02)
 
 
 def test_frozen_error_refers_by_half_period_over_gain():
