@@ -572,3 +572,42 @@ T {0.1 pF: zero at 100 ns with Rint, bottom plate on the virtual ground} 1400 47
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1860 4800 0 0 {name=Clb model=cap_mim_m3_1 W=6.9 L=6.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1860 4770 0 0 {name=l397 lab=lb}
 C {devices/lab_pin.sym} 1860 4830 0 0 {name=l398 lab=xb}
+T {lead branch for calibration} 300 4940 0 0 0.3 0.3 {}
+T {switched in with cal so that the input admittance stays eight times the normal one, lead included. without it the lead nearly vanishes beside Rint/8 and calibration weights the slow baseline charge against the fast cancellation pulse differently from a frame} 300 4900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 5000 0 0 {name=Rlca W=0.35 L=84.2 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 300 4970 0 0 {name=l399 lab=ya}
+C {devices/lab_pin.sym} 300 5030 0 0 {name=l400 lab=lca}
+C {devices/lab_pin.sym} 280 5000 0 0 {name=l401 lab=vss}
+T {84.9 k: with the switch, Rla/7} 360 4980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 820 5000 0 0 {name=Rlcb W=0.35 L=84.2 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 820 4970 0 0 {name=l402 lab=yb}
+C {devices/lab_pin.sym} 820 5030 0 0 {name=l403 lab=lcb}
+C {devices/lab_pin.sym} 800 5000 0 0 {name=l404 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 5000 0 0 {name=Clca model=cap_mim_m3_1 W=18.5 L=18.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1340 4970 0 0 {name=l405 lab=lca}
+C {devices/lab_pin.sym} 1340 5030 0 0 {name=l406 lab=mca}
+T {0.7 pF: seven times Cla} 1400 4980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1860 5000 0 0 {name=Clcb model=cap_mim_m3_1 W=18.5 L=18.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1860 4970 0 0 {name=l407 lab=lcb}
+C {devices/lab_pin.sym} 1860 5030 0 0 {name=l408 lab=mcb}
+C {sky130_fd_pr/nfet_01v8.sym} 2380 5000 0 0 {name=Mnlca W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2400 4970 0 0 {name=l409 lab=mca}
+C {devices/lab_pin.sym} 2360 5000 0 0 {name=l410 lab=cal_t}
+C {devices/lab_pin.sym} 2400 5030 0 0 {name=l411 lab=xa}
+C {devices/lab_pin.sym} 2400 5000 0 0 {name=l412 lab=vss}
+T {on the virtual-ground side, so the open branch leaves only a junction on xa} 2440 4980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 5000 0 0 {name=Mplca W=2 L=0.35 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2920 4970 0 0 {name=l413 lab=xa}
+C {devices/lab_pin.sym} 2880 5000 0 0 {name=l414 lab=cal_b}
+C {devices/lab_pin.sym} 2920 5030 0 0 {name=l415 lab=mca}
+C {devices/lab_pin.sym} 2920 5000 0 0 {name=l416 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 300 5200 0 0 {name=Mnlcb W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 5170 0 0 {name=l417 lab=mcb}
+C {devices/lab_pin.sym} 280 5200 0 0 {name=l418 lab=cal_t}
+C {devices/lab_pin.sym} 320 5230 0 0 {name=l419 lab=xb}
+C {devices/lab_pin.sym} 320 5200 0 0 {name=l420 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 820 5200 0 0 {name=Mplcb W=2 L=0.35 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 840 5170 0 0 {name=l421 lab=xb}
+C {devices/lab_pin.sym} 800 5200 0 0 {name=l422 lab=cal_b}
+C {devices/lab_pin.sym} 840 5230 0 0 {name=l423 lab=mcb}
+C {devices/lab_pin.sym} 840 5200 0 0 {name=l424 lab=vdd}

@@ -4,6 +4,7 @@ rx_integrator block bench: one frame of offset sampling, chopped integration and
 .param thalf=1.25u
 .param vsig=10m
 .param calon=0
+.param late=0
 
 x1 vdd 0 in_a in_b out_p out_n vcm vmid ib chop rst os cal hold rx_integrator
 
@@ -22,10 +23,16 @@ vcref cref 0 dc 0 ac 1
 * each edge, because the zero branch would put the charge of a step at an edge into either phase.
 .param gap=300n ramp=50n
 .param width={thalf-2*gap-2*ramp}
-vina1 in_a na pulse(0 {vsig/2*thalf/(width+ramp)} {tint+gap} {ramp} {ramp} {width} {2*thalf})
-vina2 na vcm pulse(0 {-vsig/2*thalf/(width+ramp)} {tint+thalf+gap} {ramp} {ramp} {width} {2*thalf})
-vinb1 in_b nb pulse(0 {-vsig/2*thalf/(width+ramp)} {tint+gap} {ramp} {ramp} {width} {2*thalf})
-vinb2 nb vcm pulse(0 {vsig/2*thalf/(width+ramp)} {tint+thalf+gap} {ramp} {ramp} {width} {2*thalf})
+vina1 in_a na pulse(0 {(1-late)*vsig/2*thalf/(width+ramp)} {tint+gap} {ramp} {ramp} {width} {2*thalf})
+vina2 na ma pulse(0 {-(1-late)*vsig/2*thalf/(width+ramp)} {tint+thalf+gap} {ramp} {ramp} {width} {2*thalf})
+vinb1 in_b nb pulse(0 {-(1-late)*vsig/2*thalf/(width+ramp)} {tint+gap} {ramp} {ramp} {width} {2*thalf})
+vinb2 nb mb pulse(0 {(1-late)*vsig/2*thalf/(width+ramp)} {tint+thalf+gap} {ramp} {ramp} {width} {2*thalf})
+
+* late input for the lead check: a square wave that flips 400 ns after each chopper edge,
+* so every phase ends on a different level than it starts and the zero branch carries charge
+.param delay=400n
+vina3 ma vcm pulse({-late*vsig/2} {late*vsig/2} {tint+delay} 2n 2n {thalf-2n} {2*thalf})
+vinb3 mb vcm pulse({late*vsig/2} {-late*vsig/2} {tint+delay} 2n 2n {thalf-2n} {2*thalf})
 
 * controller: rst and os together for one Tx period, os drops one clk cycle first
 vrst rst 0 pulse({vdd} 0 {tint} 2n 2n 1 2)
@@ -113,6 +120,32 @@ meas tran c0 find vd at=2.5u
 meas tran c1 find vd at=5.039u
 let cal_ratio = (c1-c0)/$first
 echo "cal_ratio = $&cal_ratio"
+set cal_ratio = "$&cal_ratio"
+
+* lead check: the calibration ratio for the late input must match the one above,
+* which holds only if the zero branch scales with Rint
+alterparam late = 1
+alterparam calon = 0
+reset
+tran 2n 5.1u
+let vd = v(out_p)-v(out_n)
+let l0 = 0
+let l1 = 0
+meas tran l0 find vd at=2.5u
+meas tran l1 find vd at=5.039u
+let late_first = l1-l0
+set late_first = "$&late_first"
+alterparam calon = 1
+reset
+tran 2n 5.1u
+let vd = v(out_p)-v(out_n)
+meas tran l0 find vd at=2.5u
+meas tran l1 find vd at=5.039u
+let late_ratio = (l1-l0)/$late_first
+let lead_scaling_pct = 100*(late_ratio/$cal_ratio - 1)
+echo "late_ratio = $&late_ratio"
+echo "lead_scaling_pct = $&lead_scaling_pct"
+alterparam late = 0
 
 * swing: input scaled by the kit Rint*Cint so that each side ramps by 0.5 V, then 0.6 V
 alterparam calon = 0

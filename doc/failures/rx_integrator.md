@@ -31,3 +31,7 @@ The first branch, 0.33 pF with 45 kΩ (zero at 150 ns, pole at 15 ns), brought t
 ## Input steps at the chopper edges in the block bench
 
 The block bench drove a square wave that flipped exactly at each chopper edge. With a capacitor ahead of the chopper, the charge of a step that coincides with an edge lands in either phase, so the input is now one trapezoid per phase that returns to vcm 300 ns before each edge. A 100 ns gap was too short for the 60 ns pole, which still carried charge across the edge and read the gain 1.1 % high.
+
+## Lead lost in calibration
+
+With Rint cut to one unit in calibration, the same 600 kΩ and 0.1 pF branch gave a zero at 65 ns against its pole at 60 ns, so calibration weighted the slow baseline charge about 3 to 4 % less against the fast cancellation pulse than a normal frame did. The codes came out about 0.8 LSB low in magnitude (21 and −21 for ±100 fF at tt, where 22 and −22 are right). A second branch per side of 84.9 kΩ and 0.7 pF, with a transmission gate on the xa side closed by cal, now makes the calibration admittance eight times the normal one. The block bench's late-input check (lead_scaling_pct) reads −0.07 % at tt against −9.9 % without it, and the calibration bench gives codes 22, −22 and 13 at tt in two of its three mismatch samples.
