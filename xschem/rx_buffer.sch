@@ -300,10 +300,10 @@ C {devices/lab_pin.sym} 1840 2800 0 0 {name=l190 lab=nm}
 C {devices/lab_pin.sym} 1880 2830 0 0 {name=l191 lab=vss}
 C {devices/lab_pin.sym} 1880 2800 0 0 {name=l192 lab=vss}
 T {matched to Mn1} 1920 2780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 3000 0 0 {name=Cint model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 3000 0 0 {name=Cint model=cap_mim_m3_1 W=140 L=140 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 2970 0 0 {name=l193 lab=vc}
 C {devices/lab_pin.sym} 300 3030 0 0 {name=l194 lab=vss}
-T {10 pF: servo corner near 4 kHz} 360 2980 0 0 0.2 0.2 {}
+T {40 pF: with Rd, servo corner near 400 Hz, clear of a 100 kHz tx} 360 2980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 820 3000 0 0 {name=Mjt W=0.42 L=2.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 840 2970 0 0 {name=l195 lab=vdd}
 C {devices/lab_pin.sym} 800 3000 0 0 {name=l196 lab=bp}
@@ -334,3 +334,8 @@ C {devices/lab_pin.sym} 800 3200 0 0 {name=l212 lab=nr}
 C {devices/lab_pin.sym} 840 3230 0 0 {name=l213 lab=vss}
 C {devices/lab_pin.sym} 840 3200 0 0 {name=l214 lab=vss}
 T {replica of Mn1 at twice its current: quiet reference for Mj2} 880 3180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2600 2600 0 0 {name=Rd W=0.35 L=267 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2600 2570 0 0 {name=l300 lab=sna}
+C {devices/lab_pin.sym} 2600 2630 0 0 {name=l301 lab=snb}
+C {devices/lab_pin.sym} 2580 2600 0 0 {name=l302 lab=vss}
+T {267 k across the sense gates: 0.4 of the output difference reaches the servo. a faster servo lowered the 100 kHz charge by 4 %} 2660 2580 0 0 0.2 0.2 {}

@@ -55,7 +55,7 @@ foreach rl 410k 51k
   alter vina ac = 0.5
   alter vinb ac = -0.5
   alter vcm_leaf ac = 0
-  ac dec 40 1k 1g
+  ac dec 40 10 1g
   let hmag = mag(v(out_a)-v(out_b))
   * gain and loop gain are read at the tx frequency, because the offset servo removes the low end
   let gain = 0
@@ -88,7 +88,7 @@ foreach rl 410k 51k
   alter vina ac = 0
   alter vinb ac = 0
   alter vcm_leaf ac = 1
-  ac dec 40 1k 1g
+  ac dec 40 10 1g
   let hc = (v(out_a)+v(out_b))/2
   let tc = hc/(1-hc)
   let tcmag = mag(tc)

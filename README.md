@@ -38,7 +38,7 @@ make check     # unit tests, then the whole sign-off: signoff run signoff/nisrx.
 
 ## Power-up
 
-Hold `rst_n` low for at least 200 us after the supply and `iref` are up. The buffer's offset servo has a time constant near 40 us and must settle before the power-up calibration starts, which it does two Tx periods after `rst_n` rises. The testbenches start from a settled operating point, so they do not show this wait.
+Hold `rst_n` low for at least 2 ms after the supply and `iref` are up. The buffer's offset servo has a time constant near 0.4 ms and must settle before the power-up calibration starts, which it does two Tx periods after `rst_n` rises. The testbenches start from a settled operating point, so they do not show this wait.
 
 ## Tools
 

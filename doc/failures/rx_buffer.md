@@ -35,3 +35,7 @@ Two 0.42/20 µm devices in series made a 26 nA servo tail, and the margin check 
 ## Loop gain read below the servo corner
 
 The bench read the gain and loop gain at its lowest frequency, where the servo now removes the signal, and `cph` carried the servo's low-frequency phase lead into a phase margin of 427°. Gain and loop gain are now read at 400 kHz, and the phase uses `ph`.
+
+## Servo lowering the 100 kHz charge
+
+With the servo's corner near 4 kHz the channel's charge per period at 100 kHz fell by 3.8 % while the 400 kHz charge stayed, so the settling row read 0.27 % instead of the 4.5 % that the same chain gives with the servo stopped. A 100 kHz Tx keeps energy within the servo's reach, and a servo that shapes it flatters that row. A 267 kOhm resistor across the sense gates now passes 0.4 of the output difference and the servo capacitor is 40 pF, which puts the corner near 400 Hz and costs 0.5 % of the 100 kHz charge. The servo's own offset now reaches the output 2.5 times larger (about 2.5 mV sigma), and it needs about 2 ms after power-up to settle.
