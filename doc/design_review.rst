@@ -101,5 +101,5 @@ Second review
    * - S3
      - With low MIM capacitance and 1.62 V together, the cancellation span falls below 100 fF.
      - calibration at crossed corners
-     - Held: 98 fF at fast_hot with 1.62 V. The unit is now 7.1 fF, which gives 108 fF there and a largest step near 6.6 fF with high MIM at 1.98 V.
+     - Held: 98 fF at fast_hot with 1.62 V. The unit is now 7.3 fF, sized from that corner's measured span, with a largest step near 6.4 fF with high MIM at 1.98 V.
      - project rows ``cancellation_span`` and ``calibration_crossed`` at slow_cold and fast_hot with the supply at both ends

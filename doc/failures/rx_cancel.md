@@ -6,4 +6,4 @@ The pfet source of the rail driver was first drawn as 16 fingers against a two-f
 
 ## Span short with low MIM at 1.62 V
 
-With a 6.5 fF unit the array covered 98 fF of baseline at fast_hot with the supply at 1.62 V (bench `cancel_span`), against the 100 fF that calibration must reach plus the integrator's residual offset. The corners pair low MIM capacitance with 1.98 V, which hid the case. The unit is now 7.1 fF and the half unit 3.55 fF, which gives 108 fF there, while the largest step, with high MIM at 1.98 V, is 6.0 fF times 7.1/6.5.
+With a 6.5 fF unit the array covered 98 fF of baseline at fast_hot with the supply at 1.62 V (bench `cancel_span`), against the 100 fF that calibration must reach plus the integrator's residual offset. The corners pair low MIM capacitance with 1.98 V, which hid the case. A 7.1 fF unit gave 108 fF there, and 104 fF once the integrator's lead branch changed the weight of the pin charge against the Tx charge. The unit is now 7.3 fF and the half unit 3.65 fF, while the largest step, with high MIM at 1.98 V, stays near 6.4 fF.
