@@ -1,7 +1,8 @@
 nisrx calibration: baseline residual after a one-vote power-up calibration
 * reference frames without cancellation give the gain per fF against +100 fF. a frame at code 31
 * prints the peak of every stage. each calibration is followed by one 8-period frame.
-* the third baseline sits just below the step from code 12 to 13 at typical (12.5 LSB of 4.71 fF).
+* the third baseline sits just below the step to code 13 at typical (13 LSB of 4.78 fF), where a truncating search
+* would keep code 12 and leave almost a whole LSB.
 .param dcm=0 code=0 rate=1 len=0 cal_en=0 votes=0 vdisplay=0 tdisplay=0 delay=3
 .include benches/stimulus.spice
 xpanel txl vcom rx_a rx_b panel cma=2p cmb={2p-dcm}
@@ -10,7 +11,7 @@ xpanel txl vcom rx_a rx_b panel cma=2p cmb={2p-dcm}
 let baseline = vector(3)
 let baseline[0] = 100
 let baseline[1] = -100
-let baseline[2] = 58.4
+let baseline[2] = 61.7
 let before = vector(3)
 let after = vector(3)
 let found = vector(3)
@@ -29,7 +30,7 @@ meas tran zero find vdiff at=$&tread
 let ref[0] = zero
 
 * baselines before calibration
-foreach step 100f -100f 58.4f
+foreach step 100f -100f 61.7f
   alterparam dcm=$step
   reset
   save out_p out_n valid
@@ -73,7 +74,7 @@ echo "full_code_integrator_peak_mv = $&int_peak_mv"
 alterparam code=0
 alterparam cal_en=1
 let index = 0
-foreach step 100f -100f 58.4f
+foreach step 100f -100f 61.7f
   alterparam dcm=$step
   reset
   save out_p out_n valid vdd cal_done xchannel.cmp_clk code5 code4 code3 code2 code1 code0

@@ -41,4 +41,4 @@ Each bench at the typical corner, timed with ``time signoff sim signoff/nisrx.to
      - 250 s per sample
      - 3 corners x 3 samples
 
-The whole ``signoff run signoff/nisrx.toml`` took 11 min 22 s of wall time and 66 min of CPU on 8 cores, with two design helpers simulating on the same machine. The calibration samples are the longest single runs and set the floor of the wall time. The target for CI is 30 minutes on 8 cores.
+The first whole ``signoff run signoff/nisrx.toml`` took 11 min 22 s of wall time and 66 min of CPU on 8 cores, with other simulations sharing the machine. With the project's own rows added (near Tx, cancellation span, calibration with crossed MIM and supply) it took 12 min 54 s and 89 min of CPU on an otherwise idle machine. The calibration runs are the longest single runs and set the floor of the wall time. The target for CI is 30 minutes on 8 cores.

@@ -29,7 +29,7 @@ Plan review
      - The chain's own offset is chopped into a square wave that ramps the integrator. With Rint at one thirty-second, 25 mV at the chopper ramps 1.2 V and picks the wrong side.
      - blocks calibration with mismatch
      - Rint is one eighth while calibrating (a ramp of 12 times the offset), the comparator offset is below 2.5 mV at 3 sigma, and the CA and buffer inputs are sized for the offset.
-     - calibration bench prints the integrator peak in every step (built)
+     - Held in the first cut: the offset reached about 25 mV sigma and five of nine calibration samples chose the wrong line. An offset servo in the buffer now holds the chain offset at the chopper to about 2.5 mV sigma, and the step peaks stay near 200 mV. Calibration bench prints the integrator peak in every step (built)
    * - 4
      - A four-period decision carries about 34 uV (10.6 fF) of noise, so one vote leaves about half of all parts above 6 fF, while the noiseless transient passes.
      - risks calibration in silicon
@@ -73,8 +73,8 @@ Plan review
    * - 12
      - The line's first mode leaves 5.8 % of the charge behind at 400 kHz with an ideal chain, and about 6.3 % with the planned poles.
      - settling row unmet
-     - Small delays, the chopper at three clk cycles for the largest 400 kHz signal, and attempts recorded in ``doc/attempts/``.
-     - settling bench (built, unmet and listed)
+     - Small delays, the chopper at three clk cycles for the largest 400 kHz signal, and a lead branch beside the integrator's input resistors (second review, case S1). Attempts are recorded in ``doc/attempts/``.
+     - settling bench: 2.8 to 4.4 % over the corners on the schematic (built, met)
 
 Second review
 -------------
@@ -91,13 +91,13 @@ Second review
    * - S1
      - A chain with only poles scales the line's late mode by about 1.2. A 150 ns zero with its own 15 ns pole ahead of the chopper would scale it by a further 0.55 and bring the loss under 5 %.
      - the settling row could be met
-     - Held: the first cut misses by 0.6 % at tt and 1.4 % at slow_cold. A capacitor across the buffer's input resistors needs a feedback factor near 0.01 at high frequency and a gigahertz amplifier, so the zero is planned as a capacitive branch beside Rint with the chopper moved behind it, where it sees the unchopped signal.
-     - settling bench; ``doc/attempts/``
+     - Held: the first cut missed by 0.6 % at tt and 1.4 % at slow_cold. A capacitor across the buffer's input resistors needs a feedback factor near 0.01 at high frequency and a gigahertz amplifier, so the zero is a branch of 600 kOhm and 0.1 pF beside Rint (101 ns zero, 60 ns pole), with the chopper moved behind Rint so that the branch sees the unchopped signal, and a scaled copy switched in while calibrating. The larger 150 ns branch raised the noise estimate to about 26 uV.
+     - settling bench, 2.8 to 4.4 % (met); ``doc/attempts/settling-2.rst``
    * - S2
      - A Tx line that crosses near the pins delivers its charge before the chopper flips, so its touch is integrated with the wrong sign.
      - wrong output for near Tx lines
-     - Held: with Cm at the pin end the output was -808 % of the far-end output. The controller now takes a chopper delay of 0 to 3 clk cycles (``delay1``, ``delay0``), set by the host for each Tx line, and the cancellation rail still follows the chopper by one cycle. With no delay the near line gives 87 % of the far-end output, so the sign is right and the size is 13 % short.
-     - project row ``near_tx`` (bench ``near_tx``), unmet and listed
+     - Held: with Cm at the pin end the output was -808 % of the far-end output. The controller now takes a chopper delay of 0 to 3 clk cycles (``delay1``, ``delay0``), set by the host for each Tx line, and the cancellation rail still follows the chopper by one cycle. With no delay the near line gives 107 % of the far-end output.
+     - project row ``near_tx`` (bench ``near_tx``), met
    * - S3
      - With low MIM capacitance and 1.62 V together, the cancellation span falls below 100 fF.
      - calibration at crossed corners

@@ -14,16 +14,22 @@ A fully differential folded-cascode charge amplifier (`rx_frontend`) turns the d
 
 ## Results
 
-Figures from the schematic (every leaf as transistors, the controller through d_cosim with Verilator), made by `signoff sim signoff/nisrx.toml BENCH --corner tt` at the commit that carries this table. The whole sign-off over all corners and mismatch samples is `make check`, and its table is written to `spec/table.md`.
+Figures from the schematic (every leaf as transistors, the controller in d_cosim with Verilator), from the whole `signoff run signoff/nisrx.toml` at the commit that carries this table. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and C). Rows with mismatch use three fixed-seed samples at each corner. The drawn core does not exist yet, so no figure comes from an extracted layout.
 
-| Row | Limit | Figure | Source |
-|---|---|---|---|
-| Output for a 300 fF touch, 32 periods at 400 kHz | 400 to 800 mV | 507.6 mV | schematic, tt, bench `channel` |
-| Charge at 400 kHz against 100 kHz | at most 5 % | 5.62 % (unmet) | schematic, tt, bench `settling` |
-| Input-referred noise, 32 periods | at most 30 uV rms | 51.1 uV at 27 C (unmet) | schematic, tt, bench `noise` (.noise estimate) |
-| Supply power | at most 1.6 mW | 0.93 mW | schematic, tt, bench `power` |
+| Row | Limit | Worst figure | Where | Source |
+|---|---|---|---|---|
+| Output for a 300 fF touch, 32 periods at 400 kHz | 400 to 800 mV | 495 mV (512 mV at tt) | fast_hot | schematic, bench `channel` |
+| Charge at 400 kHz against 100 kHz | at most 5 % | 4.4 % | slow_cold | schematic, bench `settling` |
+| Linearity, 0 to 300 fF | at most 2 % | 0.006 % | tt | schematic, bench `linearity` |
+| Input-referred noise, 32 periods | at most 30 uV rms | 20.8 uV (17.4 at -20 C) | tt, 85 C | schematic, bench `noise`, .noise estimate |
+| Supply power | at most 1.6 mW | 0.93 mW | tt | schematic, bench `power` |
+| Shift by a 1 V display pulse | at most 10 % | 0.16 % | slow_cold, sample 2 | schematic, bench `display` |
+| Residual after calibration, one vote | at most 6 fF | 5.7 fF | fast_hot, sample 2 | schematic, bench `calibration` |
+| Near Tx line, share of the far-end output | 90 to 110 % | 107 % | tt | schematic, bench `near_tx` (project row) |
+| Cancellation span | at least 105 fF | 108 fF | fast_hot at 1.62 V | schematic, bench `cancel_span` (project row) |
+| Residual after calibration, MIM and supply crossed | at most 6 fF | 3.3 fF | slow_cold at 1.98 V | schematic, bench `calibration` (project row) |
 
-Every row of the specification, with its state, is printed by the sign-off. What is not met or not built yet is listed in `signoff/pending` with its reason.
+The residual before calibration is the baseline itself, 100 fF. The noise stretch goal of 20 uV is missed at 85 C. The stability, start-up, model and controller rows are not built yet and are listed in `signoff/pending` with the drawn core and the planted faults. Only SIGNOFF PASS is signed off, and this project ends SIGNOFF OPEN until those items exist.
 
 ## Use
 
