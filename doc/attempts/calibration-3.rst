@@ -8,7 +8,7 @@ Run
    ``signoff sim signoff/nisrx.toml calibration --corner tt`` and the whole ``signoff run signoff/nisrx.toml``, schematic.
 
 Result
-   At tt, samples 1 and 3 ended on the right codes with residuals within 1.1 fF. Sample 2 missed by one code for every baseline, with all three residuals shifted the same way (3.8 to 6.1 fF). In the whole run the worst was 7.1 fF at fast_hot sample 2.
+   In the whole run, with the buffer's servo at its final corner and a 7.3 fF unit, the worst residual was 5.7 fF at fast_hot sample 2, against at most 6 fF, so the row is met. At tt, samples 1 and 3 end on the right codes with residuals within 0.5 fF, while sample 2 misses by one code for every baseline, with all its residuals shifted the same way (4.6 to 5.4 fF).
 
 Reading
-   The shift that is common to all baselines of one sample is an offset of the calibration path itself, most likely charge from the chopper switches, which now sit on the summing nodes and act at every chopper edge, plus the integrator's residual offset after offset sampling. Both integrate eight times faster with Rint at one eighth, while the measuring frames cancel them against the no-touch frame. Still open.
+   The shift that is common to all baselines of one sample is an offset of the calibration path itself, most likely charge from the chopper switches, which now sit on the summing nodes and act at every chopper edge, plus the integrator's residual offset after offset sampling. Both integrate eight times faster with Rint at one eighth, while the measuring frames cancel them against the no-touch frame. The margin to the limit is small in that sample and is the first thing to widen.
