@@ -1,6 +1,6 @@
 nisrx settling: charge per tx period at 400 kHz against 100 kHz
 * one 8-period frame after a warm-up and a reset period, so at least two settling periods.
-* the chopper delay is the controller's fixed three clk cycles, the same absolute delay at both rates.
+* the chopper delay is set to three clk cycles (delay=3, the far-end setting), the same absolute delay at both rates.
 * charge per period is the output through the chain's nominal gain (rint 410k, cint 2p, g 10, rfb 200k).
 .param dcm=0 code=0 rate=1 len=0 cal_en=0 votes=0 vdisplay=0 tdisplay=0 delay=3
 .include benches/stimulus.spice

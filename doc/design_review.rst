@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand. The table keeps each finding, what was done about it and where it is exercised. A second set of cases, found later by reading the plan, follows it. Status words: *built* means the fix is in the circuit or logic and its test runs; *open* means it is listed in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand. The table keeps each finding, what was done about it and where it is exercised. A second set of cases, found later by reading the plan, follows it. Every figure in the tables comes from the schematic, in the bench named in the last column, from the whole sign-off run that the README's results table quotes unless the cell names another run. Status words: *built* means the fix is in the circuit or logic and its test runs; *open* means it is listed in ``signoff/pending``.
 
 Plan review
 -----------

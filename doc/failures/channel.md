@@ -1,5 +1,7 @@
 # Channel integration failures
 
+Figures in these notes come from the schematic, run with `signoff sim signoff/nisrx.toml BENCH --corner tt` on the bench each note names.
+
 ## Controller vectors reversed
 
 The first channel run integrated 16 periods for a 32-period setting. d_cosim hands a vector to the Verilator model from its most significant bit, so the first node of the input list is the top bit of `din`. The wrapper now maps each element explicitly, and the netlist lists every multi-bit field least significant bit first.

@@ -1,5 +1,7 @@
 # rx_buffer design failures
 
+Figures in these notes come from the schematic, run with `signoff sim signoff/nisrx.toml` on the block testbench `benches/blocks/buffer_tb.spice` at tt, unless a note names another bench or corner.
+
 ## CMFB pushed out of saturation at fast_hot
 
 The first-stage loads were lengthened to L = 2 µm while the CMFB diodes that mirror into them stayed at 1 µm. The mirror ratio was then wrong, and the CMFB pair device M7a sat 324 mV inside triode at fast_hot. The diodes now have the loads' length and two fifths of their width.

@@ -1,5 +1,7 @@
 # rx_cancel design failures
 
+Figures in these notes come from the schematic, run with `signoff sim signoff/nisrx.toml` on the block testbench `benches/blocks/cancel_tb.spice` at tt, unless a note names another bench or corner.
+
 ## Rail current half of the plan
 
 The pfet source of the rail driver was first drawn as 16 fingers against a two-finger diode, which gives 20 uA instead of 40 uA and doubles the edge. The diode is now a single 2 um finger, so each of the 16 output fingers carries its 2.5 uA.

@@ -1,5 +1,7 @@
 # rx_comparator design failures
 
+Figures in these notes come from the schematic, run with `signoff sim signoff/nisrx.toml` on the block testbench `benches/blocks/comparator_tb.spice` at tt, unless a note names another bench or corner.
+
 ## Hysteresis from the SR latch
 
 The first cut drove a NAND SR latch straight from the StrongARM outputs. The gate capacitance of each NAND input depended on the latch state, so the output that had lost the previous decision carried more load and the comparator repeated its last answer for inputs up to several millivolts. An inverter on each output now buffers the NOR SR latch, and both outputs see the same load while they resolve.

@@ -1,5 +1,7 @@
 # rx_frontend design failures
 
+Figures in these notes come from the schematic, run with `signoff sim signoff/nisrx.toml` on the block testbench `benches/blocks/frontend_tb.spice` at tt, unless a note names another bench or corner.
+
 ## Mirrors short of their ratio
 
 The first cut gave a 103 uA tail from 24 fingers of the 5 uA unit, and the output common mode sat at 0.52 V because the CMFB ran out of range. The series-resistance squares (nrd, nrs) had been written per finger, so the wide devices carried the unit's resistance at many times its current. They are now 0.29/W for the whole device, and the fixed and CMFB shares of the folding sinks are set from simulated currents.

@@ -1,5 +1,7 @@
 # rx_integrator design failures
 
+Figures in these notes come from the schematic, run with `signoff sim signoff/nisrx.toml` on the block testbench `benches/blocks/integrator_tb.spice` at tt, unless a note names another bench or corner.
+
 ## Input stored on the offset capacitors
 
 With the input path closed during offset sampling, the input current flowed through the 20 kΩ switch that holds the summing nodes at vcm. That left 0.5 mV of signal across COFF, which the next integration then subtracted, and the gain came out 6 % low. The input path is now open whenever rst, os or hold is high, through a NAND of the inverted lines.
