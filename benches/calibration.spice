@@ -3,7 +3,7 @@ nisrx calibration: baseline residual after a one-vote power-up calibration
 * prints the peak of every stage. each calibration is followed by one 8-period frame.
 * the third baseline sits just below the step to code 13 at typical (13 LSB of 4.78 fF), where a truncating search
 * would keep code 12 and leave almost a whole LSB.
-.param dcm=0 code=0 rate=1 len=0 cal_en=0 votes=0 vdisplay=0 tdisplay=0 delay=3
+.param dcm=0 code=0 rate=1 len=0 cal_en=0 votes=0 vdisplay=0 tdisplay=0 delay=3 lead=1
 .include benches/stimulus.spice
 xpanel txl vcom rx_a rx_b panel cma=2p cmb={2p-dcm}
 

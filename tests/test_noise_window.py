@@ -117,7 +117,9 @@ def run_main(tmp_path, **override):
         "behind": write(tmp_path / "behind.txt", [(f, 1e-8) for f in freq]),
         "frozen": write(tmp_path / "frozen.txt", [(f, 1e-9) for f in freq]),
         "gain": write(tmp_path / "gain.txt", [(f, 2 * math.pi * f * 8e-6) for f in freq]),
+        "gain400": str(tmp_path / "gain400.txt"),
     }
+    (tmp_path / "gain400.txt").write_text("7.6e-06\n")
     files.update(override)
     args = [sys.executable, str(ROOT / "tools" / "noise_window.py")]
     for name, path in files.items():
@@ -130,7 +132,55 @@ def test_main_prints_figures(tmp_path):
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(figures["input_uv"]) > 0
-    assert set(figures) == {"ahead_uv", "behind_uv", "frozen_uv", "gain_ns", "input_uv"}
+    assert set(figures) == {"ahead_uv", "behind_uv", "frozen_uv", "gain_ns", "gain400_ns",
+                            "decision_ahead_uv", "decision_behind_uv", "decision_frozen_uv",
+                            "decision_uv", "decision_ff", "input_uv"}
+    assert float(figures["gain_ns"]) == pytest.approx(8000, rel=1e-3)
+    assert float(figures["gain400_ns"]) == pytest.approx(7600, rel=1e-3)
+
+
+def figures_of(result):
+    assert result.returncode == 0, result.stderr
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in result.stdout.splitlines())}
+
+
+def test_main_refers_with_the_400_khz_gain(tmp_path):
+    first = figures_of(run_main(tmp_path))
+    half = tmp_path / "half.txt"
+    half.write_text("3.8e-06\n")
+    second = figures_of(run_main(tmp_path, gain400=str(half)))
+    assert second["input_uv"] == pytest.approx(2 * first["input_uv"], rel=1e-3)
+    assert second["gain_ns"] == pytest.approx(first["gain_ns"], rel=1e-6)
+
+
+def test_decision_noise_is_the_four_period_window(tmp_path):
+    figures = figures_of(run_main(tmp_path))
+    freq = np.logspace(3, 8, 51)
+    spectra = [(freq, np.full(freq.size, value)) for value in (1e-7, 1e-8, 1e-9)]
+    four, parts = nw.input_referred(*spectra, 7.6e-6, 400e3, 4)
+    thirty_two, _ = nw.input_referred(*spectra, 7.6e-6, 400e3, 32)
+    assert figures["decision_uv"] == pytest.approx(four * 1e6, rel=2e-3)
+    for name, value in parts.items():
+        assert figures[f"decision_{name}_uv"] == pytest.approx(value * 1e6, rel=2e-3)
+    assert figures["input_uv"] == pytest.approx(thirty_two * 1e6, rel=2e-3)
+    assert figures["decision_uv"] > 1.5 * figures["input_uv"]
+    assert figures["decision_ff"] == pytest.approx(figures["decision_uv"] / 3.21, rel=2e-3)
+
+
+@pytest.mark.parametrize("text", ["", "gain\n", "1e-6 2e-6\n", "-1e-6\n", "0\n", "nan\n"])
+def test_main_fails_on_garbled_400_khz_gain(tmp_path, text):
+    bad = tmp_path / "bad_gain.txt"
+    bad.write_text(text)
+    result = run_main(tmp_path, gain400=str(bad))
+    assert result.returncode != 0
+    assert "input_uv" not in result.stdout
+
+
+def test_main_fails_on_missing_400_khz_gain(tmp_path):
+    result = run_main(tmp_path, gain400=str(tmp_path / "nothing.txt"))
+    assert result.returncode != 0
+    assert "input_uv" not in result.stdout
 
 
 def test_main_fails_on_missing_spectrum(tmp_path):

@@ -8,6 +8,12 @@ take the chopped window, sources behind it the plain window, and the error
 sampled onto COFF stays for the whole window. No credit is taken for the
 correlation between the sampled error and the amplifier's later noise, which
 makes the estimate high for flicker noise.
+
+The signal is the gain of the 400 kHz frame, taken from a transient, so the
+figure carries the frame's settling. The decision noise of one four-period
+calibration step is printed from the same spectra. A decision runs with Rint at
+one eighth, which divides the behind and frozen parts by up to eight, so the
+printed decision figure is high by that much in those two parts.
 """
 
 import argparse
@@ -16,6 +22,10 @@ import os
 import sys
 
 import numpy as np
+
+
+# one calibration decision integrates four tx periods
+DECISION_PERIODS = 4
 
 
 class SpectrumError(Exception):
@@ -78,6 +88,24 @@ def read_spectrum(path):
     return freq, value
 
 
+def read_gain(path):
+    """One positive number (V*s per V), as the noise deck writes the 400 kHz gain."""
+    try:
+        with open(path) as handle:
+            words = handle.read().split()
+    except OSError as error:
+        raise SpectrumError(f"{path}: {error}") from None
+    try:
+        if len(words) != 1:
+            raise ValueError
+        value = float(words[0])
+    except ValueError:
+        raise SpectrumError(f"{path}: not one number") from None
+    if not (math.isfinite(value) and value > 0):
+        raise SpectrumError(f"{path}: gain must be positive")
+    return value
+
+
 def low_frequency_gain(freq, magnitude, band=(10e3, 100e3)):
     """Charge-like gain K in V*s: |H(f)|/(2 pi f) where the chain differentiates.
 
@@ -113,23 +141,33 @@ def main(argv=None):
     parser.add_argument("--ahead", help="default: DIR/ahead.txt")
     parser.add_argument("--behind", help="default: DIR/behind.txt")
     parser.add_argument("--frozen", help="default: DIR/frozen.txt")
-    parser.add_argument("--gain", help="default: DIR/gain.txt")
+    parser.add_argument("--gain", help="settled .ac gain, default: DIR/gain.txt")
+    parser.add_argument("--gain400", help="gain of the 400 kHz frame, default: DIR/gain400.txt")
+    parser.add_argument("--uv-per-ff", type=float, default=3.21,
+                        help="electrode step per fF of touch (3.3 V across the line's 1.03 nF)")
     parser.add_argument("--ftx", type=float, default=400e3)
     parser.add_argument("--periods", type=int, default=32)
     args = parser.parse_args(argv)
-    for name in ("ahead", "behind", "frozen", "gain"):
+    for name in ("ahead", "behind", "frozen", "gain", "gain400"):
         if getattr(args, name) is None:
             setattr(args, name, os.path.join(args.dir, f"{name}.txt"))
     try:
-        gain = low_frequency_gain(*read_spectrum(args.gain))
-        total, parts = input_referred(read_spectrum(args.ahead), read_spectrum(args.behind),
-                                      read_spectrum(args.frozen), gain, args.ftx, args.periods)
+        settled = low_frequency_gain(*read_spectrum(args.gain))
+        gain = read_gain(args.gain400)
+        spectra = [read_spectrum(path) for path in (args.ahead, args.behind, args.frozen)]
+        total, parts = input_referred(*spectra, gain, args.ftx, args.periods)
+        decision, decision_parts = input_referred(*spectra, gain, args.ftx, DECISION_PERIODS)
     except SpectrumError as error:
         print(f"noise_window: {error}", file=sys.stderr)
         return 1
     for name, value in parts.items():
         print(f"{name}_uv = {value * 1e6:.4g}")
-    print(f"gain_ns = {gain * 1e9:.4g}")
+    print(f"gain_ns = {settled * 1e9:.4g}")
+    print(f"gain400_ns = {gain * 1e9:.4g}")
+    for name, value in decision_parts.items():
+        print(f"decision_{name}_uv = {value * 1e6:.4g}")
+    print(f"decision_uv = {decision * 1e6:.4g}")
+    print(f"decision_ff = {decision * 1e6 / args.uv_per_ff:.4g}")
     print(f"input_uv = {total * 1e6:.4g}")
     return 0
 
