@@ -83,25 +83,25 @@ C {devices/lab_pin.sym} 560 510 0 0 {name=l35 lab=fb}
 C {devices/lab_pin.sym} 520 480 0 0 {name=l36 lab=inb}
 C {devices/lab_pin.sym} 560 450 0 0 {name=l37 lab=tail}
 C {devices/lab_pin.sym} 560 480 0 0 {name=l38 lab=tail}
-C {sky130_fd_pr/nfet_01v8.sym} 240 640 0 0 {name=M4 W=24 L=1 nf=12 mult=1 ad=3.48 as=3.48 pd=27.48 ps=27.48 nrd=0.012 nrs=0.012 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {55 uA fixed share of the fold} 300 620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 240 640 0 0 {name=M4 W=6 L=1 nf=3 mult=1 ad=0.87 as=0.87 pd=6.87 ps=6.87 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {15 uA fixed share: 3 units, so the cmfb carries most of the fold} 300 620 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 260 610 0 0 {name=l39 lab=fa}
 C {devices/lab_pin.sym} 220 640 0 0 {name=l40 lab=ib}
 C {devices/lab_pin.sym} 260 670 0 0 {name=l41 lab=vss}
 C {devices/lab_pin.sym} 260 640 0 0 {name=l42 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 540 640 0 0 {name=M5 W=24 L=1 nf=12 mult=1 ad=3.48 as=3.48 pd=27.48 ps=27.48 nrd=0.012 nrs=0.012 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 540 640 0 0 {name=M5 W=6 L=1 nf=3 mult=1 ad=0.87 as=0.87 pd=6.87 ps=6.87 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {same as M4} 600 620 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 560 610 0 0 {name=l43 lab=fb}
 C {devices/lab_pin.sym} 520 640 0 0 {name=l44 lab=ib}
 C {devices/lab_pin.sym} 560 670 0 0 {name=l45 lab=vss}
 C {devices/lab_pin.sym} 560 640 0 0 {name=l46 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 240 780 0 0 {name=M6 W=32 L=1 nf=16 mult=1 ad=4.64 as=4.64 pd=36.64 ps=36.64 nrd=0.009 nrs=0.009 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {30 uA cmfb share, 4x m18} 300 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 240 780 0 0 {name=M6 W=28 L=0.5 nf=14 mult=1 ad=4.06 as=4.06 pd=32.06 ps=32.06 nrd=0.0104 nrs=0.0104 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {77 uA cmfb share, 7x m18; 0.5 um for a light gate load on vcmfb} 300 760 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 260 750 0 0 {name=l47 lab=fa}
 C {devices/lab_pin.sym} 220 780 0 0 {name=l48 lab=vcmfb}
 C {devices/lab_pin.sym} 260 810 0 0 {name=l49 lab=vss}
 C {devices/lab_pin.sym} 260 780 0 0 {name=l50 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 540 780 0 0 {name=M7 W=32 L=1 nf=16 mult=1 ad=4.64 as=4.64 pd=36.64 ps=36.64 nrd=0.009 nrs=0.009 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 540 780 0 0 {name=M7 W=28 L=0.5 nf=14 mult=1 ad=4.06 as=4.06 pd=32.06 ps=32.06 nrd=0.0104 nrs=0.0104 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {same as M6} 600 760 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 560 750 0 0 {name=l51 lab=fb}
 C {devices/lab_pin.sym} 520 780 0 0 {name=l52 lab=vcmfb}
@@ -162,36 +162,46 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 480 0 0 {name=C12 model=cap_mim_m3_1 W=4.
 T {same as C11} 1740 460 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1700 450 0 0 {name=l87 lab=out_b}
 C {devices/lab_pin.sym} 1700 510 0 0 {name=l88 lab=cms}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1840 340 0 0 {name=M14 W=9 L=1 nf=3 mult=1 ad=1.305 as=1.305 pd=9.87 ps=9.87 nrd=0.032 nrs=0.032 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {15 uA cmfb tail} 1900 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1840 340 0 0 {name=M14 W=12 L=1 nf=4 mult=1 ad=1.74 as=1.74 pd=13.16 ps=13.16 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {20 uA cmfb tail: 4 units} 1900 320 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1860 370 0 0 {name=l89 lab=ctail}
 C {devices/lab_pin.sym} 1820 340 0 0 {name=l90 lab=vbp}
 C {devices/lab_pin.sym} 1860 310 0 0 {name=l91 lab=vdd}
 C {devices/lab_pin.sym} 1860 340 0 0 {name=l92 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1840 480 0 0 {name=M15 W=8 L=0.5 nf=2 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {lvt: inputs near vdd/3} 1900 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1840 480 0 0 {name=M15 W=24 L=0.5 nf=6 mult=1 ad=3.48 as=3.48 pd=25.74 ps=25.74 nrd=0.0121 nrs=0.0121 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {lvt: inputs near vdd/3; wide for gm/Id 12, which sets the cm error} 1900 460 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1860 510 0 0 {name=l93 lab=cdump}
 C {devices/lab_pin.sym} 1820 480 0 0 {name=l94 lab=cms}
 C {devices/lab_pin.sym} 1860 450 0 0 {name=l95 lab=ctail}
 C {devices/lab_pin.sym} 1860 480 0 0 {name=l96 lab=ctail}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2140 480 0 0 {name=M16 W=8 L=0.5 nf=2 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2140 480 0 0 {name=M16 W=24 L=0.5 nf=6 mult=1 ad=3.48 as=3.48 pd=25.74 ps=25.74 nrd=0.0121 nrs=0.0121 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {same as M15} 2200 460 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2160 510 0 0 {name=l97 lab=vcmfb}
 C {devices/lab_pin.sym} 2120 480 0 0 {name=l98 lab=vcm}
 C {devices/lab_pin.sym} 2160 450 0 0 {name=l99 lab=ctail}
 C {devices/lab_pin.sym} 2160 480 0 0 {name=l100 lab=ctail}
-C {sky130_fd_pr/nfet_01v8.sym} 1840 640 0 0 {name=M17 W=8 L=1 nf=4 mult=1 ad=1.16 as=1.16 pd=9.16 ps=9.16 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {diode, 4x down from the cmfb sinks} 1900 620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1840 640 0 0 {name=M17 W=4 L=0.5 nf=2 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {diode, 7x down from the cmfb sinks} 1900 620 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1860 610 0 0 {name=l101 lab=cdump}
 C {devices/lab_pin.sym} 1820 640 0 0 {name=l102 lab=cdump}
 C {devices/lab_pin.sym} 1860 670 0 0 {name=l103 lab=vss}
 C {devices/lab_pin.sym} 1860 640 0 0 {name=l104 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2140 640 0 0 {name=M18 W=8 L=1 nf=4 mult=1 ad=1.16 as=1.16 pd=9.16 ps=9.16 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2140 640 0 0 {name=M18 W=4 L=0.5 nf=2 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {same as M17} 2200 620 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2160 610 0 0 {name=l105 lab=vcmfb}
+C {devices/lab_pin.sym} 2160 610 0 0 {name=l105 lab=m18d}
 C {devices/lab_pin.sym} 2120 640 0 0 {name=l106 lab=vcmfb}
 C {devices/lab_pin.sym} 2160 670 0 0 {name=l107 lab=vss}
 C {devices/lab_pin.sym} 2160 640 0 0 {name=l108 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2140 800 0 0 {name=M27 W=20 L=0.5 nf=4 mult=1 ad=2.9 as=2.9 pd=21.16 ps=21.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {copy of m8: holds m18 at the fold voltage, so the 7x ratio holds at every corner} 2200 780 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2160 770 0 0 {name=l149 lab=vcmfb}
+C {devices/lab_pin.sym} 2120 800 0 0 {name=l150 lab=vncas}
+C {devices/lab_pin.sym} 2160 830 0 0 {name=l151 lab=m18d}
+C {devices/lab_pin.sym} 2160 800 0 0 {name=l152 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 620 0 0 {name=C13 model=cap_mim_m3_1 W=16.73 L=16.73 MF=1 spiceprefix=X}
+T {560 fF: with c11 and c12 a lag-lead that holds the cm crossover near 27 MHz} 1740 600 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1700 590 0 0 {name=l153 lab=cms}
+C {devices/lab_pin.sym} 1700 650 0 0 {name=l154 lab=vss}
 T {bias} 2500 260 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2540 640 0 0 {name=M19 W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {5 uA unit, diode takes ib} 2600 620 0 0 0.2 0.2 {}

@@ -17,3 +17,7 @@ The CMFB loop first had 39 deg of margin because of the pole at the sense midpoi
 ## Device parameters in a bench loop
 
 In the ngspice control language `@m.x1.$dev[vds]` reads `[vds]` as an index into `$dev` and returns a wrong value without an error. The bench keeps the bracket in its own variable (`$pvds`) and appends it.
+
+## CMFB margin and accuracy with rx_buffer as load
+
+With the real rx_buffer as load, the common-mode loop had 32 to 37 deg of phase margin and the output common mode sat 36 mV above vcm at fast_hot (bench `ca_loop`). The ideal 40 kOhm load of the block testbench had hidden both, because it held the common-mode gain down. The error came from the current budget, not from the loop gain: the sinks' fixed share is an NMOS copy of ib while the rest of the fold is PMOS, and the diode M18 sat at 0.62 V against 0.30 V on M6, so the 4x mirror gave 3.8x. The fixed share is now 15 uA and the CMFB share 77 uA, a cascode M27 (a copy of M8) holds M18 at the fold voltage, and the wider error pair carries 20 uA. The higher common-mode gain pushed the crossover to about 100 MHz, so 560 fF from cms to vss (C13) forms a lag-lead with C11 and C12. The crossover is now near 27 MHz with 59 to 65 deg, and the error is within 5 mV at every corner. A 1 um mirror (M6, M18) put 33 to 41 deg back, because of its gate load on vcmfb. The 0.5 um sinks raise the noise estimate at 85 C from 20.8 to 22.1 uV.
