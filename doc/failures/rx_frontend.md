@@ -21,3 +21,7 @@ In the ngspice control language `@m.x1.$dev[vds]` reads `[vds]` as an index into
 ## CMFB margin and accuracy with rx_buffer as load
 
 With the real rx_buffer as load, the common-mode loop had 32 to 37 deg of phase margin and the output common mode sat 36 mV above vcm at fast_hot (bench `ca_loop`). The ideal 40 kOhm load of the block testbench had hidden both, because it held the common-mode gain down. The error came from the current budget, not from the loop gain: the sinks' fixed share is an NMOS copy of ib while the rest of the fold is PMOS, and the diode M18 sat at 0.62 V against 0.30 V on M6, so the 4x mirror gave 3.8x. The fixed share is now 15 uA and the CMFB share 77 uA, a cascode M27 (a copy of M8) holds M18 at the fold voltage, and the wider error pair carries 20 uA. The higher common-mode gain pushed the crossover to about 100 MHz, so 560 fF from cms to vss (C13) forms a lag-lead with C11 and C12. The crossover is now near 27 MHz with 59 to 65 deg, and the error is within 5 mV at every corner. A 1 um mirror (M6, M18) put 33 to 41 deg back, because of its gate load on vcmfb. The 0.5 um sinks raise the noise estimate at 85 C from 20.8 to 22.1 uV.
+
+## Error pair headroom at fast_hot with 1.62 V
+
+At the crossing of fast_hot with a 1.62 V supply (`ca_loop --corner fast_hot --at vdd=1.62`), M16 has 20.6 mV above its saturation voltage against 50 mV. Its drain sits on the diode M18 near 0.67 V while its source follows vcm (0.54 V) by only about 0.29 V. The other corners and crossings keep 130 mV or more. This is open: a lower diode voltage (a wider M17, M18 and M6, M7 at the same ratio) or a smaller error pair would restore it, and either must be checked against the common-mode phase margin.
