@@ -168,13 +168,13 @@ C {devices/lab_pin.sym} 1860 370 0 0 {name=l89 lab=ctail}
 C {devices/lab_pin.sym} 1820 340 0 0 {name=l90 lab=vbp}
 C {devices/lab_pin.sym} 1860 310 0 0 {name=l91 lab=vdd}
 C {devices/lab_pin.sym} 1860 340 0 0 {name=l92 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1840 480 0 0 {name=M15 W=24 L=0.5 nf=6 mult=1 ad=3.48 as=3.48 pd=25.74 ps=25.74 nrd=0.0121 nrs=0.0121 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {lvt: inputs near vdd/3; wide for gm/Id 12, which sets the cm error} 1900 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1840 480 0 0 {name=M15 W=24 L=1 nf=6 mult=1 ad=3.48 as=3.48 pd=25.74 ps=25.74 nrd=0.0121 nrs=0.0121 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {lvt: inputs near vdd/3; wide for gm, which sets the cm error; 1 um raises |vgs| for drain room above the m18 diode at ff 1.62 V} 1900 460 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1860 510 0 0 {name=l93 lab=cdump}
 C {devices/lab_pin.sym} 1820 480 0 0 {name=l94 lab=cms}
 C {devices/lab_pin.sym} 1860 450 0 0 {name=l95 lab=ctail}
 C {devices/lab_pin.sym} 1860 480 0 0 {name=l96 lab=ctail}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2140 480 0 0 {name=M16 W=24 L=0.5 nf=6 mult=1 ad=3.48 as=3.48 pd=25.74 ps=25.74 nrd=0.0121 nrs=0.0121 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2140 480 0 0 {name=M16 W=24 L=1 nf=6 mult=1 ad=3.48 as=3.48 pd=25.74 ps=25.74 nrd=0.0121 nrs=0.0121 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {same as M15} 2200 460 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2160 510 0 0 {name=l97 lab=vcmfb}
 C {devices/lab_pin.sym} 2120 480 0 0 {name=l98 lab=vcm}

@@ -24,4 +24,4 @@ With the real rx_buffer as load, the common-mode loop had 32 to 37 deg of phase 
 
 ## Error pair headroom at fast_hot with 1.62 V
 
-At the crossing of fast_hot with a 1.62 V supply (`ca_loop --corner fast_hot --at vdd=1.62`), M16 has 20.6 mV above its saturation voltage against 50 mV. Its drain sits on the diode M18 near 0.67 V while its source follows vcm (0.54 V) by only about 0.29 V. The other corners and crossings keep 130 mV or more. This is open: a lower diode voltage (a wider M17, M18 and M6, M7 at the same ratio) or a smaller error pair would restore it, and either must be checked against the common-mode phase margin.
+At the crossing of fast_hot with a 1.62 V supply (`ca_loop --corner fast_hot --at vdd=1.62`), M16 had 20.6 mV above its saturation voltage against 50 mV, and M15 32 mV. Its drain sits on the diode M18 near 0.67 V while its source followed vcm (0.54 V) by only 0.29 V, because the 0.5 um lvt pair runs near threshold at ff and 85 C. Doubling M17, M18, M6 and M7 at the same ratio lowered the diode by 47 mV and gave 64 mV, but the extra gate load on vcmfb took the common-mode margin down to 47 deg at fast_hot. A narrower pair (8 um) gave only 49 mV. The pair is now 24/1 in place of 24/0.5. The longer channel lifts its threshold, so M16 keeps 105 mV at that crossing, while the common-mode margin stays at 61 to 67 deg and the common-mode error of the charge amplifier rises from 5.9 to 7.4 mV at worst.
