@@ -1,10 +1,12 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 LEAVES := rx_bias rx_frontend rx_cancel rx_buffer rx_integrator rx_comparator
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/nisrx.toml
 CORNER ?= tt
 
-.PHONY: all netlists cosim test check signoff channel block clean
+.PHONY: all netlists cosim test check signoff channel block sweeps sweep-line sweep-position clean
 
 all: netlists cosim
 
@@ -45,6 +47,29 @@ channel: all
 # block testbench while designing: make block BENCH=frontend_tb
 block: netlists
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# characterisation sweeps, too long for CI; each record starts with the command that made it
+SWEEP_CORES ?= 6
+LINE_SECTIONS := 210,240,270,300,330,360,390
+POSITIONS := 0:0:2 2:0:2 4:1:1 6:1:1 8:3:1 10:3:1
+
+sweeps: sweep-line sweep-position
+
+sweep-line: all
+	@mkdir -p doc/sweeps
+	{ echo "# made by make sweep-line: settling at tt, line section resistance against lead setting (schematic)"; \
+	  signoff sim $(CONFIG) settling --corner tt --at rsec=$(LINE_SECTIONS) --at lead=0,1,2,3 \
+	    -j $(SWEEP_CORES) --out build/sweeps/line 2>&1 | grep '^settling'; } > doc/sweeps/line_resistance.txt
+
+# each position pos:delay:lead with the setting that the host would choose for it
+sweep-position: all
+	@mkdir -p doc/sweeps
+	{ echo "# made by make sweep-position: settling with cm at section pos, each with its delay and lead (schematic)"; \
+	  for setting in $(POSITIONS); do \
+	    set -- $$(echo $$setting | tr : ' '); \
+	    signoff sim $(CONFIG) settling --corner tt,slow_cold,fast_hot --at pos=$$1 --at delay=$$2 --at lead=$$3 \
+	      -j $(SWEEP_CORES) --out build/sweeps/position 2>&1 | grep '^settling'; \
+	  done; } > doc/sweeps/cm_position.txt
 
 clean:
 	rm -rf build spec
