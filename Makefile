@@ -4,7 +4,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/nisrx.toml
 CORNER ?= tt
 
-.PHONY: all netlists cosim test check signoff channel block clean
+.PHONY: all netlists cosim layout test check signoff channel block clean
 
 all: netlists cosim
 
@@ -26,6 +26,15 @@ build/cosim/rx_controller.so: rtl/rx_controller.sv rtl/rx_controller_cosim.sv
 	  || { tail -20 vlnggen.log; exit 1; }
 	test -f build/cosim/.so || { tail -20 build/cosim/vlnggen.log; exit 1; }
 	mv build/cosim/.so $@
+
+layout: build/layout/rx_frontend.gds
+
+# magic writes its .mag files beside the GDS, so it runs inside build/layout
+build/layout/rx_frontend.gds: layout/rx_frontend.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  $(abspath layout/rx_frontend.tcl) > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	test -f $@ || { tail -20 build/layout/magic.log; exit 1; }
 
 # measurement code and kit checks
 test: all
