@@ -23,9 +23,19 @@ proc via {type x y} {
     rect $type [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
-# horizontal wire of width 0.26 (m2) or 0.4 (m4)
+# via1 on a narrow metal1 line, with the line widened by the overlap that magic asks for along it
+proc via1 {x y dir} {
+    if {$dir eq "v"} {
+        rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    } else {
+        rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    }
+    via via1 $x $y
+}
+
+# horizontal wire, 0.32 wide in m2 so that it covers every via box on it
 proc hwire {layer y x1 x2} {
-    set h [expr {$layer eq "metal4" ? 0.2 : 0.13}]
+    set h [expr {$layer eq "metal4" ? 0.2 : 0.16}]
     rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
 }
 
@@ -63,7 +73,8 @@ proc to_track4 {net y x} {
 
 # stack from a metal1 pad up to metal4
 proc stack {x y} {
-    via via1 $x $y
+    via1 $x $y v
+    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     via via2 $x $y
     rect metal3 [expr {$x - 0.3}] [expr {$y - 0.4}] [expr {$x + 0.3}] [expr {$y + 0.4}]
     via via3 $x $y
@@ -95,13 +106,17 @@ proc fet {name model wf l nf y d g s b} {
     set pitch [expr {$l + 0.29}]
     set goff [expr {[string match *pfet* $model] ? 0.32 : 0.275}]
 
-    # gate pads joined along the top row
+    # gate pads joined along both rows, contacted on the top one
     set yg [expr {$yc + $wf / 2.0 + $goff}]
     set xg0 [expr {$xc + (0.5 - $nf / 2.0) * $pitch}]
     set xg1 [expr {$xc + ($nf / 2.0 - 0.5) * $pitch}]
-    rect metal1 [expr {$xg0 - 0.3}] [expr {$yg - 0.115}] [expr {$xg1 + 0.1}] [expr {$yg + 0.115}]
-    via via1 [expr {$xg0 - 0.15}] $yg
-    connect $g $yg [expr {$xg0 - 0.15}]
+    foreach ypad [list $yg [expr {2 * $yc - $yg}]] {
+        rect metal1 [expr {$xg0 - 0.35}] [expr {$ypad - 0.115}] [expr {$xg1 + 0.1}] [expr {$ypad + 0.115}]
+    }
+    set xv [expr {$xg0 - 0.15}]
+    rect metal1 [expr {$xv - 0.16}] [expr {$yg - 0.13}] [expr {$xv + 0.16}] [expr {$yg + 0.16}]
+    via via1 $xv $yg
+    connect $g $yg [expr {$xv + 0.2}]
 
     if {$nf == 1} {
         set yd $yc
@@ -117,10 +132,10 @@ proc fet {name model wf l nf y d g s b} {
         # a single finger has its drain on the left so that both stubs leave sideways
         if {($k % 2 == 1) == ($nf > 1)} {
             lappend dx $x
-            via via1 $x $yd
+            via1 $x $yd v
         } else {
             lappend sx $x
-            via via1 $x $ys
+            via1 $x $ys v
         }
     }
     connect $d $yd [expr {[lindex $dx end] + 0.23}]
@@ -133,11 +148,11 @@ proc fet {name model wf l nf y d g s b} {
     # body through the lower guard ring bar
     if {$b eq "vdd" || $b eq "vss"} {
         set xb [expr {$x2 - 0.6}]
-        via via1 $xb $y1
+        via1 $xb $y1 h
         connect $b $y1 [expr {$xb - 0.2}]
     } else {
         set xb [expr {$x1 + 0.6}]
-        via via1 $xb $y1
+        via1 $xb $y1 h
         connect $b $y1 [expr {$xb + 0.2}]
     }
     return [list $y1 $y2]
@@ -148,16 +163,19 @@ proc fet_height {model wf} {
 }
 
 # transistor column: input pair about y = 0, p-channel above, n-channel below
+# neighbours in one well are 0.5 apart, which merges their wells but keeps the guard ring contacts apart
 set well_gap 3.0
+set gap 0.5
 
 # input pair, common centroid M2 M3 | M3 M2
 set h [fet_height pfet_01v8_lvt 10]
-fet M3a pfet_01v8_lvt 10 0.35 10 0.0 fb inb tail tail
-fet M2a pfet_01v8_lvt 10 0.35 10 $h fa ina tail tail
-fet M3b pfet_01v8_lvt 10 0.35 10 [expr {-$h}] fb inb tail tail
-fet M2b pfet_01v8_lvt 10 0.35 10 [expr {-2 * $h}] fa ina tail tail
-set top [expr {2 * $h + $well_gap}]
-set bottom [expr {-2 * $h - $well_gap}]
+set step [expr {$h + $gap}]
+fet M3a pfet_01v8_lvt 10 0.35 10 [expr {$gap / 2}] fb inb tail tail
+fet M2a pfet_01v8_lvt 10 0.35 10 [expr {$gap / 2 + $step}] fa ina tail tail
+fet M3b pfet_01v8_lvt 10 0.35 10 [expr {-$gap / 2 - $h}] fb inb tail tail
+fet M2b pfet_01v8_lvt 10 0.35 10 [expr {-$gap / 2 - $h - $step}] fa ina tail tail
+set top [expr {$gap / 2 + $step + $h + $well_gap}]
+set bottom [expr {-$gap / 2 - $step - $h - $well_gap + $gap}]
 
 # p-channel devices on vdd, stacked upwards with shared guard rings
 foreach {name wf l nf d g s} {
@@ -171,7 +189,7 @@ foreach {name wf l nf d g s} {
     M12 3   0.5 3  out_a vpcas pa
     M13 3   0.5 3  out_b vpcas pb
 } {
-    set top [lindex [fet $name pfet_01v8_lvt $wf $l $nf $top $d $g $s vdd] 1]
+    set top [expr {[lindex [fet $name pfet_01v8_lvt $wf $l $nf $top $d $g $s vdd] 1] + $gap}]
 }
 set column_top $top
 
@@ -180,10 +198,10 @@ foreach {name wf l nf d g s} {
     M15 4 0.5 2 cdump cms ctail
     M16 4 0.5 2 vcmfb vcm ctail
 } {
-    set bottom [expr {$bottom - [fet_height pfet_01v8_lvt $wf]}]
+    set bottom [expr {$bottom - $gap - [fet_height pfet_01v8_lvt $wf]}]
     fet $name pfet_01v8_lvt $wf $l $nf $bottom $d $g $s ctail
 }
-set bottom [expr {$bottom - $well_gap}]
+set bottom [expr {$bottom - $well_gap + $gap}]
 
 # n-channel devices, stacked downwards with shared guard rings
 foreach {name wf l nf d g s} {
@@ -200,7 +218,7 @@ foreach {name wf l nf d g s} {
     M26 2   1   1  vpcas ib    vss
     M24 0.5 1.5 1  vncas vncas vss
 } {
-    set bottom [expr {$bottom - [fet_height nfet_01v8 $wf]}]
+    set bottom [expr {$bottom - $gap - [fet_height nfet_01v8 $wf]}]
     fet $name nfet_01v8 $wf $l $nf $bottom $d $g $s vss
 }
 set column_bottom $bottom
