@@ -231,8 +231,11 @@ foreach net {vss vdd} {
     rect metal3 [expr {$rail($net) - 1.0}] [expr {$column_bottom - 4.0}] [expr {$rail($net) + 1.0}] [expr {$column_top + 4.0}]
 }
 
-# resistor chain of n equal straight segments, ends joined in metal1; terminals on the side near the axis
+# n equal straight segments in series, joined in metal1, with both terminals at the end near the axis
 proc chain {name l n x y near a b} {
+    if {$near eq "high"} {
+        set y [expr {$y - $l - 4.16}]
+    }
     box ${x}um ${y}um ${x}um ${y}um
     magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name w 0.35 l $l nx $n \
         guard 0 res_type xhrpoly
@@ -279,12 +282,15 @@ proc mim {name w x y side top bottom} {
 
 # feedback and cmfb passives, mirrored about y = 0
 set passive_x [expr {$track(vcm) - 18.0}]
-chain R1 25 8 $passive_x 1.0 low ina out_a
-chain R2 25 8 $passive_x [expr {-1.0 - 29.16}] high inb out_b
+# segment lengths as in the schematic
+set rfb 24.125
+set rsense 25
+chain R1 $rfb 8 $passive_x 1.0 low ina out_a
+chain R2 $rfb 8 $passive_x -1.0 high inb out_b
 mim C9 9.85 $passive_x 34.0 up ina out_a
 mim C10 9.85 $passive_x [expr {-34.0 - 10.25}] down inb out_b
-chain R3 25 16 $passive_x 48.0 low cms out_a
-chain R4 25 16 $passive_x [expr {-48.0 - 29.16}] high cms out_b
+chain R3 $rsense 16 $passive_x 48.0 low cms out_a
+chain R4 $rsense 16 $passive_x -48.0 high cms out_b
 mim C11 4.3 $passive_x 80.0 up out_a cms
 mim C12 4.3 $passive_x [expr {-80.0 - 4.7}] down out_b cms
 

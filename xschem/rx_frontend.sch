@@ -46,16 +46,72 @@ T {same as C1} 640 100 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 600 90 0 0 {name=l15 lab=inb}
 C {devices/lab_pin.sym} 600 150 0 0 {name=l16 lab=rx_b}
 T {feedback} 800 -80 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 840 0 0 0 {name=R1 W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
-T {200 k: 40 ns with cfb} 900 -20 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 840 -30 0 0 {name=l17 lab=out_a}
-C {devices/lab_pin.sym} 840 30 0 0 {name=l18 lab=ina}
-C {devices/lab_pin.sym} 820 0 0 0 {name=l19 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 840 120 0 0 {name=R2 W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
-T {same as R1} 900 100 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 840 90 0 0 {name=l20 lab=out_b}
-C {devices/lab_pin.sym} 840 150 0 0 {name=l21 lab=inb}
-C {devices/lab_pin.sym} 820 120 0 0 {name=l22 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 840 0 0 0 {name=R1_1 W=0.35 L=24.125 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 840 -30 0 0 {name=l17_0a lab=out_a}
+C {devices/lab_pin.sym} 840 30 0 0 {name=l17_0b lab=rfb_a1}
+C {devices/lab_pin.sym} 820 0 0 0 {name=l17_0c lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 870 0 0 0 {name=R1_2 W=0.35 L=24.125 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 870 -30 0 0 {name=l17_1a lab=rfb_a1}
+C {devices/lab_pin.sym} 870 30 0 0 {name=l17_1b lab=rfb_a2}
+C {devices/lab_pin.sym} 850 0 0 0 {name=l17_1c lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 900 0 0 0 {name=R1_3 W=0.35 L=24.125 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 900 -30 0 0 {name=l17_2a lab=rfb_a2}
+C {devices/lab_pin.sym} 900 30 0 0 {name=l17_2b lab=rfb_a3}
+C {devices/lab_pin.sym} 880 0 0 0 {name=l17_2c lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 930 0 0 0 {name=R1_4 W=0.35 L=24.125 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 930 -30 0 0 {name=l17_3a lab=rfb_a3}
+C {devices/lab_pin.sym} 930 30 0 0 {name=l17_3b lab=rfb_a4}
+C {devices/lab_pin.sym} 910 0 0 0 {name=l17_3c lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 960 0 0 0 {name=R1_5 W=0.35 L=24.125 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 960 -30 0 0 {name=l17_4a lab=rfb_a4}
+C {devices/lab_pin.sym} 960 30 0 0 {name=l17_4b lab=rfb_a5}
+C {devices/lab_pin.sym} 940 0 0 0 {name=l17_4c lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 990 0 0 0 {name=R1_6 W=0.35 L=24.125 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 990 -30 0 0 {name=l17_5a lab=rfb_a5}
+C {devices/lab_pin.sym} 990 30 0 0 {name=l17_5b lab=rfb_a6}
+C {devices/lab_pin.sym} 970 0 0 0 {name=l17_5c lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1020 0 0 0 {name=R1_7 W=0.35 L=24.125 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1020 -30 0 0 {name=l17_6a lab=rfb_a6}
+C {devices/lab_pin.sym} 1020 30 0 0 {name=l17_6b lab=rfb_a7}
+C {devices/lab_pin.sym} 1000 0 0 0 {name=l17_6c lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1050 0 0 0 {name=R1_8 W=0.35 L=24.125 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1050 -30 0 0 {name=l17_7a lab=rfb_a7}
+C {devices/lab_pin.sym} 1050 30 0 0 {name=l17_7b lab=ina}
+C {devices/lab_pin.sym} 1030 0 0 0 {name=l17_7c lab=vss}
+T {200 k as eight drawn segments of 24.125 um, each with its head: 40 ns with cfb} 840 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 840 120 0 0 {name=R2_1 W=0.35 L=24.125 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 840 90 0 0 {name=l20_0a lab=out_b}
+C {devices/lab_pin.sym} 840 150 0 0 {name=l20_0b lab=rfb_b1}
+C {devices/lab_pin.sym} 820 120 0 0 {name=l20_0c lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 870 120 0 0 {name=R2_2 W=0.35 L=24.125 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 870 90 0 0 {name=l20_1a lab=rfb_b1}
+C {devices/lab_pin.sym} 870 150 0 0 {name=l20_1b lab=rfb_b2}
+C {devices/lab_pin.sym} 850 120 0 0 {name=l20_1c lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 900 120 0 0 {name=R2_3 W=0.35 L=24.125 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 900 90 0 0 {name=l20_2a lab=rfb_b2}
+C {devices/lab_pin.sym} 900 150 0 0 {name=l20_2b lab=rfb_b3}
+C {devices/lab_pin.sym} 880 120 0 0 {name=l20_2c lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 930 120 0 0 {name=R2_4 W=0.35 L=24.125 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 930 90 0 0 {name=l20_3a lab=rfb_b3}
+C {devices/lab_pin.sym} 930 150 0 0 {name=l20_3b lab=rfb_b4}
+C {devices/lab_pin.sym} 910 120 0 0 {name=l20_3c lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 960 120 0 0 {name=R2_5 W=0.35 L=24.125 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 960 90 0 0 {name=l20_4a lab=rfb_b4}
+C {devices/lab_pin.sym} 960 150 0 0 {name=l20_4b lab=rfb_b5}
+C {devices/lab_pin.sym} 940 120 0 0 {name=l20_4c lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 990 120 0 0 {name=R2_6 W=0.35 L=24.125 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 990 90 0 0 {name=l20_5a lab=rfb_b5}
+C {devices/lab_pin.sym} 990 150 0 0 {name=l20_5b lab=rfb_b6}
+C {devices/lab_pin.sym} 970 120 0 0 {name=l20_5c lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1020 120 0 0 {name=R2_7 W=0.35 L=24.125 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1020 90 0 0 {name=l20_6a lab=rfb_b6}
+C {devices/lab_pin.sym} 1020 150 0 0 {name=l20_6b lab=rfb_b7}
+C {devices/lab_pin.sym} 1000 120 0 0 {name=l20_6c lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1050 120 0 0 {name=R2_8 W=0.35 L=24.125 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1050 90 0 0 {name=l20_7a lab=rfb_b7}
+C {devices/lab_pin.sym} 1050 150 0 0 {name=l20_7b lab=inb}
+C {devices/lab_pin.sym} 1030 120 0 0 {name=l20_7c lab=vss}
+T {same as R1} 840 70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 0 0 0 {name=C9 model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
 T {200 fF} 1140 -20 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1100 -30 0 0 {name=l23 lab=ina}
@@ -235,22 +291,3 @@ C {devices/lab_pin.sym} 3460 610 0 0 {name=l133 lab=vpcas}
 C {devices/lab_pin.sym} 3420 640 0 0 {name=l134 lab=ib}
 C {devices/lab_pin.sym} 3460 670 0 0 {name=l135 lab=vss}
 C {devices/lab_pin.sym} 3460 640 0 0 {name=l136 lab=vss}
-T {estimated wire loads} 200 940 0 0 0.3 0.3 {}
-C {devices/capa.sym} 240 1040 0 0 {name=cw1 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 240 1010 0 0 {name=l137 lab=ina}
-C {devices/lab_pin.sym} 240 1070 0 0 {name=l138 lab=vss}
-C {devices/capa.sym} 360 1040 0 0 {name=cw2 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 360 1010 0 0 {name=l139 lab=inb}
-C {devices/lab_pin.sym} 360 1070 0 0 {name=l140 lab=vss}
-C {devices/capa.sym} 480 1040 0 0 {name=cw3 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 480 1010 0 0 {name=l141 lab=fa}
-C {devices/lab_pin.sym} 480 1070 0 0 {name=l142 lab=vss}
-C {devices/capa.sym} 600 1040 0 0 {name=cw4 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 600 1010 0 0 {name=l143 lab=fb}
-C {devices/lab_pin.sym} 600 1070 0 0 {name=l144 lab=vss}
-C {devices/capa.sym} 720 1040 0 0 {name=cw5 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 720 1010 0 0 {name=l145 lab=out_a}
-C {devices/lab_pin.sym} 720 1070 0 0 {name=l146 lab=vss}
-C {devices/capa.sym} 840 1040 0 0 {name=cw6 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 840 1010 0 0 {name=l147 lab=out_b}
-C {devices/lab_pin.sym} 840 1070 0 0 {name=l148 lab=vss}
