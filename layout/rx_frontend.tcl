@@ -46,7 +46,7 @@ proc pin {name layer x1 y1 x2 y2} {
 }
 
 # m3 tracks left of the transistor column, one per net
-set tracknets {ina inb out_a out_b tail vbp fa fb pa pb ib vcmfb vncas vpcas cms ctail cdump vcm}
+set tracknets {ina inb out_a out_b tail vbp fa fb pa pb ib vcmfb vncas vpcas cms ctail cdump m18d vcm}
 set column_x 0.0
 set track_pitch 1.2
 set i 0
@@ -66,9 +66,14 @@ proc to_track {net y x} {
 
 # metal4 stub for the passives, which would cross the transistor stubs in metal2
 proc to_track4 {net y x} {
-    global track
-    hwire metal4 $y $x [expr {$track($net) + 0.2}]
-    via via3 $track($net) $y
+    global track rail
+    if {$net eq "vss" || $net eq "vdd"} {
+        hwire metal4 $y $x [expr {$rail($net) + 0.5}]
+        via via3 $rail($net) $y
+    } else {
+        hwire metal4 $y $x [expr {$track($net) + 0.2}]
+        via via3 $track($net) $y
+    }
 }
 
 # stack from a metal1 pad up to metal4
@@ -183,7 +188,7 @@ foreach {name wf l nf d g s} {
     M21 3   1   1  vbp   vbp   vdd
     M23 3   1   1  vncas vbp   vdd
     M25 0.6 2   1  vpcas vpcas vdd
-    M14 3   1   3  ctail vbp   vdd
+    M14 3   1   4  ctail vbp   vdd
     M10 3   1   2  pa    vbp   vdd
     M11 3   1   2  pb    vbp   vdd
     M12 3   0.5 3  out_a vpcas pa
@@ -195,8 +200,8 @@ set column_top $top
 
 # cmfb error pair in its own well on ctail
 foreach {name wf l nf d g s} {
-    M15 4 0.5 2 cdump cms ctail
-    M16 4 0.5 2 vcmfb vcm ctail
+    M15 4 0.5 6 cdump cms ctail
+    M16 4 0.5 6 vcmfb vcm ctail
 } {
     set bottom [expr {$bottom - $gap - [fet_height pfet_01v8_lvt $wf]}]
     fet $name pfet_01v8_lvt $wf $l $nf $bottom $d $g $s ctail
@@ -207,12 +212,13 @@ set bottom [expr {$bottom - $well_gap + $gap}]
 foreach {name wf l nf d g s} {
     M8  5   0.5 4  out_a vncas fa
     M9  5   0.5 4  out_b vncas fb
-    M4  2   1   12 fa    ib    vss
-    M5  2   1   12 fb    ib    vss
-    M6  2   1   16 fa    vcmfb vss
-    M7  2   1   16 fb    vcmfb vss
-    M17 2   1   4  cdump cdump vss
-    M18 2   1   4  vcmfb vcmfb vss
+    M4  2   1   3  fa    ib    vss
+    M5  2   1   3  fb    ib    vss
+    M6  2   0.5 14 fa    vcmfb vss
+    M7  2   0.5 14 fb    vcmfb vss
+    M27 5   0.5 4  vcmfb vncas m18d
+    M18 2   0.5 2  m18d  vcmfb vss
+    M17 2   0.5 2  cdump cdump vss
     M19 2   1   1  ib    ib    vss
     M22 2   1   1  vbp   ib    vss
     M26 2   1   1  vpcas ib    vss
@@ -225,10 +231,10 @@ set column_bottom $bottom
 
 # tracks and rails
 foreach net $tracknets {
-    rect metal3 [expr {$track($net) - 0.25}] $column_bottom [expr {$track($net) + 0.25}] 90.0
+    rect metal3 [expr {$track($net) - 0.25}] $column_bottom [expr {$track($net) + 0.25}] 112.0
 }
 foreach net {vss vdd} {
-    rect metal3 [expr {$rail($net) - 1.0}] [expr {$column_bottom - 4.0}] [expr {$rail($net) + 1.0}] [expr {$column_top + 4.0}]
+    rect metal3 [expr {$rail($net) - 1.0}] [expr {$column_bottom - 4.0}] [expr {$rail($net) + 1.0}] 112.0
 }
 
 # n equal straight segments in series, joined in metal1, with both terminals at the end near the axis
@@ -284,7 +290,7 @@ proc mim {name w x y side top bottom} {
 set passive_x [expr {$track(vcm) - 18.0}]
 # segment lengths as in the schematic
 set rfb 24.125
-set rsense 25
+set rsense 24.06
 chain R1 $rfb 8 $passive_x 1.0 low ina out_a
 chain R2 $rfb 8 $passive_x -1.0 high inb out_b
 mim C9 9.85 $passive_x 34.0 up ina out_a
@@ -293,6 +299,7 @@ chain R3 $rsense 16 $passive_x 48.0 low cms out_a
 chain R4 $rsense 16 $passive_x -48.0 high cms out_b
 mim C11 4.3 $passive_x 80.0 up out_a cms
 mim C12 4.3 $passive_x [expr {-80.0 - 4.7}] down out_b cms
+mim C13 16.73 [expr {$passive_x - 8.0}] 88.0 up cms vss
 
 # input capacitors: 6 x 4 units, the eight in the middle as A B B A / B A A B, dummies around
 set unit 22.21
@@ -362,10 +369,10 @@ for {set r 0} {$r < 4} {incr r} {
 # ports
 pin rx_a metal3 [expr {$array_x - 4.5}] -20.0 [expr {$array_x - 3.5}] 20.0
 pin rx_b metal3 [expr {$array_x - 8.5}] -20.0 [expr {$array_x - 7.5}] 20.0
-pin vss metal3 [expr {$rail(vss) - 1.0}] [expr {$column_top + 2.0}] [expr {$rail(vss) + 1.0}] [expr {$column_top + 4.0}]
-pin vdd metal3 [expr {$rail(vdd) - 1.0}] [expr {$column_top + 2.0}] [expr {$rail(vdd) + 1.0}] [expr {$column_top + 4.0}]
+pin vss metal3 [expr {$rail(vss) - 1.0}] 110.0 [expr {$rail(vss) + 1.0}] 112.0
+pin vdd metal3 [expr {$rail(vdd) - 1.0}] 110.0 [expr {$rail(vdd) + 1.0}] 112.0
 foreach net {out_a out_b vcm ib} {
-    pin $net metal3 [expr {$track($net) - 0.25}] 88.0 [expr {$track($net) + 0.25}] 90.0
+    pin $net metal3 [expr {$track($net) - 0.25}] 110.0 [expr {$track($net) + 0.25}] 112.0
 }
 
 # write

@@ -200,16 +200,6 @@ C {devices/lab_pin.sym} 1120 480 0 0 {name=l76 lab=vpcas}
 C {devices/lab_pin.sym} 1160 450 0 0 {name=l77 lab=pb}
 C {devices/lab_pin.sym} 1160 480 0 0 {name=l78 lab=vdd}
 T {common-mode feedback} 1500 260 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 1540 340 0 0 {name=R3 W=0.35 L=400 model=res_high_po spiceprefix=X mult=1}
-T {400 k: light load on the outputs} 1600 320 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1540 310 0 0 {name=l79 lab=out_a}
-C {devices/lab_pin.sym} 1540 370 0 0 {name=l80 lab=cms}
-C {devices/lab_pin.sym} 1520 340 0 0 {name=l81 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1540 480 0 0 {name=R4 W=0.35 L=400 model=res_high_po spiceprefix=X mult=1}
-T {same as R3} 1600 460 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1540 450 0 0 {name=l82 lab=out_b}
-C {devices/lab_pin.sym} 1540 510 0 0 {name=l83 lab=cms}
-C {devices/lab_pin.sym} 1520 480 0 0 {name=l84 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 340 0 0 {name=C11 model=cap_mim_m3_1 W=4.3 L=4.3 MF=1 spiceprefix=X}
 T {40 fF: cancels the cms pole} 1740 320 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1700 310 0 0 {name=l85 lab=out_a}
@@ -301,3 +291,133 @@ C {devices/lab_pin.sym} 3460 610 0 0 {name=l133 lab=vpcas}
 C {devices/lab_pin.sym} 3420 640 0 0 {name=l134 lab=ib}
 C {devices/lab_pin.sym} 3460 670 0 0 {name=l135 lab=vss}
 C {devices/lab_pin.sym} 3460 640 0 0 {name=l136 lab=vss}
+T {common-mode sense, 400 k as sixteen drawn segments of 24.06 um, each with its head: light load on the outputs} 200 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 240 1040 0 0 {name=R3_1 W=0.35 L=24.06 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 240 1010 0 0 {name=l79_0a lab=out_a}
+C {devices/lab_pin.sym} 240 1070 0 0 {name=l79_0b lab=rcm_a1}
+C {devices/lab_pin.sym} 220 1040 0 0 {name=l79_0c lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 280 1040 0 0 {name=R3_2 W=0.35 L=24.06 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 280 1010 0 0 {name=l79_1a lab=rcm_a1}
+C {devices/lab_pin.sym} 280 1070 0 0 {name=l79_1b lab=rcm_a2}
+C {devices/lab_pin.sym} 260 1040 0 0 {name=l79_1c lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 320 1040 0 0 {name=R3_3 W=0.35 L=24.06 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 320 1010 0 0 {name=l79_2a lab=rcm_a2}
+C {devices/lab_pin.sym} 320 1070 0 0 {name=l79_2b lab=rcm_a3}
+C {devices/lab_pin.sym} 300 1040 0 0 {name=l79_2c lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 360 1040 0 0 {name=R3_4 W=0.35 L=24.06 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 360 1010 0 0 {name=l79_3a lab=rcm_a3}
+C {devices/lab_pin.sym} 360 1070 0 0 {name=l79_3b lab=rcm_a4}
+C {devices/lab_pin.sym} 340 1040 0 0 {name=l79_3c lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 400 1040 0 0 {name=R3_5 W=0.35 L=24.06 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 400 1010 0 0 {name=l79_4a lab=rcm_a4}
+C {devices/lab_pin.sym} 400 1070 0 0 {name=l79_4b lab=rcm_a5}
+C {devices/lab_pin.sym} 380 1040 0 0 {name=l79_4c lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 440 1040 0 0 {name=R3_6 W=0.35 L=24.06 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 440 1010 0 0 {name=l79_5a lab=rcm_a5}
+C {devices/lab_pin.sym} 440 1070 0 0 {name=l79_5b lab=rcm_a6}
+C {devices/lab_pin.sym} 420 1040 0 0 {name=l79_5c lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 480 1040 0 0 {name=R3_7 W=0.35 L=24.06 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 480 1010 0 0 {name=l79_6a lab=rcm_a6}
+C {devices/lab_pin.sym} 480 1070 0 0 {name=l79_6b lab=rcm_a7}
+C {devices/lab_pin.sym} 460 1040 0 0 {name=l79_6c lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 520 1040 0 0 {name=R3_8 W=0.35 L=24.06 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 520 1010 0 0 {name=l79_7a lab=rcm_a7}
+C {devices/lab_pin.sym} 520 1070 0 0 {name=l79_7b lab=rcm_a8}
+C {devices/lab_pin.sym} 500 1040 0 0 {name=l79_7c lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 560 1040 0 0 {name=R3_9 W=0.35 L=24.06 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 560 1010 0 0 {name=l79_8a lab=rcm_a8}
+C {devices/lab_pin.sym} 560 1070 0 0 {name=l79_8b lab=rcm_a9}
+C {devices/lab_pin.sym} 540 1040 0 0 {name=l79_8c lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 600 1040 0 0 {name=R3_10 W=0.35 L=24.06 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 1010 0 0 {name=l79_9a lab=rcm_a9}
+C {devices/lab_pin.sym} 600 1070 0 0 {name=l79_9b lab=rcm_a10}
+C {devices/lab_pin.sym} 580 1040 0 0 {name=l79_9c lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 640 1040 0 0 {name=R3_11 W=0.35 L=24.06 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 640 1010 0 0 {name=l79_10a lab=rcm_a10}
+C {devices/lab_pin.sym} 640 1070 0 0 {name=l79_10b lab=rcm_a11}
+C {devices/lab_pin.sym} 620 1040 0 0 {name=l79_10c lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 680 1040 0 0 {name=R3_12 W=0.35 L=24.06 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 680 1010 0 0 {name=l79_11a lab=rcm_a11}
+C {devices/lab_pin.sym} 680 1070 0 0 {name=l79_11b lab=rcm_a12}
+C {devices/lab_pin.sym} 660 1040 0 0 {name=l79_11c lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 720 1040 0 0 {name=R3_13 W=0.35 L=24.06 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 720 1010 0 0 {name=l79_12a lab=rcm_a12}
+C {devices/lab_pin.sym} 720 1070 0 0 {name=l79_12b lab=rcm_a13}
+C {devices/lab_pin.sym} 700 1040 0 0 {name=l79_12c lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 760 1040 0 0 {name=R3_14 W=0.35 L=24.06 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 760 1010 0 0 {name=l79_13a lab=rcm_a13}
+C {devices/lab_pin.sym} 760 1070 0 0 {name=l79_13b lab=rcm_a14}
+C {devices/lab_pin.sym} 740 1040 0 0 {name=l79_13c lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 800 1040 0 0 {name=R3_15 W=0.35 L=24.06 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 800 1010 0 0 {name=l79_14a lab=rcm_a14}
+C {devices/lab_pin.sym} 800 1070 0 0 {name=l79_14b lab=rcm_a15}
+C {devices/lab_pin.sym} 780 1040 0 0 {name=l79_14c lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 840 1040 0 0 {name=R3_16 W=0.35 L=24.06 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 840 1010 0 0 {name=l79_15a lab=rcm_a15}
+C {devices/lab_pin.sym} 840 1070 0 0 {name=l79_15b lab=cms}
+C {devices/lab_pin.sym} 820 1040 0 0 {name=l79_15c lab=vss}
+T {same as R3} 200 1110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 240 1180 0 0 {name=R4_1 W=0.35 L=24.06 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 240 1150 0 0 {name=l82_0a lab=out_b}
+C {devices/lab_pin.sym} 240 1210 0 0 {name=l82_0b lab=rcm_b1}
+C {devices/lab_pin.sym} 220 1180 0 0 {name=l82_0c lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 280 1180 0 0 {name=R4_2 W=0.35 L=24.06 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 280 1150 0 0 {name=l82_1a lab=rcm_b1}
+C {devices/lab_pin.sym} 280 1210 0 0 {name=l82_1b lab=rcm_b2}
+C {devices/lab_pin.sym} 260 1180 0 0 {name=l82_1c lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 320 1180 0 0 {name=R4_3 W=0.35 L=24.06 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 320 1150 0 0 {name=l82_2a lab=rcm_b2}
+C {devices/lab_pin.sym} 320 1210 0 0 {name=l82_2b lab=rcm_b3}
+C {devices/lab_pin.sym} 300 1180 0 0 {name=l82_2c lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 360 1180 0 0 {name=R4_4 W=0.35 L=24.06 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 360 1150 0 0 {name=l82_3a lab=rcm_b3}
+C {devices/lab_pin.sym} 360 1210 0 0 {name=l82_3b lab=rcm_b4}
+C {devices/lab_pin.sym} 340 1180 0 0 {name=l82_3c lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 400 1180 0 0 {name=R4_5 W=0.35 L=24.06 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 400 1150 0 0 {name=l82_4a lab=rcm_b4}
+C {devices/lab_pin.sym} 400 1210 0 0 {name=l82_4b lab=rcm_b5}
+C {devices/lab_pin.sym} 380 1180 0 0 {name=l82_4c lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 440 1180 0 0 {name=R4_6 W=0.35 L=24.06 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 440 1150 0 0 {name=l82_5a lab=rcm_b5}
+C {devices/lab_pin.sym} 440 1210 0 0 {name=l82_5b lab=rcm_b6}
+C {devices/lab_pin.sym} 420 1180 0 0 {name=l82_5c lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 480 1180 0 0 {name=R4_7 W=0.35 L=24.06 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 480 1150 0 0 {name=l82_6a lab=rcm_b6}
+C {devices/lab_pin.sym} 480 1210 0 0 {name=l82_6b lab=rcm_b7}
+C {devices/lab_pin.sym} 460 1180 0 0 {name=l82_6c lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 520 1180 0 0 {name=R4_8 W=0.35 L=24.06 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 520 1150 0 0 {name=l82_7a lab=rcm_b7}
+C {devices/lab_pin.sym} 520 1210 0 0 {name=l82_7b lab=rcm_b8}
+C {devices/lab_pin.sym} 500 1180 0 0 {name=l82_7c lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 560 1180 0 0 {name=R4_9 W=0.35 L=24.06 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 560 1150 0 0 {name=l82_8a lab=rcm_b8}
+C {devices/lab_pin.sym} 560 1210 0 0 {name=l82_8b lab=rcm_b9}
+C {devices/lab_pin.sym} 540 1180 0 0 {name=l82_8c lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 600 1180 0 0 {name=R4_10 W=0.35 L=24.06 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 1150 0 0 {name=l82_9a lab=rcm_b9}
+C {devices/lab_pin.sym} 600 1210 0 0 {name=l82_9b lab=rcm_b10}
+C {devices/lab_pin.sym} 580 1180 0 0 {name=l82_9c lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 640 1180 0 0 {name=R4_11 W=0.35 L=24.06 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 640 1150 0 0 {name=l82_10a lab=rcm_b10}
+C {devices/lab_pin.sym} 640 1210 0 0 {name=l82_10b lab=rcm_b11}
+C {devices/lab_pin.sym} 620 1180 0 0 {name=l82_10c lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 680 1180 0 0 {name=R4_12 W=0.35 L=24.06 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 680 1150 0 0 {name=l82_11a lab=rcm_b11}
+C {devices/lab_pin.sym} 680 1210 0 0 {name=l82_11b lab=rcm_b12}
+C {devices/lab_pin.sym} 660 1180 0 0 {name=l82_11c lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 720 1180 0 0 {name=R4_13 W=0.35 L=24.06 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 720 1150 0 0 {name=l82_12a lab=rcm_b12}
+C {devices/lab_pin.sym} 720 1210 0 0 {name=l82_12b lab=rcm_b13}
+C {devices/lab_pin.sym} 700 1180 0 0 {name=l82_12c lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 760 1180 0 0 {name=R4_14 W=0.35 L=24.06 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 760 1150 0 0 {name=l82_13a lab=rcm_b13}
+C {devices/lab_pin.sym} 760 1210 0 0 {name=l82_13b lab=rcm_b14}
+C {devices/lab_pin.sym} 740 1180 0 0 {name=l82_13c lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 800 1180 0 0 {name=R4_15 W=0.35 L=24.06 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 800 1150 0 0 {name=l82_14a lab=rcm_b14}
+C {devices/lab_pin.sym} 800 1210 0 0 {name=l82_14b lab=rcm_b15}
+C {devices/lab_pin.sym} 780 1180 0 0 {name=l82_14c lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 840 1180 0 0 {name=R4_16 W=0.35 L=24.06 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 840 1150 0 0 {name=l82_15a lab=rcm_b15}
+C {devices/lab_pin.sym} 840 1210 0 0 {name=l82_15b lab=cms}
+C {devices/lab_pin.sym} 820 1180 0 0 {name=l82_15c lab=vss}
