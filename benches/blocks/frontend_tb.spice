@@ -36,25 +36,8 @@ echo "idd_ua = $&idd_ua"
 echo "offset_mv = $&offset_mv"
 echo "cm_error_mv = $&cm_error_mv"
 
-* saturation margin
-set pvds = "[vds]"
-set pvdsat = "[vdsat]"
-set pid = "[id]"
-set pgm = "[gm]"
-let margin = 10
-foreach dev xm1.msky130_fd_pr__pfet_01v8_lvt xm2.msky130_fd_pr__pfet_01v8_lvt xm3.msky130_fd_pr__pfet_01v8_lvt xm4.msky130_fd_pr__nfet_01v8 xm5.msky130_fd_pr__nfet_01v8 xm6.msky130_fd_pr__nfet_01v8 xm7.msky130_fd_pr__nfet_01v8 xm8.msky130_fd_pr__nfet_01v8 xm9.msky130_fd_pr__nfet_01v8 xm10.msky130_fd_pr__pfet_01v8_lvt xm11.msky130_fd_pr__pfet_01v8_lvt xm12.msky130_fd_pr__pfet_01v8_lvt xm13.msky130_fd_pr__pfet_01v8_lvt xm14.msky130_fd_pr__pfet_01v8_lvt xm15.msky130_fd_pr__pfet_01v8_lvt xm16.msky130_fd_pr__pfet_01v8_lvt xm17.msky130_fd_pr__nfet_01v8 xm18.msky130_fd_pr__nfet_01v8 xm19.msky130_fd_pr__nfet_01v8 xm21.msky130_fd_pr__pfet_01v8_lvt xm22.msky130_fd_pr__nfet_01v8 xm23.msky130_fd_pr__pfet_01v8_lvt xm24.msky130_fd_pr__nfet_01v8 xm25.msky130_fd_pr__pfet_01v8_lvt xm26.msky130_fd_pr__nfet_01v8 xm27.msky130_fd_pr__nfet_01v8
-  let vds = abs(@m.x1.$dev$pvds)
-  let vdsat = abs(@m.x1.$dev$pvdsat)
-  let m = vds - vdsat
-  let id = @m.x1.$dev$pid
-  let gmd = @m.x1.$dev$pgm
-  echo "$dev vds=$&vds vdsat=$&vdsat id=$&id gm=$&gmd"
-  if m < margin
-    let margin = m
-  end
-end
-let margin_mv = margin * 1e3
-echo "margin_mv = $&margin_mv"
+* device margins need the schematic's device names, which the extracted core renumbers;
+* ca_loop prints them with signoff sim --schematic
 print v(out_a) v(out_b) v(x1.ina) v(x1.fa) v(x1.pa) v(x1.tail) v(x1.vncas) v(x1.vpcas) v(x1.vbp) v(ib) v(x1.vcmfb) v(x1.cms)
 
 * charge step
