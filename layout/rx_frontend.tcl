@@ -46,7 +46,8 @@ proc pin {name layer x1 y1 x2 y2} {
 }
 
 # m3 tracks left of the transistor column, one per net
-set tracknets {ina inb out_a out_b tail vbp fa fb pa pb ib vcmfb vncas vpcas cms ctail cdump m18d vcm}
+# each input sits beside its own output and quiet bias tracks keep the two sides apart
+set tracknets {out_a ina vbp ib vpcas vncas inb out_b tail fa fb pa pb vcmfb cms ctail cdump m18d vcm}
 set column_x 0.0
 set track_pitch 1.2
 set i 0
@@ -58,8 +59,20 @@ set rail(vss) 42.0
 set rail(vdd) 45.0
 
 # stub from a point to a track, ending in a via2
+# tracks are drawn at the end over the span of their stubs
+proc reach {net y} {
+    global ymin ymax
+    if {![info exists ymin($net)] || $y < $ymin($net)} {
+        set ymin($net) $y
+    }
+    if {![info exists ymax($net)] || $y > $ymax($net)} {
+        set ymax($net) $y
+    }
+}
+
 proc to_track {net y x} {
     global track
+    reach $net $y
     hwire metal2 $y $x [expr {$track($net) - 0.25}]
     via via2 $track($net) $y
 }
@@ -71,6 +84,7 @@ proc to_track4 {net y x} {
         hwire metal4 $y $x [expr {$rail($net) + 0.5}]
         via via3 $rail($net) $y
     } else {
+        reach $net $y
         hwire metal4 $y $x [expr {$track($net) + 0.2}]
         via via3 $track($net) $y
     }
@@ -230,9 +244,6 @@ foreach {name wf l nf d g s} {
 set column_bottom $bottom
 
 # tracks and rails
-foreach net $tracknets {
-    rect metal3 [expr {$track($net) - 0.25}] $column_bottom [expr {$track($net) + 0.25}] 112.0
-}
 foreach net {vss vdd} {
     rect metal3 [expr {$rail($net) - 1.0}] [expr {$column_bottom - 4.0}] [expr {$rail($net) + 1.0}] 112.0
 }
@@ -358,6 +369,7 @@ for {set r 0} {$r < 4} {incr r} {
             rect metal4 [expr {$track($net) - 0.8}] [expr {$ynet - 0.8}] [expr {$track($net) + 0.8}] [expr {$ynet + 0.8}]
             via via4 $track($net) $ynet
             via via3 $track($net) $ynet
+            reach $net $ynet
         }
         foreach net {rx_a rx_b} ynet [list $yrxa $yrxb] xcol [list [expr {$array_x - 4.0}] [expr {$array_x - 8.0}]] {
             hwire metal2 $ynet [expr {$xcol - 0.25}] [expr {$x1 - 2.0}]
@@ -366,13 +378,21 @@ for {set r 0} {$r < 4} {incr r} {
     }
 }
 
+# tracks, with the port nets carried up to their pins
+foreach net {out_a out_b vcm ib} {
+    reach $net 112.0
+}
+foreach net $tracknets {
+    rect metal3 [expr {$track($net) - 0.25}] [expr {$ymin($net) - 0.5}] [expr {$track($net) + 0.25}] [expr {$ymax($net) + 0.5}]
+}
+
 # ports
 pin rx_a metal3 [expr {$array_x - 4.5}] -20.0 [expr {$array_x - 3.5}] 20.0
 pin rx_b metal3 [expr {$array_x - 8.5}] -20.0 [expr {$array_x - 7.5}] 20.0
 pin vss metal3 [expr {$rail(vss) - 1.0}] 110.0 [expr {$rail(vss) + 1.0}] 112.0
 pin vdd metal3 [expr {$rail(vdd) - 1.0}] 110.0 [expr {$rail(vdd) + 1.0}] 112.0
 foreach net {out_a out_b vcm ib} {
-    pin $net metal3 [expr {$track($net) - 0.25}] 110.0 [expr {$track($net) + 0.25}] 112.0
+    pin $net metal3 [expr {$track($net) - 0.25}] 110.0 [expr {$track($net) + 0.25}] 112.5
 }
 
 # write
