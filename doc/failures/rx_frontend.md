@@ -21,3 +21,35 @@ In the ngspice control language `@m.x1.$dev[vds]` reads `[vds]` as an index into
 ## CMFB margin and accuracy with rx_buffer as load
 
 With the real rx_buffer as load, the common-mode loop had 32 to 37 deg of phase margin and the output common mode sat 36 mV above vcm at fast_hot (bench `ca_loop`). The ideal 40 kOhm load of the block testbench had hidden both, because it held the common-mode gain down. The error came from the current budget, not from the loop gain: the sinks' fixed share is an NMOS copy of ib while the rest of the fold is PMOS, and the diode M18 sat at 0.62 V against 0.30 V on M6, so the 4x mirror gave 3.8x. The fixed share is now 15 uA and the CMFB share 77 uA, a cascode M27 (a copy of M8) holds M18 at the fold voltage, and the wider error pair carries 20 uA. The higher common-mode gain pushed the crossover to about 100 MHz, so 560 fF from cms to vss (C13) forms a lag-lead with C11 and C12. The crossover is now near 27 MHz with 59 to 65 deg, and the error is within 5 mV at every corner. A 1 um mirror (M6, M18) put 33 to 41 deg back, because of its gate load on vcmfb. The 0.5 um sinks raise the noise estimate at 85 C from 20.8 to 22.1 uV.
+
+# Layout
+
+Figures in these notes come from `signoff run signoff/rx_frontend.toml --only drc,lvs,pex` on the layout that `make layout` writes, and loop figures from `signoff sim signoff/nisrx.toml frontend_tb --corner tt`, on the extracted core unless a note says schematic.
+
+## Passive wires shorted to transistor wires
+
+The first layout brought the resistor ends to their tracks in metal2, the layer of the transistor stubs, which cross the same channel from the other side. Several stubs met at equal heights, so ina split into pieces and the Rfb ends reached no port. The resistor and capacitor ends now climb to metal4, which no transistor wire uses, and drop onto their track with a via3.
+
+## Guard rings drawn on top of each other
+
+Transistors stacked with their guard rings on one line put the ring contacts of two devices of unequal width over each other at an offset, which broke the licon, mcon and diffusion-contact spacing rules in both decks. Neighbours in one well now sit 0.5 um apart, which keeps the rings apart and still merges their wells.
+
+## Via enclosures
+
+Vias on the 0.23 um source and drain lines and on the gate bars failed the kit's rule that two adjacent sides of a via may not both fall under 0.085 um of enclosure, and Magic's rule that the metal past a via must cover its whole side. Metal2 wires are now 0.32 um wide, every via1 gets its own metal1 widening along its line, and the stacks at the resistor ends carry metal2 and metal3 pads. The isolated lower gate pads of the kit's transistor cells were under the metal1 minimum area and are now joined into a bar like the upper ones.
+
+## Resistor segments against one schematic device
+
+LVS merges series resistors and compares their total length, so eight segments of the layout did not match one 200 um device. Rfb and the sense resistors are now split in the schematic too. The kit's model adds a head of about 0.75 um of body to each device, so each segment is (L + 1)/N - 1 long (24.125 um for Rfb, 24.06 um for the sense resistors), which keeps each resistor's value at that of the single device.
+
+## Common-mode capacitor on a track
+
+C13 was first placed where its metal3 plate (vss) touched the vcm track, and the extraction stopped on vss and vcm shorted to the substrate. It now sits 8 um further out.
+
+## Input tracks beside the opposite output
+
+With the tracks in netlist order, the inb track ran 200 um beside out_a and put 15 fF of positive feedback against the 200 fF Cfb, and the differential crossover fell from 8.9 MHz (schematic) to 6.5 MHz. Each input now sits beside its own output, bias tracks separate the two sides, and every track is only as long as its stubs, which gives 7.5 MHz. What remains is mostly the metal5 buses of the Cin array, which cross the units of the other side (78 fF from ina to inb) and add 178 fF from ina to rx_a.
+
+## Device parameters on the extracted core
+
+The extracted core is flat and its devices are renumbered, so the saturation-margin loop of `frontend_tb` stopped with 'no such device'. The block testbench now reads node voltages only. `ca_loop` has the same loop and needs `--schematic` for its margins.
