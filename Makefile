@@ -4,7 +4,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/nisrx.toml
 CORNER ?= tt
 
-.PHONY: all netlists cosim layout test check signoff channel block clean
+.PHONY: all netlists cosim layout picture test check signoff channel block clean
 
 all: netlists cosim
 
@@ -35,6 +35,10 @@ build/layout/rx_frontend.gds: layout/rx_frontend.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 	  $(abspath layout/rx_frontend.tcl) > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	test -f $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+# the committed picture of the layout
+picture: build/layout/rx_frontend.gds
+	klayout -zz -r tools/layout_png.py
 
 # measurement code and kit checks
 test: all
