@@ -6,7 +6,7 @@ CORNER ?= tt
 
 .PHONY: all netlists cosim layout picture test check signoff channel block clean
 
-all: netlists cosim
+all: netlists cosim layout
 
 netlists: $(NETLISTS)
 
