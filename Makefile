@@ -6,9 +6,9 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/nisrx.toml
 CORNER ?= tt
 
-.PHONY: all netlists cosim test check signoff channel block sweeps sweep-line sweep-position clean
+.PHONY: all netlists cosim layout picture test check signoff channel block sweeps sweep-line sweep-position clean
 
-all: netlists cosim
+all: netlists cosim layout
 
 netlists: $(NETLISTS)
 
@@ -28,6 +28,19 @@ build/cosim/rx_controller.so: rtl/rx_controller.sv rtl/rx_controller_cosim.sv
 	  || { tail -20 vlnggen.log; exit 1; }
 	test -f build/cosim/.so || { tail -20 build/cosim/vlnggen.log; exit 1; }
 	mv build/cosim/.so $@
+
+layout: build/layout/rx_frontend.gds
+
+# magic writes its .mag files beside the GDS, so it runs inside build/layout
+build/layout/rx_frontend.gds: layout/rx_frontend.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  $(abspath layout/rx_frontend.tcl) > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	test -f $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+# the committed picture of the layout
+picture: build/layout/rx_frontend.gds
+	klayout -zz -r tools/layout_png.py
 
 # measurement code and kit checks
 test: all

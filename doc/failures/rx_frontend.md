@@ -25,3 +25,35 @@ With the real rx_buffer as load, the common-mode loop had 32 to 37 deg of phase 
 ## Error pair headroom at fast_hot with 1.62 V
 
 At the crossing of fast_hot with a 1.62 V supply (`ca_loop --corner fast_hot --at vdd=1.62`), M16 had 20.6 mV above its saturation voltage against 50 mV, and M15 32 mV. Its drain sits on the diode M18 near 0.67 V while its source followed vcm (0.54 V) by only 0.29 V, because the 0.5 um lvt pair runs near threshold at ff and 85 C. Doubling M17, M18, M6 and M7 at the same ratio lowered the diode by 47 mV and gave 64 mV, but the extra gate load on vcmfb took the common-mode margin down to 47 deg at fast_hot. A narrower pair (8 um) gave only 49 mV. The pair is now 24/1 in place of 24/0.5. The longer channel lifts its threshold, so M16 keeps 105 mV at that crossing, while the common-mode margin stays at 61 to 67 deg and the common-mode error of the charge amplifier rises from 5.9 to 7.4 mV at worst.
+
+# Layout
+
+Figures in these notes come from `signoff run signoff/rx_frontend.toml --only drc,lvs,pex` on the layout that `make layout` writes, and loop figures from `signoff sim signoff/nisrx.toml frontend_tb --corner tt`, on the extracted core unless a note says schematic.
+
+## Passive wires shorted to transistor wires
+
+The first layout brought the resistor ends to their tracks in metal2, the layer of the transistor stubs, which cross the same channel from the other side. Several stubs met at equal heights, so ina split into pieces and the Rfb ends reached no port. The resistor and capacitor ends now climb to metal4, which no transistor wire uses, and drop onto their track with a via3.
+
+## Guard rings drawn on top of each other
+
+Transistors stacked with their guard rings on one line put the ring contacts of two devices of unequal width over each other at an offset, which broke the licon, mcon and diffusion-contact spacing rules in both decks. Neighbours in one well now sit 0.5 um apart, which keeps the rings apart and still merges their wells.
+
+## Via enclosures
+
+Vias on the 0.23 um source and drain lines and on the gate bars failed the kit's rule that two adjacent sides of a via may not both fall under 0.085 um of enclosure, and Magic's rule that the metal past a via must cover its whole side. Metal2 wires are now 0.32 um wide, every via1 gets its own metal1 widening along its line, and the stacks at the resistor ends carry metal2 and metal3 pads. The isolated lower gate pads of the kit's transistor cells were under the metal1 minimum area and are now joined into a bar like the upper ones.
+
+## Resistor segments against one schematic device
+
+LVS merges series resistors and compares their total length, so eight segments of the layout did not match one 200 um device. Rfb and the sense resistors are now split in the schematic too. The kit's model adds a head of about 0.75 um of body to each device, so each segment is (L + 1)/N - 1 long (24.125 um for Rfb, 24.06 um for the sense resistors), which keeps each resistor's value at that of the single device.
+
+## Common-mode capacitor on a track
+
+C13 was first placed where its metal3 plate (vss) touched the vcm track, and the extraction stopped on vss and vcm shorted to the substrate. It now sits 8 um further out.
+
+## Input tracks beside the opposite output
+
+With the tracks in netlist order, the inb track ran 200 um beside out_a and put 15 fF of positive feedback against the 200 fF Cfb, and the differential crossover fell from 8.9 MHz (schematic) to 6.5 MHz. Each input now sits beside its own output, bias tracks separate the two sides, and every track is only as long as its stubs, which gives 7.5 MHz. What remains is mostly the metal5 buses of the Cin array, which cross the units of the other side (78 fF from ina to inb) and add 178 fF from ina to rx_a.
+
+## Device parameters on the extracted core
+
+The extracted core is flat and its devices are renumbered, so the saturation-margin loop of `frontend_tb` stopped with 'no such device'. The block testbench now reads node voltages only. `ca_loop` has the same loop and needs `--schematic` for its margins.
