@@ -1,6 +1,8 @@
 nisrx calibration: baseline residual after a one-vote power-up calibration
-* reference frames without cancellation give the gain per fF against +100 fF. a frame at code 31
-* prints the peak of every stage. each calibration is followed by one 8-period frame.
+* frames at code 0 with baselines of +100 and -100 fF give the gain per fF. residuals before and after
+* calibration are the output of an 8-period frame at that gain with the channel's own offset left in,
+* because calibration cancels the offset together with the baseline. a frame at code 31 prints the
+* peak of every stage.
 * the third baseline sits just below the step to code 13 at typical (13 LSB of 4.78 fF), where a truncating search
 * would keep code 12 and leave almost a whole LSB.
 .param dcm=0 code=0 rate=1 len=0 cal_en=0 votes=0 vdisplay=0 tdisplay=0 delay=3 lead=1
@@ -42,7 +44,7 @@ foreach step 100f -100f 61.7f
   let before[index] = vout
   let index = index + 1
 end
-let ref[2] = (before[0] - ref[0]) / 100
+let ref[2] = (before[0] - before[1]) / 200
 
 * full code on line a, no baseline: peak of every stage
 alterparam dcm=0
@@ -118,15 +120,24 @@ echo "bit2_step_peak_mv = $&bit2_step_peak_mv"
 echo "bit1_step_peak_mv = $&bit1_step_peak_mv"
 echo "bit0_step_peak_mv = $&bit0_step_peak_mv"
 
-let residual = (after - ref[0]) / ref[2]
-let before_ff = vecmax(abs((before - ref[0]) / ref[2]))
+let residual = after / ref[2]
+let before_out = before / ref[2]
+let offset_ff = ref[0] / ref[2]
+let before_ff = vecmax(abs(before_out))
 let residual_ff = vecmax(abs(residual))
 let code_plus = found[0]
 let code_minus = found[1]
 let code_step = found[2]
+let before_plus_ff = before_out[0]
+let before_minus_ff = before_out[1]
+let before_step_ff = before_out[2]
 let residual_plus_ff = residual[0]
 let residual_minus_ff = residual[1]
 let residual_step_ff = residual[2]
+echo "offset_ff = $&offset_ff"
+echo "before_plus_ff = $&before_plus_ff"
+echo "before_minus_ff = $&before_minus_ff"
+echo "before_step_ff = $&before_step_ff"
 echo "code_plus = $&code_plus"
 echo "code_minus = $&code_minus"
 echo "code_step = $&code_step"

@@ -214,8 +214,8 @@ set column_top $top
 
 # cmfb error pair in its own well on ctail
 foreach {name wf l nf d g s} {
-    M15 4 0.5 6 cdump cms ctail
-    M16 4 0.5 6 vcmfb vcm ctail
+    M15 4 1 6 cdump cms ctail
+    M16 4 1 6 vcmfb vcm ctail
 } {
     set bottom [expr {$bottom - $gap - [fet_height pfet_01v8_lvt $wf]}]
     fet $name pfet_01v8_lvt $wf $l $nf $bottom $d $g $s ctail
