@@ -49,8 +49,11 @@ test: all
 	python3 -m pytest -q tests
 
 # the whole sign-off; only SIGNOFF PASS is signed off
+# both configurations, the drawn core first; each ends with its own verdict
+SIGNOFF_CONFIGS := signoff/rx_frontend.toml $(CONFIG)
+
 signoff: all
-	signoff run $(CONFIG)
+	status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test signoff
 
