@@ -1,5 +1,7 @@
 nisrx settling: charge per tx period at 400 kHz against 100 kHz
-* one 8-period frame after a warm-up and a reset period, so at least two settling periods.
+* one 8-period frame after a warm-up and a reset period, so at least two settling periods. the runs are
+* a period longer than the frame needs with delay 3, because with no delay the first period tick comes a
+* period later.
 * the chopper delay is three clk cycles (delay=3, the far-end setting), the same absolute delay at both rates.
 * charge per period is the output through the chain's nominal gain (rint 410k, cint 2p, g 10, rfb 200k).
 * the charge that crosses cin is also demodulated over the chopper windows of the same frame. it leaves
@@ -15,9 +17,9 @@ let index = 0
 foreach speed 1 0
   alterparam rate=$speed
   if $speed = 1
-    set stop = 27u
+    set stop = 30u
   else
-    set stop = 102u
+    set stop = 112u
   end
   foreach touch 0 300f
     alterparam dcm=$touch
