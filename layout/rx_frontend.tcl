@@ -313,6 +313,7 @@ mim C12 4.3 $passive_x [expr {-80.0 - 4.7}] down out_b cms
 mim C13 16.73 [expr {$passive_x - 8.0}] 88.0 up cms vss
 
 # input capacitors: 6 x 4 units, the eight in the middle as A B B A / B A A B, dummies around
+# row 1 reaches its bus in the gap above, row 2 the one below, so no bus crosses a unit of the other side
 set unit 22.21
 set pitch_x 27.0
 set pitch_y 25.0
@@ -323,59 +324,126 @@ set pattern {
     {d b a a b d}
     {d d d d d d}
 }
-set row_y {37.5 12.5 -12.5 -37.5}
+# the dummy rows sit 2.5 further out, so the buses keep clear of the inner units
+set row_y {40.0 12.5 -12.5 -40.0}
+
+# gaps: ina above row 1, inb below row 2, straps between columns 1 and 2 (ina) and 3 and 4 (inb)
+set gap_y(ina) 26.25
+set gap_y(inb) -26.25
+set rx(ina) rx_a
+set rx(inb) rx_b
+proc column_x {c} {
+    global array_x pitch_x
+    return [expr {$array_x + $c * $pitch_x}]
+}
+proc strap_x {c} {
+    return [expr {[column_x $c] + 25.6}]
+}
+set strap(ina) [strap_x 1]
+set strap(inb) [strap_x 3]
+set link_y(ina) -4.0
+set link_y(inb) 4.0
+set rx_link_y(ina) -12.5
+set rx_link_y(inb) 12.5
+
+# connection points, collected per net while the units are placed
+foreach net {ina inb} {
+    set bus_x($net) {}
+    set link_x($net) {}
+    set rx_bus_x($net) {}
+    set rx_link_x($net) {}
+}
+
 for {set r 0} {$r < 4} {incr r} {
     set yc [lindex $row_y $r]
     set up [expr {$yc > 0 ? 1 : -1}]
-    set yvss [expr {$yc + $up * 8.5}]
-    set yina [expr {$yc + $up * 3.0}]
-    set yinb [expr {$yc - $up * 3.0}]
-    set yrxa [expr {$yc + $up * 5.0}]
-    set yrxb [expr {$yc - $up * 5.0}]
+    set yvss [expr {$up * 46.0}]
     for {set c 0} {$c < 6} {incr c} {
         set kind [lindex $pattern $r $c]
-        set x [expr {$array_x + $c * $pitch_x}]
+        set x [column_x $c]
         set y [expr {$yc - $unit / 2.0 - 0.2}]
         set name [format "Cu%d%d" $r $c]
         box ${x}um ${y}um ${x}um ${y}um
         magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $unit l $unit
         set xc [expr {$x + 0.2 + $unit / 2.0}]
         set xtab [expr {$x + $unit + 0.4 + 0.62}]
-        switch $kind {
-            a {
-                via via4 $xc $yina
-                via via2 $xtab $yrxa
-            }
-            b {
-                via via4 $xc $yinb
-                via via2 $xtab $yrxb
-            }
-            d {
+        if {$kind eq "d"} {
+            # bottom plate tied to the top one through the tab's own via3
+            rect metal4 [expr {$xc + $unit / 2.0 - 2.0}] [expr {$yc - 1.0}] [expr {$xtab + 0.7}] [expr {$yc + 1.0}]
+            if {$r == 0 || $r == 3} {
                 via via4 $xc $yvss
-                # bottom plate tied to the top one through the tab's own via3
-                rect metal4 [expr {$xc + $unit / 2.0 - 2.0}] [expr {$yc - 1.0}] [expr {$xtab + 0.7}] [expr {$yc + 1.0}]
+            } else {
+                # side dummies hang on the dummy row beside them, in metal4 under the buses
+                set ynext [lindex $row_y [expr {$r - $up}]]
+                rect metal4 [expr {$xc - 1.0}] [expr {$yc + $up * 10.0}] [expr {$xc + 1.0}] [expr {$ynext - $up * 10.0}]
             }
+            continue
+        }
+        set net [expr {$kind eq "a" ? "ina" : "inb"}]
+        set toward [expr {$gap_y($net) > 0 ? 1 : -1}]
+        if {$toward == $up} {
+            # next to its own bus: short stubs straight into the gap
+            set ytop [expr {$yc + $up * 9.0}]
+            set yrx [expr {$yc + $up * 10.0}]
+            via via4 $xc $ytop
+            rect metal5 [expr {$xc - 0.8}] [expr {$ytop - $up * 0.8}] [expr {$xc + 0.8}] [expr {$gap_y($net) + $up * 0.8}]
+            via via2 $xtab $yrx
+            rect metal2 [expr {$xtab - 0.16}] [expr {$yrx - $up * 0.3}] [expr {$xtab + 0.16}] $gap_y($net)
+            lappend bus_x($net) $xc
+            lappend rx_bus_x($net) $xtab
+        } else {
+            # far row: onto the links, which reach the strap over units of this side only
+            via via4 $xc $link_y($net)
+            via via2 $xtab $rx_link_y($net)
+            lappend link_x($net) $xc
+            lappend rx_link_x($net) $xtab
         }
     }
-    set x0 [expr {$array_x - 12.0}]
-    set x1 [expr {$array_x + 6 * $pitch_x}]
-    rect metal5 $x0 [expr {$yvss - 0.8}] [expr {$rail(vss) + 1.0}] [expr {$yvss + 0.8}]
-    via via4 $rail(vss) $yvss
-    rect metal4 [expr {$rail(vss) - 1.0}] [expr {$yvss - 0.8}] [expr {$rail(vss) + 1.0}] [expr {$yvss + 0.8}]
-    via via3 $rail(vss) $yvss
-    if {$r == 1 || $r == 2} {
-        foreach net {ina inb} ynet [list $yina $yinb] {
-            rect metal5 [expr {$array_x}] [expr {$ynet - 0.8}] [expr {$track($net) + 0.8}] [expr {$ynet + 0.8}]
-            rect metal4 [expr {$track($net) - 0.8}] [expr {$ynet - 0.8}] [expr {$track($net) + 0.8}] [expr {$ynet + 0.8}]
-            via via4 $track($net) $ynet
-            via via3 $track($net) $ynet
-            reach $net $ynet
-        }
-        foreach net {rx_a rx_b} ynet [list $yrxa $yrxb] xcol [list [expr {$array_x - 4.0}] [expr {$array_x - 8.0}]] {
-            hwire metal2 $ynet [expr {$xcol - 0.25}] [expr {$x1 - 2.0}]
-            via via2 $xcol $ynet
-        }
+    if {$r == 0 || $r == 3} {
+        rect metal5 [expr {$array_x - 12.0}] [expr {$yvss - 0.8}] [expr {$rail(vss) + 1.0}] [expr {$yvss + 0.8}]
+        via via4 $rail(vss) $yvss
+        rect metal4 [expr {$rail(vss) - 1.0}] [expr {$yvss - 0.8}] [expr {$rail(vss) + 1.0}] [expr {$yvss + 0.8}]
+        via via3 $rail(vss) $yvss
     }
+}
+
+# vss shield in the axis gap, hung on the side dummies
+# the plates of the two inner rows face each other across it, which gave 2 fF from ina to inb without it
+set x0 [expr {[column_x 0] + 0.2 + $unit / 2.0}]
+set x5 [expr {[column_x 5] + 0.2 + $unit / 2.0}]
+rect metal4 $x0 -0.5 $x5 0.5
+foreach xd [list $x0 $x5] {
+    rect metal4 [expr {$xd - 1.0}] -3.0 [expr {$xd + 1.0}] 3.0
+}
+
+# top plate buses and straps in metal5, bottom plate lines in metal2 under them
+set pin_x [expr {$array_x - 4.0}]
+foreach net {ina inb} other {inb ina} {
+    set yb $gap_y($net)
+    set ylink $link_y($net)
+    set yrx $rx_link_y($net)
+    set dir [expr {$yb > 0 ? 1 : -1}]
+
+    set xs [concat $bus_x($net) $strap($net)]
+    rect metal5 [expr {min([tcl::mathfunc::min {*}$xs], $strap($net)) - 0.8}] [expr {$yb - 0.8}] \
+        [expr {$track($net) + 0.8}] [expr {$yb + 0.8}]
+    rect metal4 [expr {$track($net) - 0.8}] [expr {$yb - 0.8}] [expr {$track($net) + 0.8}] [expr {$yb + 0.8}]
+    via via4 $track($net) $yb
+    via via3 $track($net) $yb
+    reach $net $yb
+
+    rect metal5 [expr {$strap($net) - 0.8}] [expr {$yb + $dir * 0.8}] [expr {$strap($net) + 0.8}] [expr {$ylink - $dir * 0.8}]
+    set xs [concat $link_x($net) $strap($net)]
+    rect metal5 [expr {[tcl::mathfunc::min {*}$xs] - 0.8}] [expr {$ylink - 0.8}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 0.8}] [expr {$ylink + 0.8}]
+
+    # rx line: the bus runs to the pin, the strap of the other net carries it to the far row
+    set xs [concat $rx_bus_x($net) $strap($other)]
+    hwire metal2 $yb [expr {$pin_x - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+    via via2 $pin_x $yb
+    rect metal2 [expr {$strap($other) - 0.16}] $yb [expr {$strap($other) + 0.16}] $yrx
+    set xs [concat $rx_link_x($net) $strap($other)]
+    hwire metal2 $yrx [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
 }
 
 # tracks, with the port nets carried up to their pins
@@ -387,8 +455,8 @@ foreach net $tracknets {
 }
 
 # ports
-pin rx_a metal3 [expr {$array_x - 4.5}] -20.0 [expr {$array_x - 3.5}] 20.0
-pin rx_b metal3 [expr {$array_x - 8.5}] -20.0 [expr {$array_x - 7.5}] 20.0
+pin rx_a metal3 [expr {$pin_x - 0.5}] 5.0 [expr {$pin_x + 0.5}] [expr {$gap_y(ina) + 0.5}]
+pin rx_b metal3 [expr {$pin_x - 0.5}] [expr {$gap_y(inb) - 0.5}] [expr {$pin_x + 0.5}] -5.0
 pin vss metal3 [expr {$rail(vss) - 1.0}] 110.0 [expr {$rail(vss) + 1.0}] 112.0
 pin vdd metal3 [expr {$rail(vdd) - 1.0}] 110.0 [expr {$rail(vdd) + 1.0}] 112.0
 foreach net {out_a out_b vcm ib} {
