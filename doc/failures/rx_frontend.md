@@ -57,3 +57,19 @@ With the tracks in netlist order, the inb track ran 200 um beside out_a and put 
 ## Device parameters on the extracted core
 
 The extracted core is flat and its devices are renumbered, so the saturation-margin loop of `frontend_tb` stopped with 'no such device'. The block testbench now reads node voltages only. `ca_loop` has the same loop and needs `--schematic` for its margins.
+
+## Cin buses across the other side's units
+
+Each inner row of the Cin array had its own metal5 buses for ina and inb and metal2 lines for rx_a and rx_b, drawn straight across all six units of the row, so every bus crossed the units of the other side and a vss bus crossed both. Row 1 now reaches an ina bus in the gap above it and row 2 an inb bus in the gap below. The far row of each side joins its bus through a metal5 strap between two columns (columns 1 and 2 for ina, 3 and 4 for inb) and a link that lies over units of its own side only. The rx lines follow the same gaps in metal2, the side dummies hang on the dummy rows through metal4, the dummy rows sit 2.5 um further out, and a metal4 vss shield in the axis gap keeps the facing plates of the two inner rows apart.
+
+Couplings from `signoff extract signoff/rx_frontend.toml rx_frontend`, summed between the named nets of build/extracted/rx_frontend.spice:
+
+| Nets | Before | After |
+|---|---|---|
+| ina to inb | 62.5 fF | 4.9 fF |
+| rx_a to rx_b | 27.8 fF | 6.3 fF |
+| ina to rx_a, inb to rx_b | 178.3, 178.4 fF | 179.4, 179.0 fF |
+| ina to out_b, inb to out_a | 0.3, 0.6 fF | 0.3, 0.6 fF |
+| ina to vss, inb to vss | 78.1, 71.2 fF | 35.7, 34.6 fF |
+
+About 1.3 fF of ina to inb lies outside the array. Magic puts 43.9 fF of its own between the plates of a lone 1 pF unit, so 175.7 fF of ina to rx_a is the plates' and cannot be routed away. The differential crossover of `frontend_tb` at tt rose from 7.50 to 8.04 MHz (8.90 MHz on the schematic). The channel's output at tt stayed at 543.6 mV against 521.2 mV on the schematic (`signoff sim signoff/nisrx.toml channel --corner tt`), so that 4 % comes from the plate parasitic of the Cin units, which adds 4.4 % to Cin, and not from the buses.
