@@ -72,4 +72,4 @@ Couplings from `signoff extract signoff/rx_frontend.toml rx_frontend`, summed be
 | ina to out_b, inb to out_a | 0.3, 0.6 fF | 0.3, 0.6 fF |
 | ina to vss, inb to vss | 78.1, 71.2 fF | 35.7, 34.6 fF |
 
-About 1.3 fF of ina to inb lies outside the array. Magic puts 43.9 fF of its own between the plates of a lone 1 pF unit, so 175.7 fF of ina to rx_a is the plates' and cannot be routed away. The differential crossover of `frontend_tb` at tt rose from 7.50 to 8.04 MHz (8.90 MHz on the schematic). The channel's output at tt stayed at 543.6 mV against 521.2 mV on the schematic (`signoff sim signoff/nisrx.toml channel --corner tt`), so that 4 % comes from the plate parasitic of the Cin units, which adds 4.4 % to Cin, and not from the buses.
+About 1.3 fF of ina to inb lies outside the array. Magic puts 43.9 fF of its own between the plates of a lone 1 pF unit, so 175.7 fF of ina to rx_a is the plates' and cannot be routed away. The differential crossover of `frontend_tb` at tt rose from 7.50 to 8.04 MHz (8.90 MHz on the schematic). The channel's output at tt stayed at 543.6 mV against 521.2 mV on the schematic (`signoff sim signoff/nisrx.toml channel --corner tt`), so that 4 % does not come from the buses. The likely cause is the plate parasitic, which adds 4.4 % to Cin, but it has not been tested on its own.
