@@ -40,28 +40,48 @@ C {devices/lab_pin.sym} 320 200 0 0 {name=l16 lab=vdd}
 T {50 uA tail} 360 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 820 200 0 0 {name=M1a W=120 L=1 nf=12 mult=1 ad=17.4 as=20.3 pd=123.48 ps=144.06 nrd=0.0024 nrs=0.0024 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 840 170 0 0 {name=l17 lab=tail}
-C {devices/lab_pin.sym} 800 200 0 0 {name=l18 lab=sum_a}
+C {devices/lab_pin.sym} 800 200 0 0 {name=l18 lab=gate_a}
 C {devices/lab_pin.sym} 840 230 0 0 {name=l19 lab=da}
 C {devices/lab_pin.sym} 840 200 0 0 {name=l20 lab=tail}
 T {120/1: largest pair that keeps 10 MHz, 2.2 mV sigma} 880 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1340 200 0 0 {name=M1b W=120 L=1 nf=12 mult=1 ad=17.4 as=20.3 pd=123.48 ps=144.06 nrd=0.0024 nrs=0.0024 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1360 170 0 0 {name=l21 lab=tail}
-C {devices/lab_pin.sym} 1320 200 0 0 {name=l22 lab=sum_b}
+C {devices/lab_pin.sym} 1320 200 0 0 {name=l22 lab=gate_b}
 C {devices/lab_pin.sym} 1360 230 0 0 {name=l23 lab=db}
 C {devices/lab_pin.sym} 1360 200 0 0 {name=l24 lab=tail}
 T {matched to M1a} 1400 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1860 200 0 0 {name=M3a W=8 L=2 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1880 170 0 0 {name=l25 lab=da}
-C {devices/lab_pin.sym} 1840 200 0 0 {name=l26 lab=cmfb}
+C {devices/lab_pin.sym} 1840 200 0 0 {name=l26 lab=cmfb_gate}
 C {devices/lab_pin.sym} 1880 230 0 0 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 1880 200 0 0 {name=l28 lab=vss}
 T {8/2: long, so the loads add little offset} 1920 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2380 200 0 0 {name=M3b W=8 L=2 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 170 0 0 {name=l29 lab=db}
-C {devices/lab_pin.sym} 2360 200 0 0 {name=l30 lab=cmfb}
+C {devices/lab_pin.sym} 2360 200 0 0 {name=l30 lab=cmfb_gate}
 C {devices/lab_pin.sym} 2400 230 0 0 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 2400 200 0 0 {name=l32 lab=vss}
 T {matched to M3a} 2440 180 0 0 0.2 0.2 {}
+T {loop probes} 2380 340 0 0 0.3 0.3 {}
+C {devices/vsource.sym} 2380 400 0 0 {name=Vloopa value="dc 0 ac 0" savecurrent=false}
+C {devices/lab_pin.sym} 2380 370 0 0 {name=l400 lab=gate_a}
+C {devices/lab_pin.sym} 2380 430 0 0 {name=l401 lab=sum_a}
+C {devices/isource.sym} 2900 400 0 0 {name=Iloopa value="dc 0 ac 0"}
+C {devices/lab_pin.sym} 2900 370 0 0 {name=l402 lab=vss}
+C {devices/lab_pin.sym} 2900 430 0 0 {name=l403 lab=gate_a}
+C {devices/vsource.sym} 3420 400 0 0 {name=Vloopb value="dc 0 ac 0" savecurrent=false}
+C {devices/lab_pin.sym} 3420 370 0 0 {name=l404 lab=gate_b}
+C {devices/lab_pin.sym} 3420 430 0 0 {name=l405 lab=sum_b}
+C {devices/isource.sym} 3940 400 0 0 {name=Iloopb value="dc 0 ac 0"}
+C {devices/lab_pin.sym} 3940 370 0 0 {name=l406 lab=vss}
+C {devices/lab_pin.sym} 3940 430 0 0 {name=l407 lab=gate_b}
+C {devices/vsource.sym} 4460 400 0 0 {name=Vloopc value="dc 0 ac 0" savecurrent=false}
+C {devices/lab_pin.sym} 4460 370 0 0 {name=l408 lab=cmfb_gate}
+C {devices/lab_pin.sym} 4460 430 0 0 {name=l409 lab=cmfb}
+C {devices/isource.sym} 4980 400 0 0 {name=Iloopc value="dc 0 ac 0"}
+C {devices/lab_pin.sym} 4980 370 0 0 {name=l410 lab=vss}
+C {devices/lab_pin.sym} 4980 430 0 0 {name=l411 lab=cmfb_gate}
+T {0 V and 0 A outside the loop benches} 2440 380 0 0 0.2 0.2 {}
 T {output stage} 300 340 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=M4a W=8 L=0.5 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 370 0 0 {name=l33 lab=out_b}

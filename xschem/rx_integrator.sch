@@ -421,13 +421,13 @@ C {devices/lab_pin.sym} 320 3400 0 0 {name=l296 lab=vss}
 T {10 uA, wide for headroom at 1.62 V} 360 3380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 820 3400 0 0 {name=M1a W=40 L=1 nf=2 mult=1 ad=5.8 as=11.6 pd=40.58 ps=81.16 nrd=0.0072 nrs=0.0072 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 840 3370 0 0 {name=l297 lab=da}
-C {devices/lab_pin.sym} 800 3400 0 0 {name=l298 lab=ga}
+C {devices/lab_pin.sym} 800 3400 0 0 {name=l298 lab=gate_a}
 C {devices/lab_pin.sym} 840 3430 0 0 {name=l299 lab=tail}
 C {devices/lab_pin.sym} 840 3400 0 0 {name=l300 lab=vss}
 T {lvt, weak inversion: input at vmid} 880 3380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1340 3400 0 0 {name=M1b W=40 L=1 nf=2 mult=1 ad=5.8 as=11.6 pd=40.58 ps=81.16 nrd=0.0072 nrs=0.0072 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1360 3370 0 0 {name=l301 lab=db}
-C {devices/lab_pin.sym} 1320 3400 0 0 {name=l302 lab=gb}
+C {devices/lab_pin.sym} 1320 3400 0 0 {name=l302 lab=gate_b}
 C {devices/lab_pin.sym} 1360 3430 0 0 {name=l303 lab=tail}
 C {devices/lab_pin.sym} 1360 3400 0 0 {name=l304 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1860 3400 0 0 {name=M2a W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -443,15 +443,35 @@ C {devices/lab_pin.sym} 2400 3430 0 0 {name=l311 lab=vss}
 C {devices/lab_pin.sym} 2400 3400 0 0 {name=l312 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 3400 0 0 {name=M3a W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2920 3370 0 0 {name=l313 lab=vdd}
-C {devices/lab_pin.sym} 2880 3400 0 0 {name=l314 lab=cmfb}
+C {devices/lab_pin.sym} 2880 3400 0 0 {name=l314 lab=cmfb_gate}
 C {devices/lab_pin.sym} 2920 3430 0 0 {name=l315 lab=da}
 C {devices/lab_pin.sym} 2920 3400 0 0 {name=l316 lab=vdd}
 T {5 uA load, set by the cmfb} 2960 3380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 3600 0 0 {name=M3b W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 3570 0 0 {name=l317 lab=vdd}
-C {devices/lab_pin.sym} 280 3600 0 0 {name=l318 lab=cmfb}
+C {devices/lab_pin.sym} 280 3600 0 0 {name=l318 lab=cmfb_gate}
 C {devices/lab_pin.sym} 320 3630 0 0 {name=l319 lab=db}
 C {devices/lab_pin.sym} 320 3600 0 0 {name=l320 lab=vdd}
+T {loop probes} 820 3540 0 0 0.3 0.3 {}
+C {devices/vsource.sym} 820 3600 0 0 {name=Vloopa value="dc 0 ac 0" savecurrent=false}
+C {devices/lab_pin.sym} 820 3570 0 0 {name=l500 lab=gate_a}
+C {devices/lab_pin.sym} 820 3630 0 0 {name=l501 lab=ga}
+C {devices/isource.sym} 1340 3600 0 0 {name=Iloopa value="dc 0 ac 0"}
+C {devices/lab_pin.sym} 1340 3570 0 0 {name=l502 lab=vss}
+C {devices/lab_pin.sym} 1340 3630 0 0 {name=l503 lab=gate_a}
+C {devices/vsource.sym} 1860 3600 0 0 {name=Vloopb value="dc 0 ac 0" savecurrent=false}
+C {devices/lab_pin.sym} 1860 3570 0 0 {name=l504 lab=gate_b}
+C {devices/lab_pin.sym} 1860 3630 0 0 {name=l505 lab=gb}
+C {devices/isource.sym} 2380 3600 0 0 {name=Iloopb value="dc 0 ac 0"}
+C {devices/lab_pin.sym} 2380 3570 0 0 {name=l506 lab=vss}
+C {devices/lab_pin.sym} 2380 3630 0 0 {name=l507 lab=gate_b}
+C {devices/vsource.sym} 2900 3600 0 0 {name=Vloopc value="dc 0 ac 0" savecurrent=false}
+C {devices/lab_pin.sym} 2900 3570 0 0 {name=l508 lab=cmfb_gate}
+C {devices/lab_pin.sym} 2900 3630 0 0 {name=l509 lab=cmfb}
+C {devices/isource.sym} 3420 3600 0 0 {name=Iloopc value="dc 0 ac 0"}
+C {devices/lab_pin.sym} 3420 3570 0 0 {name=l510 lab=vss}
+C {devices/lab_pin.sym} 3420 3630 0 0 {name=l511 lab=cmfb_gate}
+T {0 V and 0 A outside the loop benches} 880 3580 0 0 0.2 0.2 {}
 T {amplifier, output stage} 300 3740 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 3800 0 0 {name=M4a W=32 L=1 nf=2 mult=1 ad=4.64 as=9.28 pd=32.58 ps=65.16 nrd=0.0091 nrs=0.0091 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 3770 0 0 {name=l321 lab=vdd}
@@ -478,16 +498,16 @@ C {devices/lab_pin.sym} 1880 3800 0 0 {name=l336 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2380 3800 0 0 {name=Cca model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2380 3770 0 0 {name=l337 lab=out_p}
 C {devices/lab_pin.sym} 2380 3830 0 0 {name=l338 lab=za}
-T {0.5 pF: 25 MHz crossover in both loops} 2440 3780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2900 3800 0 0 {name=Rza W=0.35 L=4 model=res_high_po spiceprefix=X mult=1}
+T {0.5 pF: crossover near 22 MHz in offset sampling and 47 MHz integrating at tt} 2440 3780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2900 3800 0 0 {name=Rza W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2900 3770 0 0 {name=l339 lab=za}
 C {devices/lab_pin.sym} 2900 3830 0 0 {name=l340 lab=da}
 C {devices/lab_pin.sym} 2880 3800 0 0 {name=l341 lab=vss}
-T {5 k: moves the zero into the left half-plane} 2960 3780 0 0 0.2 0.2 {}
+T {10 k: zero near the output pole under the offset-sampling load, 66 deg there at fast_hot} 2960 3780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 4000 0 0 {name=Ccb model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 3970 0 0 {name=l342 lab=out_n}
 C {devices/lab_pin.sym} 300 4030 0 0 {name=l343 lab=zb}
-C {sky130_fd_pr/res_high_po.sym} 820 4000 0 0 {name=Rzb W=0.35 L=4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 820 4000 0 0 {name=Rzb W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 820 3970 0 0 {name=l344 lab=zb}
 C {devices/lab_pin.sym} 820 4030 0 0 {name=l345 lab=db}
 C {devices/lab_pin.sym} 800 4000 0 0 {name=l346 lab=vss}

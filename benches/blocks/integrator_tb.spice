@@ -48,7 +48,7 @@ save out_p out_n rref vdd#branch vcref#branch
 op
 set runit = "$&v(rref)"
 let margin_mv = 1e4
-foreach dev m4a m4b m3a m3b m8a
+foreach dev m4a m4b m3a m3b m8a m8b
   let m = (@m.x1.x{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.x1.x{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat])*1e3
   if m < margin_mv
     let margin_mv = m
@@ -62,7 +62,7 @@ foreach dev m1a m1b m7a m7b
     set worst = $dev
   end
 end
-foreach dev mt m5a m5b m6
+foreach dev mb0 mt m2a m2b m5a m5b m6
   let m = (@m.x1.x{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.x1.x{$dev}.msky130_fd_pr__nfet_01v8[vdsat])*1e3
   if m < margin_mv
     let margin_mv = m
