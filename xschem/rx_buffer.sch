@@ -324,23 +324,23 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 300 3000 0 0 {name=Cint model=cap_mim_m3_1 W=1
 C {devices/lab_pin.sym} 300 2970 0 0 {name=l193 lab=vc}
 C {devices/lab_pin.sym} 300 3030 0 0 {name=l194 lab=vss}
 T {40 pF: with Rd, servo corner near 400 Hz, clear of a 100 kHz tx} 360 2980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 820 3000 0 0 {name=Mjt W=0.42 L=2.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 820 3000 0 0 {name=Mjt W=8 L=2 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 840 2970 0 0 {name=l195 lab=vdd}
-C {devices/lab_pin.sym} 800 3000 0 0 {name=l196 lab=bp}
+C {devices/lab_pin.sym} 800 3000 0 0 {name=l196 lab=jb}
 C {devices/lab_pin.sym} 840 3030 0 0 {name=l197 lab=jtail}
 C {devices/lab_pin.sym} 840 3000 0 0 {name=l198 lab=vdd}
-T {0.4 uA: 160 mV of correction range} 880 2980 0 0 0.2 0.2 {}
+T {8/2: 0.4 uA from Mjb at low overdrive, 160 mV of correction range with the headroom left at slow_cold} 880 2980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1340 3000 0 0 {name=Mj1 W=0.84 L=4 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1360 2970 0 0 {name=l199 lab=jtail}
 C {devices/lab_pin.sym} 1320 3000 0 0 {name=l200 lab=vc}
 C {devices/lab_pin.sym} 1360 3030 0 0 {name=l201 lab=sum_b}
-C {devices/lab_pin.sym} 1360 3000 0 0 {name=l202 lab=jtail}
-T {0.84/4: drives the summing node, which carries no signal} 1400 2980 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1360 3000 0 0 {name=l202 lab=vdd}
+T {0.84/4: drives the summing node, which carries no signal, well at vdd: body effect lifts jtail where vdd is high} 1400 2980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1860 3000 0 0 {name=Mj2 W=0.84 L=4 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1880 2970 0 0 {name=l203 lab=jtail}
 C {devices/lab_pin.sym} 1840 3000 0 0 {name=l204 lab=nr}
 C {devices/lab_pin.sym} 1880 3030 0 0 {name=l205 lab=sum_a}
-C {devices/lab_pin.sym} 1880 3000 0 0 {name=l206 lab=jtail}
+C {devices/lab_pin.sym} 1880 3000 0 0 {name=l206 lab=vdd}
 T {matched to Mj1} 1920 2980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 3200 0 0 {name=Mrt W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 3170 0 0 {name=l207 lab=vdd}
@@ -354,6 +354,18 @@ C {devices/lab_pin.sym} 800 3200 0 0 {name=l212 lab=nr}
 C {devices/lab_pin.sym} 840 3230 0 0 {name=l213 lab=vss}
 C {devices/lab_pin.sym} 840 3200 0 0 {name=l214 lab=vss}
 T {replica of Mn1 at twice its current: quiet reference for Mj2} 880 3180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1340 3200 0 0 {name=Mjb W=8 L=2 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1360 3170 0 0 {name=l303 lab=vdd}
+C {devices/lab_pin.sym} 1320 3200 0 0 {name=l304 lab=jb}
+C {devices/lab_pin.sym} 1360 3230 0 0 {name=l305 lab=jb}
+C {devices/lab_pin.sym} 1360 3200 0 0 {name=l306 lab=vdd}
+T {8/2 diode for Mjt, near weak inversion} 1400 3180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1860 3200 0 0 {name=Mnjb W=0.5 L=6 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1880 3170 0 0 {name=l307 lab=jb}
+C {devices/lab_pin.sym} 1840 3200 0 0 {name=l308 lab=ib}
+C {devices/lab_pin.sym} 1880 3230 0 0 {name=l309 lab=vss}
+C {devices/lab_pin.sym} 1880 3200 0 0 {name=l310 lab=vss}
+T {0.5/6: 0.4 uA from the 5 uA diode} 1920 3180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2600 2600 0 0 {name=Rd W=0.35 L=267 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2600 2570 0 0 {name=l300 lab=sna}
 C {devices/lab_pin.sym} 2600 2630 0 0 {name=l301 lab=snb}

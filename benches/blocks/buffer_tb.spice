@@ -26,14 +26,14 @@ let idd_ua = -i(vdd)*1e6
 let out_offset_mv = (v(out_a)-v(out_b))*1e3
 let input_offset_mv = out_offset_mv/11
 let margin_mv = 1e4
-foreach dev mt m1a m1b m5a m5b m6 m7a m7b mst ms1a ms1b mjt mj1 mj2 mrt
+foreach dev mb2 mt m1a m1b m5a m5b m6 m7a m7b mst ms1a ms1b mjb mjt mj1 mj2 mrt
   let m = (@m.x1.x{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.x1.x{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat])*1e3
   if m < margin_mv
     let margin_mv = m
     set worst = $dev
   end
 end
-foreach dev m3a m3b m4a m4b mb1 mn1 mn2 mn3
+foreach dev mb0 mb1 m3a m3b m4a m4b m8a m8b mn1 mn2 mn3 mnjb
   let m = (@m.x1.x{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.x1.x{$dev}.msky130_fd_pr__nfet_01v8[vdsat])*1e3
   if m < margin_mv
     let margin_mv = m
