@@ -34,29 +34,53 @@ set cm_pm = 1e3
 set margin_mv = 1e4
 set runs = 0
 
-* integrating, integrating in calibration, hold, offset sampling
+* offset sampling first, then integrating, integrating in calibration and hold
 foreach k 1 2 3 4
   alter vrst dc = 0
   alter vos dc = 0
   alter vcal dc = 0
   alter vhold dc = 0
   set state = integrate
-  if $k = 2
-    alter vcal dc = $vhigh
-    set state = calibrate
-  end
-  if $k = 3
-    alter vhold dc = $vhigh
-    set state = hold
-  end
-  if $k = 4
+  if $k = 1
     alter vrst dc = $vhigh
     alter vos dc = $vhigh
     set state = sample
   end
+  if $k = 3
+    alter vcal dc = $vhigh
+    set state = calibrate
+  end
+  if $k = 4
+    alter vhold dc = $vhigh
+    set state = hold
+  end
+  op
+
+  * with os open only leakage defines ga and gb at dc, while COFF holds the sampled level
+  * through the frame, so the probes' dc puts the gates back at that level
+  if $k = 1
+    let level_a = v(x1.gate_a)
+    let level_b = v(x1.gate_b)
+    set gate_a_level = "$&level_a"
+    set gate_b_level = "$&level_b"
+  else
+    foreach pass 1 2
+      let shift_a = $gate_a_level - v(x1.ga)
+      let shift_b = $gate_b_level - v(x1.gb)
+      alter @v.x1.vloopa[dc] = shift_a
+      alter @v.x1.vloopb[dc] = shift_b
+      op
+    end
+    let gate_error_mv = max(abs(v(x1.gate_a)-$gate_a_level), abs(v(x1.gate_b)-$gate_b_level))*1e3
+    let shift_mv = (v(x1.gate_a)-v(x1.ga))*1e3
+    echo "$state: probe dc $&shift_mv mV, gates $&gate_error_mv mV from the sampled level"
+    if gate_error_mv > 1
+      echo "error: $state gates are not at the sampled level"
+      set runs = -100
+    end
+  end
 
   * operating point: a state whose amplifier is not balanced gives no figure
-  op
   let split_mv = abs(v(out_p)-v(out_n))*1e3
   let cm_error_mv = abs((v(out_p)+v(out_n))/2-v(vmid))*1e3
   echo "$state: out_p = $&v(out_p), out_n = $&v(out_n), split $&split_mv mV"

@@ -41,3 +41,15 @@ The bench read the gain and loop gain at its lowest frequency, where the servo n
 ## Servo lowering the 100 kHz charge
 
 With the servo's corner near 4 kHz the channel's charge per period at 100 kHz fell by 3.8 % while the 400 kHz charge stayed, so the settling row read 0.27 % instead of the 4.5 % that the same chain gives with the servo stopped. A 100 kHz Tx keeps energy within the servo's reach, and a servo that shapes it flatters that row. A 267 kOhm resistor across the sense gates now passes 0.4 of the output difference and the servo capacitor is 40 pF, which puts the corner near 400 Hz and costs 0.5 % of the 100 kHz charge. The servo's own offset now reaches the output 2.5 times larger (about 2.5 mV sigma), and it needs about 2 ms after power-up to settle.
+
+## Injection pair and its tail at opposite corners
+
+Mj1 and Mj2 kept 27 mV above saturation at fast_hot and Mjt 34 mV at slow_cold. The tail node sits at vc plus the source-gate voltage of the pair and moved by 0.39 V between those corners, while Mjt, a mirror of the 10 uA bp diode, needed 0.25 to 0.36 V. Mjt is now 8/2 µm and mirrors its own 8/2 µm diode (Mjb), fed with 0.4 uA from the ib diode (Mnjb), so it runs near weak inversion. The pair's well moved from jtail to vdd, and the body effect lifts jtail by about 0.16 V at fast_hot and 0.05 V at slow_cold. The injection devices now keep 210 mV at fast_hot and Mjt 164 mV at slow_cold. Lengthening Mn1 and Mn2 to lift vc was not possible, because the kit's nfet_01v8 stops at 20 µm. The servo corner rose from 495 to 557 Hz at tt and from 455 to 576 Hz at fast_hot, because the smaller slope factor of the pair with its well at vdd raises its gm.
+
+## Loop margin with rx_frontend as the source (open)
+
+`buffer_loop` drives the buffer from rx_frontend. The charge amplifier's closed-loop output impedance is about 11 kΩ per side at 10 MHz (1.5 kΩ at 400 kHz), which adds to the 40 kΩ input resistors and lowers the pole that they form with the gate capacitance of the 120/1 µm pair. The differential margin falls from 64° with an ideal source to 48° at fast_hot. A 60/1 µm pair gave 61° at fast_hot but 8.8 MHz of closed-loop bandwidth at slow_cold, and 80/0.75 µm with 0.45 pF of Miller capacitance and a 4.3 kΩ zero resistor gave 62° with 9.9 MHz. Pairs of length 0.5 µm cost 5 dB of loop gain. No size tried meets both 60° and 10 MHz without more current, so the row is open.
+
+## CMFB pair at fast_hot with 1.62 V (open)
+
+M7b runs 34 mV inside triode at fast_hot with 1.62 V, because its drain sits at the gate-source voltage of the M8b diode while its source follows vcm, which is low at 1.62 V. Moving its well to vdd would lift the tail and take the room from M6 at slow_cold (112 mV now). Not mended yet.

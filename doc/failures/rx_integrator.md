@@ -37,3 +37,11 @@ The block bench drove a square wave that flipped exactly at each chopper edge. W
 ## Lead lost in calibration
 
 With Rint cut to one unit in calibration, the same 600 kΩ and 0.1 pF branch gave a zero at 65 ns against its pole at 60 ns, so calibration weighted the slow baseline charge about 3 to 4 % less against the fast cancellation pulse than a normal frame did. The codes came out about 0.8 LSB low in magnitude (21 and −21 for ±100 fF at tt, where 22 and −22 are right). A second branch per side of 84.9 kΩ and 0.7 pF, with a transmission gate on the xa side closed by cal, now makes the calibration admittance eight times the normal one. The block bench's late-input check (lead_scaling_pct) reads −0.07 % at tt against −9.9 % without it, and the calibration bench gives codes 22, −22 and 13 at tt in two of its three mismatch samples.
+
+## Phase margin in offset sampling
+
+In offset sampling the output drives COFF in series with Cint, about 1.4 pF, and the differential margin read by `integrator_loop` was 52° at fast_hot with Rza and Rzb at 5 kΩ. At 10 kΩ the zero sits near the output pole under that load and the margin is 66° at fast_hot. At 12 kΩ and above the zero falls below the crossover in the lightly loaded integrating state, whose crossover then moves past 100 MHz with 49° at slow_cold. Output devices M4a and M4b of 16/0.5 µm halved the gate capacitance at da and gave more margin, but the shorter length lowered the output stage gain and doubled the gain error and the swing nonlinearity, so they were not kept.
+
+## Integrating state defined by leakage
+
+With os open, ga and gb have no dc path, so the operating point of the integrating state puts them where the junction and switch leakage balance. At fast_hot with 1.62 V that was 381 mV below the sampled level, which starved the input pair (Mt 43 mV inside triode) and read 34° for the common-mode loop. `integrator_loop` now sets the dc of the loop probes so that the gates sit at the level sampled in offset sampling, as COFF holds them through a frame, and the common-mode margin there is 64°.
