@@ -92,7 +92,7 @@ crossed: netlists
 # characterisation sweeps, too long for CI; each record starts with the command that made it
 SWEEP_CORES ?= 6
 LINE_SECTIONS := 210,240,270,300,330,360,390
-POSITIONS := 0:0:2 2:0:2 4:1:1 6:1:1 8:3:1 10:3:1
+POSITIONS := 0:0:3 2:0:3 4:1:3 6:1:1 8:3:1 10:3:1
 
 sweeps: sweep-line sweep-position
 

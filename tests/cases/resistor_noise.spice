@@ -14,7 +14,7 @@ rfb-sized kit resistor alone: thermal noise against 4kTR
 .include PDK_MODELS/rescap/res_typical__cap_typical.spice
 .option num_threads=1
 .temp 27
-xr node 0 0 sky130_fd_pr__res_high_po w=0.35 l=200
+RESISTOR
 vbias top 0 dc 1 ac 1
 rfeed top node 1e15
 itest 0 node dc 1u
