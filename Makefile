@@ -98,14 +98,14 @@ sweeps: sweep-line sweep-position
 
 sweep-line: all
 	@mkdir -p doc/sweeps
-	{ echo "# made by make sweep-line: settling at tt, line section resistance against lead setting (schematic)"; \
+	{ echo "# made by make sweep-line: settling at tt, line section resistance against lead setting (leaves as schematics, rx_frontend extracted)"; \
 	  signoff sim $(CONFIG) settling --corner tt --at rsec=$(LINE_SECTIONS) --at lead=0,1,2,3 \
 	    -j $(SWEEP_CORES) --out build/sweeps/line 2>&1 | grep '^settling'; } > doc/sweeps/line_resistance.txt
 
 # each position pos:delay:lead with the setting that the host would choose for it
 sweep-position: all
 	@mkdir -p doc/sweeps
-	{ echo "# made by make sweep-position: settling with cm at section pos, each with its delay and lead (schematic)"; \
+	{ echo "# made by make sweep-position: settling with cm at section pos, each with its delay and lead (leaves as schematics, rx_frontend extracted)"; \
 	  for setting in $(POSITIONS); do \
 	    set -- $$(echo $$setting | tr : ' '); \
 	    signoff sim $(CONFIG) settling --corner tt,slow_cold,fast_hot --at pos=$$1 --at delay=$$2 --at lead=$$3 \

@@ -29,3 +29,11 @@ The noise bench first took the error frozen at the end of offset sampling as the
 ## Controller lines lost after a simulator reset
 
 In decks that run several transients, the integrator started some runs without its reset and offset sampling, so the first calibration step began near clipping. The d_cosim shim keeps the last value it sent for each output in a static table that outlives `reset`, and sends an output only when it differs from that value, while the event nodes start every run low. A line that reset high and had ended the previous run high (`int_rst`, `int_os`, `int_hold`) therefore stayed low until it next changed. The wrapper now sends those three lines inverted, so every output is low in reset, and the netlist inverts them back with XSPICE inverters.
+
+## Comparison inside a vector expression
+
+In the ngspice control language a `>` inside `let` is read as an output redirection, so `let sign = 2 * (v(chop) > 0.5) - 1` wrote a file and left no vector, and the later measure failed. The benches use the `gt` operator.
+
+## Calibration residual counted the channel's offset twice
+
+The calibration bench took its residual as the output after calibration less the output of a no-touch frame at code 0, both through the gain of the +100 fF frame, so the residual before calibration read exactly 100 fF by construction. Calibration cancels the channel's own offset together with the baseline, because the integrator's residual offset after offset sampling integrates the same way in a calibration step as in a frame, and subtracting the no-touch frame then put that offset back into the figure. With the default lead at fast_hot and three mismatch samples (`calibration` bench, schematic) the channel's offset ranged from -4.4 to +0.6 fF, the old figure reached 6.2 fF, and the output after calibration stayed within 2.8 fF. The bench now takes the gain from the frames at +100 and -100 fF and reads every residual, before and after calibration, as the frame's output at that gain with the offset left in. It also prints the offset alone (`offset_ff`).

@@ -45,3 +45,7 @@ In offset sampling the output drives COFF in series with Cint, about 1.4 pF, and
 ## Integrating state defined by leakage
 
 With os open, ga and gb have no dc path, so the operating point of the integrating state puts them where the junction and switch leakage balance. At fast_hot with 1.62 V that was 381 mV below the sampled level, which starved the input pair (Mt 43 mV inside triode) and read 34° for the common-mode loop. `integrator_loop` now sets the dc of the loop probes so that the gates sit at the level sampled in offset sampling, as COFF holds them through a frame, and the common-mode margin there is 64°.
+
+## Lead matched to one line
+
+The single 100 fF lead branch equalised exactly the bench's line. A review run found the settling figure at 5.0 % with the line's section resistance 3 % above nominal, 7.0 % at 1.1 times and 14 % at 1.3 times (tt, delay 3), while the 100 kHz charge did not move, and the far end sat at 4.1 % on the nominal line. The lead capacitor is now set by the host for each Tx line, as the chopper delay is: `lead1` and `lead0` add 100 fF and 200 fF beside Cla through transmission gates on the xa side, so the lead runs from 100 to 400 fF with the same 600 kΩ. The calibration branch gets seven times each step (700 fF and 1.4 pF), switched by the NAND of cal with the lead bit, so calibration keeps the frame's weighting at every setting. On the nominal line at tt (`signoff sim signoff/nisrx.toml settling --corner tt --at lead=0,1,2,3`, schematic before the core was drawn) the four settings gave 4.1, 2.2, -0.9 and -4.7 %. Setting 1 is the far-end setting of the testbenches and gives 2.2 % at tt, 1.5 % at slow_cold and 1.6 % at fast_hot. Each setting covers a band of line time constants, which the README gives from `make sweep-line`.
