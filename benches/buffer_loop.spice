@@ -2,7 +2,7 @@ rx_buffer loop gain: differential and common-mode loops between rx_frontend and 
 
 xfrontend vdd 0 rx_a rx_b ca_a ca_b vcm ib_ca rx_frontend
 xbuffer vdd 0 ca_a ca_b buf_a buf_b vcm ib_buf rx_buffer
-xintegrator vdd 0 buf_b buf_a out_p out_n vcm vmid ib_int chop rst os cal hold 0 vdd rx_integrator
+xintegrator vdd 0 buf_b buf_a out_p out_n vcm vmid ib_int chop rst os cal hold 0 vdd 0 rx_integrator
 
 vdd vdd 0 {vdd}
 iib_ca 0 ib_ca 5u

@@ -5,7 +5,7 @@ nisrx calibration: baseline residual after a one-vote power-up calibration
 * peak of every stage.
 * the third baseline sits just below the step to code 13 at typical (13 LSB of 4.49 fF), where a truncating search
 * would keep code 12 and leave almost a whole LSB.
-.param dcm=0 code=0 rate=1 len=0 cal_en=0 votes=0 vdisplay=0 tdisplay=0 delay=3 lead=1
+.param dcm=0 code=0 rate=1 len=0 cal_en=0 votes=0 vdisplay=0 tdisplay=0 delay=3 lead=2
 .include benches/stimulus.spice
 xpanel txl vcom rx_a rx_b panel cma=2p cmb={2p-dcm}
 

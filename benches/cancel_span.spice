@@ -1,6 +1,6 @@
 nisrx cancellation span: full code against a +100 fF baseline
 * span is 31.5 LSB (full code plus the half step that rounding covers), in fF of cm at 400 kHz
-.param dcm=0 code=0 rate=1 len=0 cal_en=0 votes=0 vdisplay=0 tdisplay=0 delay=3 lead=1
+.param dcm=0 code=0 rate=1 len=0 cal_en=0 votes=0 vdisplay=0 tdisplay=0 delay=3 lead=2
 .include benches/stimulus.spice
 xpanel txl vcom rx_a rx_b panel cma=2p cmb={2p-dcm}
 

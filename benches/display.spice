@@ -1,7 +1,7 @@
 nisrx display: shift of a 300 fF output by a 1 V pulse on the common electrode
 * two 32-period frames at 400 kHz, the pulse off in the first and on in the second, then a no-touch frame.
 * the pulse is 100 kHz, 50 % duty, 1 us edges, starting after the first frame's read.
-.param dcm=300f code=0 rate=1 len=2 cal_en=0 votes=0 vdisplay=1 tdisplay=87u delay=3 lead=1
+.param dcm=300f code=0 rate=1 len=2 cal_en=0 votes=0 vdisplay=1 tdisplay=87u delay=3 lead=2
 .include benches/stimulus.spice
 xpanel txl vcom rx_a rx_b panel cma=2p cmb={2p-dcm}
 

@@ -1,6 +1,6 @@
 rx_integrator loop gain: differential and common-mode loops in every state, rx_comparator as load
 
-x1 vdd 0 in_a in_b out_p out_n vcm vmid ib chop rst os cal hold 0 vdd rx_integrator
+x1 vdd 0 in_a in_b out_p out_n vcm vmid ib chop rst os cal hold 0 vdd 0 rx_integrator
 xcmp vdd 0 out_p out_n clk q rx_comparator
 
 vdd vdd 0 {vdd}

@@ -1,5 +1,5 @@
 nisrx linearity: output against touch from 0 to 300 fF, endpoint line
-.param dcm=0 code=0 rate=1 len=2 cal_en=0 votes=0 vdisplay=0 tdisplay=0 delay=3 lead=1
+.param dcm=0 code=0 rate=1 len=2 cal_en=0 votes=0 vdisplay=0 tdisplay=0 delay=3 lead=2
 .include benches/stimulus.spice
 xpanel txl vcom rx_a rx_b panel cma=2p cmb={2p-dcm}
 

@@ -1,7 +1,7 @@
 nisrx near tx: a touch on a tx line that crosses next to the pins, against one at the far end
 * the host sets the chopper delay for each tx line: three clk cycles for the far end, none for a line
 * whose charge reaches cin at once, which would otherwise be integrated in the previous phase.
-.param dcm=0 code=0 rate=1 len=0 cal_en=0 votes=0 vdisplay=0 tdisplay=0 near=0 delay=3 lead=1
+.param dcm=0 code=0 rate=1 len=0 cal_en=0 votes=0 vdisplay=0 tdisplay=0 near=0 delay=3 lead=2
 .include benches/stimulus.spice
 xpanel txl vcom rx_a rx_b panel cma=2p cmb={2p-dcm} pos={10-10*near}
 

@@ -8,7 +8,7 @@ nisrx noise: input-referred noise at the rx electrode, 32-period window (.noise 
 * the panel's resistors are noiseless, tx is held low and the control lines are static.
 * the signal gain is the ahead plane's demodulated response to a 400 kHz electrode square wave, so the
 * referral carries the settling of the real frame. the settled .ac gain is printed beside it.
-.param lead=1
+.param lead=2
 .option sparse itl1=1000 itl6=500
 .include benches/panel.spice
 
@@ -43,7 +43,7 @@ xbuffer vdd 0 ca_a ca_b buf_a buf_b vcm ib_buf rx_buffer
 
 * integrating load for the ahead run: the integrator's input network into a virtual ground at vcm,
 * rint with the lead branch beside it, its capacitor the total of the lead setting, read as current times rint
-.param clead={100f + 100f*(lead-2*floor(lead/2)) + 200f*floor(lead/2)}
+.param clead={100f + 50f*lead}
 .param wlead={sqrt(clead/100f)*6.9}
 xrinta buf_a ia 0 sky130_fd_pr__res_high_po w=0.35 l=410
 xrleada buf_a la 0 sky130_fd_pr__res_high_po w=0.35 l=599
@@ -62,9 +62,10 @@ vos int_os 0 {vdd}
 vcal int_cal 0 0
 vhold int_hold 0 0
 vchopint chop 0 0
-vlead1 lead1 0 {vdd*floor(lead/2)}
+vlead2 lead2 0 {vdd*floor(lead/4)}
+vlead1 lead1 0 {vdd*(floor(lead/2)-2*floor(lead/4))}
 vlead0 lead0 0 {vdd*(lead-2*floor(lead/2))}
-xintegrator vdd 0 vcm vcm out_p out_n vcm vmid ib_int chop int_rst int_os int_cal int_hold lead1 lead0 rx_integrator
+xintegrator vdd 0 vcm vcm out_p out_n vcm vmid ib_int chop int_rst int_os int_cal int_hold lead2 lead1 lead0 rx_integrator
 xcomparator vdd 0 out_p out_n 0 cmp rx_comparator
 
 * frozen error seen from the summing node: v(ga) - v(sa) plus cp/coff times v(ga) per side, with cp the gate,

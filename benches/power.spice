@@ -1,6 +1,6 @@
 nisrx power: supply power of the running channel over two 8-period frames
 * averaged between the first and third valid edges, so over two whole frame cycles
-.param dcm=300f code=0 rate=1 len=0 cal_en=0 votes=0 vdisplay=0 tdisplay=0 delay=3 lead=1
+.param dcm=300f code=0 rate=1 len=0 cal_en=0 votes=0 vdisplay=0 tdisplay=0 delay=3 lead=2
 .include benches/stimulus.spice
 xpanel txl vcom rx_a rx_b panel cma=2p cmb={2p-dcm}
 

@@ -6,7 +6,7 @@ nisrx settling: charge per tx period at 400 kHz against 100 kHz
 * charge per period is the output through the chain's nominal gain (rint 410k, cint 2p, g 10, rfb 200k).
 * the charge that crosses cin is also demodulated over the chopper windows of the same frame. it leaves
 * out the lead branch beside rint, which moves late charge of the line ahead of the chopper edge.
-.param dcm=0 code=0 rate=1 len=0 cal_en=0 votes=0 vdisplay=0 tdisplay=0 delay=3 lead=1 pos=10 rsec=300
+.param dcm=0 code=0 rate=1 len=0 cal_en=0 votes=0 vdisplay=0 tdisplay=0 delay=3 lead=2 pos=10 rsec=300
 .include benches/stimulus.spice
 xpanel txl vcom rx_a rx_b panel cma=2p cmb={2p-dcm} pos={pos} rsec={rsec}
 

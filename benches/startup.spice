@@ -17,7 +17,7 @@ xrb rx_b 0 0 sky130_fd_pr__res_high_po w=0.35 l=1000
 xfrontend vdd 0 rx_a rx_b ca_a ca_b vcm ib_ca rx_frontend
 xbuffer vdd 0 ca_a ca_b buf_a buf_b vcm ib_buf rx_buffer
 * offset sampling: reset and sampling switches on, so the integrator has a defined common mode
-xintegrator vdd 0 buf_b buf_a out_p out_n vcm vmid ib_int 0 vdd vdd 0 0 0 vdd rx_integrator
+xintegrator vdd 0 buf_b buf_a out_p out_n vcm vmid ib_int 0 vdd vdd 0 0 0 vdd 0 rx_integrator
 
 * rail pull during the ramp, direction set by pull (+1 to vdd, -1 to vss)
 .param pull=1

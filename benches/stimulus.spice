@@ -25,12 +25,13 @@ vcode1 code_in1 0 {vdd*(floor(abs(code)/2)-2*floor(abs(code)/4))}
 vcode0 code_in0 0 {vdd*(abs(code)-2*floor(abs(code)/2))}
 vdelay1 delay1 0 {vdd*floor(delay/2)}
 vdelay0 delay0 0 {vdd*(delay-2*floor(delay/2))}
-vlead1 lead1 0 {vdd*floor(lead/2)}
+vlead2 lead2 0 {vdd*floor(lead/4)}
+vlead1 lead1 0 {vdd*(floor(lead/2)-2*floor(lead/4))}
 vlead0 lead0 0 {vdd*(lead-2*floor(lead/2))}
 
 vcom vcom 0 pulse(0 {vdisplay} {tdisplay} 1u 1u 4u 10u)
 xtx tx txl tx_driver
 
 xchannel vdd 0 rx_a rx_b out_p out_n iref clk rst_n rate len1 len0 cal_en votes1 votes0
-+ code_in5 code_in4 code_in3 code_in2 code_in1 code_in0 delay1 delay0 lead1 lead0 tx valid cal_done code5 code4 code3 code2 code1 code0
++ code_in5 code_in4 code_in3 code_in2 code_in1 code_in0 delay1 delay0 lead2 lead1 lead0 tx valid cal_done code5 code4 code3 code2 code1 code0
 + rx_channel

@@ -1,7 +1,7 @@
 * nisrx receive channel
 
 .subckt rx_channel vdd vss rx_a rx_b out_p out_n iref clk rst_n rate len1 len0 cal_en votes1 votes0
-+ code_in5 code_in4 code_in3 code_in2 code_in1 code_in0 delay1 delay0 lead1 lead0 tx valid cal_done code5 code4 code3 code2 code1 code0
++ code_in5 code_in4 code_in3 code_in2 code_in1 code_in0 delay1 delay0 lead2 lead1 lead0 tx valid cal_done code5 code4 code3 code2 code1 code0
 
 * bias and references
 xbias vdd vss iref ib_ca ib_buf ib_int ib_cana ib_canb vcm vmid rx_bias
@@ -26,7 +26,7 @@ xcanb vdd vss rx_b cph bits_b4 bits_b3 bits_b2 bits_b1 bits_b0 half_b ib_canb rx
 xfrontend vdd vss rx_a rx_b ca_a ca_b vcm ib_ca rx_frontend
 xbuffer vdd vss ca_a ca_b buf_a buf_b vcm ib_buf rx_buffer
 * the buffer's outputs cross into the integrator so that a touch on line b integrates upwards
-xintegrator vdd vss buf_b buf_a out_p out_n vcm vmid ib_int chop int_rst int_os int_cal int_hold lead1 lead0 rx_integrator
+xintegrator vdd vss buf_b buf_a out_p out_n vcm vmid ib_int chop int_rst int_os int_cal int_hold lead2 lead1 lead0 rx_integrator
 xcomparator vdd vss out_p out_n cmp_clk cmp rx_comparator
 
 * controller

@@ -6,7 +6,7 @@ rx_integrator block bench: one frame of offset sampling, chopped integration and
 .param calon=0
 .param late=0
 
-x1 vdd 0 in_a in_b out_p out_n vcm vmid ib chop rst os cal hold 0 vdd rx_integrator
+x1 vdd 0 in_a in_b out_p out_n vcm vmid ib chop rst os cal hold 0 vdd 0 rx_integrator
 
 vdd vdd 0 {vdd}
 iib 0 ib 5u
