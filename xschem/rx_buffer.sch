@@ -50,13 +50,13 @@ C {devices/lab_pin.sym} 1320 200 0 0 {name=l22 lab=gate_b}
 C {devices/lab_pin.sym} 1360 230 0 0 {name=l23 lab=db}
 C {devices/lab_pin.sym} 1360 200 0 0 {name=l24 lab=tail}
 T {matched to M1a} 1400 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1860 200 0 0 {name=M3a W=8 L=2 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1860 200 0 0 {name=M3a W=16 L=1 nf=5 mult=1 ad=2.784 as=2.784 pd=20.94 ps=20.94 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1880 170 0 0 {name=l25 lab=da}
 C {devices/lab_pin.sym} 1840 200 0 0 {name=l26 lab=cmfb_gate}
 C {devices/lab_pin.sym} 1880 230 0 0 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 1880 200 0 0 {name=l28 lab=vss}
-T {8/2: long, so the loads add little offset} 1920 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2380 200 0 0 {name=M3b W=8 L=2 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {16/1 in 3.2 um fingers like M8a: exact mirror ratio, and a low gate voltage that leaves M7a, M7b in saturation at 1.62 V} 1920 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2380 200 0 0 {name=M3b W=16 L=1 nf=5 mult=1 ad=2.784 as=2.784 pd=20.94 ps=20.94 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 170 0 0 {name=l29 lab=db}
 C {devices/lab_pin.sym} 2360 200 0 0 {name=l30 lab=cmfb_gate}
 C {devices/lab_pin.sym} 2400 230 0 0 {name=l31 lab=vss}
@@ -107,19 +107,19 @@ C {devices/lab_pin.sym} 1840 400 0 0 {name=l46 lab=bp}
 C {devices/lab_pin.sym} 1880 430 0 0 {name=l47 lab=out_a}
 C {devices/lab_pin.sym} 1880 400 0 0 {name=l48 lab=vdd}
 T {miller compensation} 300 540 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 600 0 0 {name=Cca model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 600 0 0 {name=Cca model=cap_mim_m3_1 W=13.45 L=13.45 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 570 0 0 {name=l49 lab=out_b}
 C {devices/lab_pin.sym} 300 630 0 0 {name=l50 lab=za}
-T {0.5 pF: 7 MHz loop crossover at beta 1/11} 360 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 820 600 0 0 {name=Rza W=0.35 L=2.1 model=res_high_po spiceprefix=X mult=1}
+T {0.37 pF: 11 MHz loop crossover with rx_frontend as source} 360 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 820 600 0 0 {name=Rza W=0.35 L=7.07 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 820 570 0 0 {name=l51 lab=za}
 C {devices/lab_pin.sym} 820 630 0 0 {name=l52 lab=da}
 C {devices/lab_pin.sym} 800 600 0 0 {name=l53 lab=vss}
-T {3 k: zero past the output pole} 880 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 600 0 0 {name=Ccb model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
+T {8 k: left-half-plane zero near 70 MHz, phase lead at the crossover} 880 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 600 0 0 {name=Ccb model=cap_mim_m3_1 W=13.45 L=13.45 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1340 570 0 0 {name=l54 lab=out_a}
 C {devices/lab_pin.sym} 1340 630 0 0 {name=l55 lab=zb}
-C {sky130_fd_pr/res_high_po.sym} 1860 600 0 0 {name=Rzb W=0.35 L=2.1 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1860 600 0 0 {name=Rzb W=0.35 L=7.07 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1860 570 0 0 {name=l56 lab=zb}
 C {devices/lab_pin.sym} 1860 630 0 0 {name=l57 lab=db}
 C {devices/lab_pin.sym} 1840 600 0 0 {name=l58 lab=vss}
@@ -216,13 +216,20 @@ C {sky130_fd_pr/res_high_po.sym} 1860 1600 0 0 {name=Rfb10 W=0.35 L=39.24 model=
 C {devices/lab_pin.sym} 1860 1570 0 0 {name=l122 lab=out_b}
 C {devices/lab_pin.sym} 1860 1630 0 0 {name=l123 lab=fb9}
 C {devices/lab_pin.sym} 1840 1600 0 0 {name=l124 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1800 0 0 {name=Cfa model=cap_mim_m3_1 W=2.4 L=2.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1800 0 0 {name=Cfa model=cap_mim_m3_1 W=3.72 L=3.72 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 1770 0 0 {name=l125 lab=out_a}
 C {devices/lab_pin.sym} 300 1830 0 0 {name=l126 lab=sum_a}
-T {13 fF: cancels the summing-node pole of the wide pair} 360 1780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 820 1800 0 0 {name=Cfb model=cap_mim_m3_1 W=2.4 L=2.4 MF=1 spiceprefix=X}
+T {30 fF: cancels the summing-node pole of the wide pair with the 12 k of rx_frontend at 10 MHz in series with Ria} 360 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 820 1800 0 0 {name=Cfb model=cap_mim_m3_1 W=3.72 L=3.72 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 820 1770 0 0 {name=l127 lab=out_b}
 C {devices/lab_pin.sym} 820 1830 0 0 {name=l128 lab=sum_b}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 1800 0 0 {name=Cia model=cap_mim_m3_1 W=12.1 L=12.1 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1340 1770 0 0 {name=l420 lab=in_a}
+C {devices/lab_pin.sym} 1340 1830 0 0 {name=l421 lab=sum_a}
+T {300 fF: Ria Cia = Rfa Cfa, so the gain stays flat past the crossover} 1400 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1860 1800 0 0 {name=Cib model=cap_mim_m3_1 W=12.1 L=12.1 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1860 1770 0 0 {name=l422 lab=in_b}
+C {devices/lab_pin.sym} 1860 1830 0 0 {name=l423 lab=sum_b}
 T {common-mode feedback} 300 1940 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 300 2000 0 0 {name=Rsa W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 1970 0 0 {name=l129 lab=out_a}
@@ -256,13 +263,13 @@ C {devices/lab_pin.sym} 320 2170 0 0 {name=l147 lab=ctail}
 C {devices/lab_pin.sym} 280 2200 0 0 {name=l148 lab=vcm}
 C {devices/lab_pin.sym} 320 2230 0 0 {name=l149 lab=cx}
 C {devices/lab_pin.sym} 320 2200 0 0 {name=l150 lab=ctail}
-C {sky130_fd_pr/nfet_01v8.sym} 820 2200 0 0 {name=M8a W=3.2 L=2 nf=1 mult=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 nrd=0.0906 nrs=0.0906 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 820 2200 0 0 {name=M8a W=6.4 L=1 nf=2 mult=1 ad=0.928 as=1.856 pd=6.98 ps=13.96 nrd=0.0453 nrs=0.0453 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 840 2170 0 0 {name=l151 lab=cmfb}
 C {devices/lab_pin.sym} 800 2200 0 0 {name=l152 lab=cmfb}
 C {devices/lab_pin.sym} 840 2230 0 0 {name=l153 lab=vss}
 C {devices/lab_pin.sym} 840 2200 0 0 {name=l154 lab=vss}
-T {10 uA, 2/5 of a load} 880 2180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1340 2200 0 0 {name=M8b W=3.2 L=2 nf=1 mult=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 nrd=0.0906 nrs=0.0906 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {10 uA, 2/5 of a load, same finger width} 880 2180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1340 2200 0 0 {name=M8b W=6.4 L=1 nf=2 mult=1 ad=0.928 as=1.856 pd=6.98 ps=13.96 nrd=0.0453 nrs=0.0453 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1360 2170 0 0 {name=l155 lab=cx}
 C {devices/lab_pin.sym} 1320 2200 0 0 {name=l156 lab=cx}
 C {devices/lab_pin.sym} 1360 2230 0 0 {name=l157 lab=vss}
@@ -329,7 +336,7 @@ C {devices/lab_pin.sym} 840 2970 0 0 {name=l195 lab=vdd}
 C {devices/lab_pin.sym} 800 3000 0 0 {name=l196 lab=jb}
 C {devices/lab_pin.sym} 840 3030 0 0 {name=l197 lab=jtail}
 C {devices/lab_pin.sym} 840 3000 0 0 {name=l198 lab=vdd}
-T {8/2: 0.4 uA from Mjb at low overdrive, 160 mV of correction range with the headroom left at slow_cold} 880 2980 0 0 0.2 0.2 {}
+T {8/2: 0.33 uA from Mjb at low overdrive, 130 mV of correction range with the headroom left at slow_cold} 880 2980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1340 3000 0 0 {name=Mj1 W=0.84 L=4 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1360 2970 0 0 {name=l199 lab=jtail}
 C {devices/lab_pin.sym} 1320 3000 0 0 {name=l200 lab=vc}
@@ -360,12 +367,12 @@ C {devices/lab_pin.sym} 1320 3200 0 0 {name=l304 lab=jb}
 C {devices/lab_pin.sym} 1360 3230 0 0 {name=l305 lab=jb}
 C {devices/lab_pin.sym} 1360 3200 0 0 {name=l306 lab=vdd}
 T {8/2 diode for Mjt, near weak inversion} 1400 3180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1860 3200 0 0 {name=Mnjb W=0.5 L=6 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1860 3200 0 0 {name=Mnjb W=0.5 L=8 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1880 3170 0 0 {name=l307 lab=jb}
 C {devices/lab_pin.sym} 1840 3200 0 0 {name=l308 lab=ib}
 C {devices/lab_pin.sym} 1880 3230 0 0 {name=l309 lab=vss}
 C {devices/lab_pin.sym} 1880 3200 0 0 {name=l310 lab=vss}
-T {0.5/6: 0.4 uA from the 5 uA diode} 1920 3180 0 0 0.2 0.2 {}
+T {0.5/8: 0.33 uA from the 5 uA diode, servo corner 430 to 490 Hz} 1920 3180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2600 2600 0 0 {name=Rd W=0.35 L=267 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2600 2570 0 0 {name=l300 lab=sna}
 C {devices/lab_pin.sym} 2600 2630 0 0 {name=l301 lab=snb}

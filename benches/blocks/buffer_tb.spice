@@ -61,7 +61,7 @@ foreach rl 410k 51k
   let gain = 0
   meas ac gain find hmag at=400k
   let g3 = gain/sqrt(2)
-  let hid = -10/(1+j(2*pi*frequency*400k*13f))
+  let hid = -10*(1+j(2*pi*frequency*40k*300f))/(1+j(2*pi*frequency*400k*30f))
   let tl = (v(out_a)-v(out_b))/(hid-(v(out_a)-v(out_b)))
   let tmag = mag(tl)
   let tph = 180/pi*ph(tl)
