@@ -91,15 +91,15 @@ crossed: netlists
 
 # characterisation sweeps, too long for CI; each record starts with the command that made it
 SWEEP_CORES ?= 6
-LINE_SECTIONS := 210,240,270,300,330,360,390
-POSITIONS := 0:0:3 2:0:3 4:1:3 6:1:1 8:3:1 10:3:1
+LINE_SECTIONS := 210,255,300,330,390
+POSITIONS := 0:0:6 2:0:7 4:1:5 6:1:2 8:3:2 10:3:2
 
 sweeps: sweep-line sweep-position
 
 sweep-line: all
 	@mkdir -p doc/sweeps
 	{ echo "# made by make sweep-line: settling at tt, line section resistance against lead setting (leaves as schematics, rx_frontend extracted)"; \
-	  signoff sim $(CONFIG) settling --corner tt --at rsec=$(LINE_SECTIONS) --at lead=0,1,2,3 \
+	  signoff sim $(CONFIG) settling --corner tt --at rsec=$(LINE_SECTIONS) --at lead=0,1,2,3,4,5,6,7 \
 	    -j $(SWEEP_CORES) --out build/sweeps/line 2>&1 | grep '^settling'; } > doc/sweeps/line_resistance.txt
 
 # each position pos:delay:lead with the setting that the host would choose for it
