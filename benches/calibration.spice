@@ -3,7 +3,7 @@ nisrx calibration: baseline residual after a one-vote power-up calibration
 * calibration are the output of an 8-period frame at that gain with the channel's own offset left in,
 * because calibration cancels the offset together with the baseline. a frame at code 31 prints the
 * peak of every stage.
-* the third baseline sits just below the step to code 13 at typical (13 LSB of 4.49 fF), where a truncating search
+* the third baseline sits just below the step to code 13 at typical (13 LSB of 4.71 fF), where a truncating search
 * would keep code 12 and leave almost a whole LSB.
 .param dcm=0 code=0 rate=1 len=0 cal_en=0 votes=0 vdisplay=0 tdisplay=0 delay=3 lead=2
 .include benches/stimulus.spice
@@ -13,7 +13,7 @@ xpanel txl vcom rx_a rx_b panel cma=2p cmb={2p-dcm}
 let baseline = vector(3)
 let baseline[0] = 100
 let baseline[1] = -100
-let baseline[2] = 57.9
+let baseline[2] = 60.8
 let before = vector(3)
 let after = vector(3)
 let found = vector(3)
@@ -32,7 +32,7 @@ meas tran zero find vdiff at=$&tread
 let ref[0] = zero
 
 * baselines before calibration
-foreach step 100f -100f 57.9f
+foreach step 100f -100f 60.8f
   alterparam dcm=$step
   reset
   save out_p out_n valid
@@ -76,7 +76,7 @@ echo "full_code_integrator_peak_mv = $&int_peak_mv"
 alterparam code=0
 alterparam cal_en=1
 let index = 0
-foreach step 100f -100f 57.9f
+foreach step 100f -100f 60.8f
   alterparam dcm=$step
   reset
   save out_p out_n valid vdd cal_done xchannel.cmp_clk code5 code4 code3 code2 code1 code0

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand. The table keeps each finding, what was done about it and where it is exercised. A second set of cases, found later by reading the plan, follows it. Every figure in the tables comes from the schematic, in the bench named in the last column, from the whole sign-off run that the README's results table quotes unless the cell names another run. Status words: *built* means the fix is in the circuit or logic and its test runs; *open* means it is listed in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand. The table keeps each finding, what was done about it and where it is exercised. A second set of cases, found later by reading the plan, follows it, and then the cases found by reviewing the first cut and by running each block at the crossed corners. Figures in the first two tables come from the schematic of the first cut. Figures in the last two come from the whole sign-off run that the README's results table quotes, with rx_frontend simulated from its extracted layout and the other leaves as schematics, unless the cell names another run. Status words: *built* means the fix is in the circuit or logic and its test runs; *open* means it is listed in ``signoff/pending``.
 
 Plan review
 -----------
@@ -103,3 +103,108 @@ Second review
      - calibration at crossed corners
      - Held: 98 fF at fast_hot with 1.62 V. The unit is now 7.3 fF, sized from that corner's measured span, with a largest step near 6.4 fF with high MIM at 1.98 V.
      - project rows ``cancellation_span`` and ``calibration_crossed`` at slow_cold and fast_hot with the supply at both ends
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed by reading its netlists and running short decks at one corner each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With the real rx_buffer as its load, the charge amplifier's common-mode loop had 33 to 35 deg of margin at slow_cold and fast_hot. The block bench's ideal 40 kOhm load had shown about 50 deg.
+     - blocks ca_cm_stability
+     - The CMFB share of each fold is 77 of 92 uA, a cascode M27 holds the sink diode at the fold voltage, and 560 fF at cms forms a lag-lead with the sense bypass capacitors.
+     - ``ca_loop``, measured from the ports with inner nets as probes: 56.7 to 62.3 deg on the extracted core. ``tests/test_ca_loop_probe.py`` shows the port method within 1.5 deg of inserted Tian probes on the schematic (built, met)
+   * - R2
+     - The charge amplifier's output common mode sat 36 mV from vcm at fast_hot, because the fixed sink share was an NMOS copy of ib while the fold is PMOS, and the 4x mirror gave 3.8x.
+     - blocks startup
+     - As R1, with the fixed share cut to 15 uA.
+     - ``frontend_startup`` in ``signoff/rx_frontend.toml``, 3.6 mV worst on the extracted core (built, met)
+   * - R3
+     - The integrator's differential margin in offset sampling was 52 deg at fast_hot.
+     - blocks integrator_dm_stability
+     - Zero resistors Rza and Rzb of 10 kOhm. Larger values move the integrating state's crossover past 100 MHz.
+     - ``integrator_loop``, every state, 65.5 to 81.7 deg; planted fault ``tests/faults/integrator_miller_unit.patch`` takes it to 15 to 23 deg (built, met)
+   * - R4
+     - The buffer servo's injection devices kept 27 mV (fast_hot) and 34 mV (slow_cold) above saturation, against 50 mV.
+     - risks offset correction at corners
+     - Mjt is an 8/2 mirror of its own diode Mjb, the injection wells sit at vdd, and the CMFB loads and diodes use equal 3.2 um fingers.
+     - ``buffer_tb`` prints the worst device: 126 mV at slow_cold on the schematic (``signoff sim signoff/nisrx.toml buffer_tb --corner tt,slow_cold,fast_hot``) (built)
+   * - R5
+     - The settling row had 0.6 % to spare at slow_cold, and the coupling of the drawn core adds to Cfb.
+     - risks settling on the extracted core
+     - The lead capacitor beside Rint is set by the host (R6). The far-end setting of 200 fF gives the largest error at tt.
+     - ``settling``: 1.45 to 2.13 % on the extracted core (built, met)
+   * - R6
+     - The settling figure includes the lead branch and hung on one exact line: 5.0 % with the line's resistance 3 % high, 14 % at 1.3 times.
+     - settling on real panels
+     - The settling bench also prints the charge that crosses Cin over the chopper windows (``cin_error_pct``, about 6 % at the far end). The lead is a three-bit host setting of 100 to 450 fF, with seven times each step in the calibration branch, and the README gives the line time constant that each setting covers.
+     - ``make sweep-line``, recorded in ``doc/sweeps/line_resistance.txt`` (built)
+   * - R7
+     - A Tx line that crosses between the pin and the far end is neither case that the benches ran.
+     - settling and gain along the line
+     - The host chooses the delay and lead for each Tx line. With Cm at sections 2, 6, 8 and 10 the error stays under 5 % at every corner with the setting the README gives. Section 4 reads 5.8 % at fast_hot, and the pin 7.2 % at slow_cold, with their best settings. Three attempts are recorded (``doc/attempts/cm-position-*.rst``).
+     - ``make sweep-position``, recorded in ``doc/sweeps/cm_position.txt``; section 4 and the pin open in ``signoff/pending``
+   * - R8
+     - The residual before calibration was read from the frame that set the gain, so it printed 100 fF by construction.
+     - wrong figure
+     - The gain comes from the frames at +100 and -100 fF, and the residual before calibration is the output at code 0 with the channel's own offset left in, per baseline.
+     - ``calibration`` prints ``before_plus_ff``, ``before_minus_ff``, ``before_step_ff`` and ``offset_ff`` per corner and sample (built)
+   * - R9
+     - The worst calibration residual was 5.7 fF, with one sample per corner one code off for every baseline.
+     - risks calibration
+     - The bench subtracted the no-touch frame, which holds the channel's offset that calibration had already cancelled with the baseline. Every residual is now the output with the offset left in. The README states that the row is judged with one vote in a noiseless run, and the noise bench prints the noise of one four-period decision.
+     - ``calibration``: 4.42 fF worst over nine samples, against the aim of 4 fF, in a sample whose offset is 6.5 fF and leaves about 4.3 fF at both +100 and -100 fF, so part of the offset still acts differently in a calibration step than in a frame (most likely chopper charge); ``noise`` prints ``decision_ff`` (built, met)
+   * - R10
+     - The noise referral used the settled .ac gain, about 4 % above the 400 kHz frame's, and a typed 0.07 for Cp/COFF.
+     - noise estimate low
+     - The signal gain is the ahead plane's demodulated response to a 400 kHz square wave, and Cp is summed from the operating point (about 170 fF, 0.034 of COFF).
+     - ``noise``: 17.96 to 23.58 uV; ``tests/test_noise_window.py`` (built, met)
+   * - R11
+     - The power row counts the analog blocks only, as the controller in d_cosim draws nothing.
+     - figure incomplete
+     - Stated in the README's results table.
+     - ``power`` (built)
+   * - R12
+     - Found while building ``buffer_loop``: with the charge amplifier as its source, the buffer's differential margin was 48 deg at fast_hot. The amplifier's output impedance rises to about 12 kOhm near 10 MHz and sits in series with the 40 kOhm input resistors.
+     - blocks buffer_dm_stability
+     - 30 fF across each feedback resistor and 300 fF across each input resistor (equal time constants, so the gain stays flat), with 0.37 pF and 8 kOhm compensation. The closed-loop bandwidth stays at 10.6 MHz at slow_cold.
+     - ``buffer_loop``: 64.5 to 81.1 deg (built, met)
+
+Crossed corners
+---------------
+
+Each block's shortest testbench was run once, outside CI, with slow devices at 1.98 V, fast devices at 1.62 V, and slow and fast devices against the other end of the passives (``make crossed``, recorded in ``doc/sweeps/crossed_corners.txt``, with the corners in ``signoff/crossed.toml``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - At fast_hot with 1.62 V the CMFB error pair of the charge amplifier kept 20.6 mV above saturation, because its 0.5 um lvt devices ran near threshold.
+     - risks the CMFB at that crossing
+     - The pair is 24/1. The higher threshold lifts its source, and M16 keeps 105 mV.
+     - ``ca_loop --corner fast_hot --at vdd=1.62`` (built)
+   * - X2
+     - The buffer's CMFB device M7b was 34 mV into triode at fast_hot with 1.62 V, and the buffer's differential margin fell to 49 to 57 deg at the passive crossings.
+     - risks the buffer at crossings
+     - As R4 and R12.
+     - ``buffer_tb --corner fast_hot --at vdd=1.62``: M7b keeps 77 mV; ``buffer_loop`` at least 66 deg at every crossing (built)
+   * - X3
+     - Slow devices with low passives move the lag-lead at cms.
+     - margin
+     - None needed: the charge amplifier's common-mode margin is 56.6 deg at ss_rc_low.
+     - ``signoff sim signoff/crossed.toml ca_loop``

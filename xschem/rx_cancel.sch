@@ -285,102 +285,102 @@ C {devices/lab_pin.sym} 1280 1730 0 1 {name=l203 lab=plate_bh}
 C {devices/lab_pin.sym} 1240 1760 0 0 {name=l204 lab=bhn}
 C {devices/lab_pin.sym} 1280 1790 0 1 {name=l205 lab=vss}
 C {devices/lab_pin.sym} 1280 1760 0 1 {name=l206 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1580 1760 0 0 {name=C4_0 model=cap_mim_m3_1 W=1.76 L=1.76 MF=1 spiceprefix=X}
-T {7.3 ff unit: 105 ff of span with low mim at 1.62 v} 1650 1710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1580 1760 0 0 {name=C4_0 model=cap_mim_m3_1 W=1.80 L=1.80 MF=1 spiceprefix=X}
+T {7.6 ff unit: 105 ff of span with low mim at 1.62 v and the far-end lead} 1650 1710 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1580 1730 0 1 {name=l207 lab=pin}
 C {devices/lab_pin.sym} 1580 1790 0 1 {name=l208 lab=plate_b4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 1760 0 0 {name=C4_1 model=cap_mim_m3_1 W=1.76 L=1.76 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 1760 0 0 {name=C4_1 model=cap_mim_m3_1 W=1.80 L=1.80 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1900 1730 0 1 {name=l209 lab=pin}
 C {devices/lab_pin.sym} 1900 1790 0 1 {name=l210 lab=plate_b4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1980 0 0 {name=C4_2 model=cap_mim_m3_1 W=1.76 L=1.76 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1980 0 0 {name=C4_2 model=cap_mim_m3_1 W=1.80 L=1.80 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 1950 0 1 {name=l211 lab=pin}
 C {devices/lab_pin.sym} 300 2010 0 1 {name=l212 lab=plate_b4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 620 1980 0 0 {name=C4_3 model=cap_mim_m3_1 W=1.76 L=1.76 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 1980 0 0 {name=C4_3 model=cap_mim_m3_1 W=1.80 L=1.80 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 620 1950 0 1 {name=l213 lab=pin}
 C {devices/lab_pin.sym} 620 2010 0 1 {name=l214 lab=plate_b4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 940 1980 0 0 {name=C4_4 model=cap_mim_m3_1 W=1.76 L=1.76 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 940 1980 0 0 {name=C4_4 model=cap_mim_m3_1 W=1.80 L=1.80 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 940 1950 0 1 {name=l215 lab=pin}
 C {devices/lab_pin.sym} 940 2010 0 1 {name=l216 lab=plate_b4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 1980 0 0 {name=C4_5 model=cap_mim_m3_1 W=1.76 L=1.76 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 1980 0 0 {name=C4_5 model=cap_mim_m3_1 W=1.80 L=1.80 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 1950 0 1 {name=l217 lab=pin}
 C {devices/lab_pin.sym} 1260 2010 0 1 {name=l218 lab=plate_b4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1580 1980 0 0 {name=C4_6 model=cap_mim_m3_1 W=1.76 L=1.76 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1580 1980 0 0 {name=C4_6 model=cap_mim_m3_1 W=1.80 L=1.80 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 1950 0 1 {name=l219 lab=pin}
 C {devices/lab_pin.sym} 1580 2010 0 1 {name=l220 lab=plate_b4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 1980 0 0 {name=C4_7 model=cap_mim_m3_1 W=1.76 L=1.76 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 1980 0 0 {name=C4_7 model=cap_mim_m3_1 W=1.80 L=1.80 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1900 1950 0 1 {name=l221 lab=pin}
 C {devices/lab_pin.sym} 1900 2010 0 1 {name=l222 lab=plate_b4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 2200 0 0 {name=C4_8 model=cap_mim_m3_1 W=1.76 L=1.76 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 2200 0 0 {name=C4_8 model=cap_mim_m3_1 W=1.80 L=1.80 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 2170 0 1 {name=l223 lab=pin}
 C {devices/lab_pin.sym} 300 2230 0 1 {name=l224 lab=plate_b4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 620 2200 0 0 {name=C4_9 model=cap_mim_m3_1 W=1.76 L=1.76 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 2200 0 0 {name=C4_9 model=cap_mim_m3_1 W=1.80 L=1.80 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 620 2170 0 1 {name=l225 lab=pin}
 C {devices/lab_pin.sym} 620 2230 0 1 {name=l226 lab=plate_b4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 940 2200 0 0 {name=C4_10 model=cap_mim_m3_1 W=1.76 L=1.76 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 940 2200 0 0 {name=C4_10 model=cap_mim_m3_1 W=1.80 L=1.80 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 940 2170 0 1 {name=l227 lab=pin}
 C {devices/lab_pin.sym} 940 2230 0 1 {name=l228 lab=plate_b4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 2200 0 0 {name=C4_11 model=cap_mim_m3_1 W=1.76 L=1.76 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 2200 0 0 {name=C4_11 model=cap_mim_m3_1 W=1.80 L=1.80 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 2170 0 1 {name=l229 lab=pin}
 C {devices/lab_pin.sym} 1260 2230 0 1 {name=l230 lab=plate_b4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1580 2200 0 0 {name=C4_12 model=cap_mim_m3_1 W=1.76 L=1.76 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1580 2200 0 0 {name=C4_12 model=cap_mim_m3_1 W=1.80 L=1.80 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 2170 0 1 {name=l231 lab=pin}
 C {devices/lab_pin.sym} 1580 2230 0 1 {name=l232 lab=plate_b4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 2200 0 0 {name=C4_13 model=cap_mim_m3_1 W=1.76 L=1.76 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 2200 0 0 {name=C4_13 model=cap_mim_m3_1 W=1.80 L=1.80 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1900 2170 0 1 {name=l233 lab=pin}
 C {devices/lab_pin.sym} 1900 2230 0 1 {name=l234 lab=plate_b4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 2420 0 0 {name=C4_14 model=cap_mim_m3_1 W=1.76 L=1.76 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 2420 0 0 {name=C4_14 model=cap_mim_m3_1 W=1.80 L=1.80 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 2390 0 1 {name=l235 lab=pin}
 C {devices/lab_pin.sym} 300 2450 0 1 {name=l236 lab=plate_b4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 620 2420 0 0 {name=C4_15 model=cap_mim_m3_1 W=1.76 L=1.76 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 2420 0 0 {name=C4_15 model=cap_mim_m3_1 W=1.80 L=1.80 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 620 2390 0 1 {name=l237 lab=pin}
 C {devices/lab_pin.sym} 620 2450 0 1 {name=l238 lab=plate_b4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 940 2420 0 0 {name=C3_0 model=cap_mim_m3_1 W=1.76 L=1.76 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 940 2420 0 0 {name=C3_0 model=cap_mim_m3_1 W=1.80 L=1.80 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 940 2390 0 1 {name=l239 lab=pin}
 C {devices/lab_pin.sym} 940 2450 0 1 {name=l240 lab=plate_b3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 2420 0 0 {name=C3_1 model=cap_mim_m3_1 W=1.76 L=1.76 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 2420 0 0 {name=C3_1 model=cap_mim_m3_1 W=1.80 L=1.80 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 2390 0 1 {name=l241 lab=pin}
 C {devices/lab_pin.sym} 1260 2450 0 1 {name=l242 lab=plate_b3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1580 2420 0 0 {name=C3_2 model=cap_mim_m3_1 W=1.76 L=1.76 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1580 2420 0 0 {name=C3_2 model=cap_mim_m3_1 W=1.80 L=1.80 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 2390 0 1 {name=l243 lab=pin}
 C {devices/lab_pin.sym} 1580 2450 0 1 {name=l244 lab=plate_b3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 2420 0 0 {name=C3_3 model=cap_mim_m3_1 W=1.76 L=1.76 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 2420 0 0 {name=C3_3 model=cap_mim_m3_1 W=1.80 L=1.80 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1900 2390 0 1 {name=l245 lab=pin}
 C {devices/lab_pin.sym} 1900 2450 0 1 {name=l246 lab=plate_b3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 2640 0 0 {name=C3_4 model=cap_mim_m3_1 W=1.76 L=1.76 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 2640 0 0 {name=C3_4 model=cap_mim_m3_1 W=1.80 L=1.80 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 2610 0 1 {name=l247 lab=pin}
 C {devices/lab_pin.sym} 300 2670 0 1 {name=l248 lab=plate_b3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 620 2640 0 0 {name=C3_5 model=cap_mim_m3_1 W=1.76 L=1.76 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 2640 0 0 {name=C3_5 model=cap_mim_m3_1 W=1.80 L=1.80 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 620 2610 0 1 {name=l249 lab=pin}
 C {devices/lab_pin.sym} 620 2670 0 1 {name=l250 lab=plate_b3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 940 2640 0 0 {name=C3_6 model=cap_mim_m3_1 W=1.76 L=1.76 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 940 2640 0 0 {name=C3_6 model=cap_mim_m3_1 W=1.80 L=1.80 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 940 2610 0 1 {name=l251 lab=pin}
 C {devices/lab_pin.sym} 940 2670 0 1 {name=l252 lab=plate_b3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 2640 0 0 {name=C3_7 model=cap_mim_m3_1 W=1.76 L=1.76 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 2640 0 0 {name=C3_7 model=cap_mim_m3_1 W=1.80 L=1.80 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 2610 0 1 {name=l253 lab=pin}
 C {devices/lab_pin.sym} 1260 2670 0 1 {name=l254 lab=plate_b3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1580 2640 0 0 {name=C2_0 model=cap_mim_m3_1 W=1.76 L=1.76 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1580 2640 0 0 {name=C2_0 model=cap_mim_m3_1 W=1.80 L=1.80 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 2610 0 1 {name=l255 lab=pin}
 C {devices/lab_pin.sym} 1580 2670 0 1 {name=l256 lab=plate_b2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 2640 0 0 {name=C2_1 model=cap_mim_m3_1 W=1.76 L=1.76 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 2640 0 0 {name=C2_1 model=cap_mim_m3_1 W=1.80 L=1.80 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1900 2610 0 1 {name=l257 lab=pin}
 C {devices/lab_pin.sym} 1900 2670 0 1 {name=l258 lab=plate_b2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 2860 0 0 {name=C2_2 model=cap_mim_m3_1 W=1.76 L=1.76 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 2860 0 0 {name=C2_2 model=cap_mim_m3_1 W=1.80 L=1.80 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 2830 0 1 {name=l259 lab=pin}
 C {devices/lab_pin.sym} 300 2890 0 1 {name=l260 lab=plate_b2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 620 2860 0 0 {name=C2_3 model=cap_mim_m3_1 W=1.76 L=1.76 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 2860 0 0 {name=C2_3 model=cap_mim_m3_1 W=1.80 L=1.80 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 620 2830 0 1 {name=l261 lab=pin}
 C {devices/lab_pin.sym} 620 2890 0 1 {name=l262 lab=plate_b2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 940 2860 0 0 {name=C1_0 model=cap_mim_m3_1 W=1.76 L=1.76 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 940 2860 0 0 {name=C1_0 model=cap_mim_m3_1 W=1.80 L=1.80 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 940 2830 0 1 {name=l263 lab=pin}
 C {devices/lab_pin.sym} 940 2890 0 1 {name=l264 lab=plate_b1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 2860 0 0 {name=C1_1 model=cap_mim_m3_1 W=1.76 L=1.76 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 2860 0 0 {name=C1_1 model=cap_mim_m3_1 W=1.80 L=1.80 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 2830 0 1 {name=l265 lab=pin}
 C {devices/lab_pin.sym} 1260 2890 0 1 {name=l266 lab=plate_b1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1580 2860 0 0 {name=C0_0 model=cap_mim_m3_1 W=1.76 L=1.76 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1580 2860 0 0 {name=C0_0 model=cap_mim_m3_1 W=1.80 L=1.80 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 2830 0 1 {name=l267 lab=pin}
 C {devices/lab_pin.sym} 1580 2890 0 1 {name=l268 lab=plate_b0}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 2860 0 0 {name=CH model=cap_mim_m3_1 W=1.20 L=1.20 MF=1 spiceprefix=X}
-T {3.65 ff half unit} 1970 2810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 2860 0 0 {name=CH model=cap_mim_m3_1 W=1.23 L=1.23 MF=1 spiceprefix=X}
+T {3.8 ff half unit} 1970 2810 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1900 2830 0 1 {name=l269 lab=pin}
 C {devices/lab_pin.sym} 1900 2890 0 1 {name=l270 lab=plate_bh}
 C {devices/capa.sym} 300 3080 0 0 {name=cw1 m=1 value=20f}
