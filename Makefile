@@ -66,11 +66,11 @@ block: netlists
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # shortest bench of each block at the supply crossings and at the passive crossings
-CROSSED_BENCHES := bias_tb frontend_tb cancel_tb buffer_tb integrator_tb comparator_tb
+CROSSED_BENCHES := bias_tb frontend_tb cancel_tb buffer_tb integrator_tb comparator_tb ca_loop buffer_loop integrator_loop startup
 CROSSED_OUT ?= build/crossed
 CROSSED_RECORD := doc/sweeps/crossed_corners.txt
 
-crossed: netlists
+crossed: all
 	rm -rf $(CROSSED_OUT) && mkdir -p $(CROSSED_OUT) doc/sweeps
 	for bench in $(CROSSED_BENCHES); do \
 	  echo "$(CONFIG) $$bench slow_cold vdd=1.98"; \
@@ -82,7 +82,7 @@ crossed: netlists
 	  signoff sim "$$0" "$$1" --corner "$$2" $${3:+--at "$$3"} -j 1 --out "$(CROSSED_OUT)/$$run" \
 	  > "$(CROSSED_OUT)/$$run.log" 2>&1 || { echo "$$run failed"; exit 1; }' \
 	  < $(CROSSED_OUT)/runs.txt || status=1; \
-	{ echo "Made by make crossed: block testbenches on the schematics at the supply crossings ($(CONFIG) --at vdd) and the passive crossings (signoff/crossed.toml)."; \
+	{ echo "Made by make crossed: block testbenches, rx_frontend from its extracted layout and the other leaves as schematics, at the supply crossings ($(CONFIG) --at vdd) and the passive crossings (signoff/crossed.toml)."; \
 	  while read config bench corner at; do \
 	    log="$(CROSSED_OUT)/$$bench.$$corner$${at:+.$$at}.log"; \
 	    grep "^$$bench " "$$log" || echo "$$bench $$corner $$at: no figures, see $$log"; \

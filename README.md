@@ -36,11 +36,13 @@ The residual before calibration is the baseline itself, 100 fF. The noise stretc
 Two commands do all the set-up on a fresh machine after a clone:
 
 ```
-make channel   # builds the netlists and the controller library, runs the channel at typical
-make check     # unit tests, then the whole sign-off: signoff run signoff/nisrx.toml
+make channel   # builds the netlists, the controller library and the layout, runs the channel at typical
+make check     # unit tests, then the whole sign-off of both configurations
 ```
 
-`make channel` prints `out_mv`, the output for a 300 fF touch over 32 periods. `make check` is the command that CI runs (`.ci/run`), and it ends with the sign-off's verdict.
+`make channel` prints `out_mv`, the output for a 300 fF touch over 32 periods. `make check` is the command that CI runs (`.ci/run`). It runs `signoff run signoff/rx_frontend.toml` (the drawn core: DRC, LVS, extraction, its start-up row and its planted layout fault) and then `signoff run signoff/nisrx.toml` (the whole channel), and each run ends with its own verdict line.
+
+Longer records are make targets outside CI, and each writes a file in `doc/sweeps/` whose first line names the target: `make sweep-line` (settling against the line's resistance for every lead setting), `make sweep-position` (settling along the line) and `make crossed` (each block's testbench at the crossed corners). `make layout` draws the core, and `make picture` redraws `doc/rx_frontend_layout.png` from it.
 
 ## Power-up
 
@@ -50,9 +52,10 @@ Hold `rst_n` low for at least 2 ms after the supply and `iref` are up. The buffe
 
 The project needs these on the machine:
 
-- `signoff`, the project's sign-off command. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+- `signoff`, the project's sign-off command. The last line of each run is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 - ngspice 45 with XSPICE's `d_cosim` and its `vlnggen` script, and Verilator, for the controller inside the transistor simulation.
 - xschem, which writes each leaf's netlist into `build/xschem/`.
+- Magic, which draws the core from `layout/rx_frontend.tcl` with the PDK's device generators, and Netgen and KLayout, which `signoff` uses for LVS and DRC.
 - The SKY130 PDK (sky130A) under `PDK_ROOT`.
 - Python 3 with NumPy and pytest.
 
@@ -71,7 +74,8 @@ The project needs these on the machine:
 | cal_en | in | 1 runs the calibration after reset at 400 kHz, 0 loads `code_in` |
 | votes1, votes0 | in | decisions per calibration step: 1, 15, 63 or 255 |
 | code_in5 to code_in0 | in | cancellation code loaded when `cal_en` is 0 (bit 5 selects line b) |
-| delay1, delay0 | in | chopper delay after each Tx edge, 0 to 3 clk cycles, set by the host for each Tx line (3 for the far end) |
+| delay1, delay0 | in | chopper delay after each Tx edge, 0 to 3 clk cycles, set by the host for each Tx line |
+| lead2, lead1, lead0 | in | lead capacitor beside each integrator input resistor, 100 fF plus 50 fF per step, set by the host for each Tx line |
 | tx | out | Tx timing for the panel's driver |
 | valid, cal_done | out | output held, calibration finished |
 | code5 to code0 | out | cancellation side and magnitude in use |
@@ -81,10 +85,11 @@ The project needs these on the machine:
 | Folder | Contents |
 |---|---|
 | `xschem/` | one schematic per leaf |
+| `layout/` | the Magic Tcl script that draws rx_frontend |
 | `spice/` | the channel above the leaves (`rx_channel.spice`) |
 | `rtl/` | the controller and its d_cosim wrapper |
 | `benches/` | the panel, one ngspice deck per row, and the block testbenches in `blocks/` |
-| `tools/` | the noise window weighting that the noise bench runs after .noise |
-| `tests/` | tests of the measurement code and of the kit's resistor noise |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | design review, design failures, attempt records and the CPU table |
+| `tools/` | the noise window weighting that the noise bench runs after .noise, and the layout picture |
+| `tests/` | tests of the measurement code, of the kit's resistor noise and of the loop-gain method, and the planted faults in `faults/` |
+| `signoff/` | the two configurations with their locked limits, the crossed corners and the pending list |
+| `doc/` | design review, design failures, attempt records, sweep records, the CPU table and the layout picture |
