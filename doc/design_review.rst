@@ -151,7 +151,7 @@ The first cut was reviewed by reading its netlists and running short decks at on
    * - R7
      - A Tx line that crosses between the pin and the far end is neither case that the benches ran.
      - settling and gain along the line
-     - The host chooses the delay and lead for each Tx line. With Cm at sections 2, 6, 8 and 10 the error stays under 5 % at every corner with the setting the README gives. Section 4 reads 5.8 % at fast_hot, and the pin 7.2 % at slow_cold, with their best settings. Three attempts are recorded (``doc/attempts/cm-position-*.rst``).
+     - The host chooses the delay and lead for each Tx line. With Cm at sections 2, 6, 8 and 10 the error stays under 5 % at every corner with the setting the README gives. Section 4 reads 5.7 % at fast_hot, and the pin 7.4 % at slow_cold, with their best settings. Three attempts are recorded (``doc/attempts/cm-position-*.rst``).
      - ``make sweep-position``, recorded in ``doc/sweeps/cm_position.txt``; section 4 and the pin open in ``signoff/pending``
    * - R8
      - The residual before calibration was read from the frame that set the gain, so it printed 100 fF by construction.
@@ -206,5 +206,10 @@ Each block's shortest testbench was run once, outside CI, with slow devices at 1
    * - X3
      - Slow devices with low passives move the lag-lead at cms.
      - margin
-     - None needed: the charge amplifier's common-mode margin is 56.6 deg at ss_rc_low.
-     - ``signoff sim signoff/crossed.toml ca_loop``
+     - None needed: the charge amplifier's common-mode margin is 53.7 deg at ss_rc_low, its lowest at any corner or crossing.
+     - ``make crossed`` (``ca_loop``)
+   * - X4
+     - With high resistance and capacitance the buffer's closed-loop bandwidth falls under the planned 10 MHz (8.4 MHz at ff_rc_high, 9.5 MHz at tt_rc_high).
+     - risks settling at those crossings
+     - None yet. The settling bench was not run at the passive crossings.
+     - ``make crossed`` (``buffer_tb``); open

@@ -14,22 +14,32 @@ A fully differential folded-cascode charge amplifier (`rx_frontend`) turns the d
 
 ## Results
 
-Figures from the schematic (every leaf as transistors, the controller in d_cosim with Verilator), from the whole `signoff run signoff/nisrx.toml` at the commit that carries this table. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and C). Rows with mismatch use three fixed-seed samples at each corner. The drawn core does not exist yet, so no figure comes from an extracted layout.
+Figures from the whole `make signoff` run at the commit that carries this table (both configurations). rx_frontend is simulated from its extracted layout (capacitance only), the other leaves are schematics with estimated wire loads, and the controller runs in d_cosim with Verilator. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and C). Rows with mismatch use three fixed-seed samples at each corner. Every bench runs the far-end Tx line setting (delay 3, lead 2).
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| Output for a 300 fF touch, 32 periods at 400 kHz | 400 to 800 mV | 495 mV (512 mV at tt) | fast_hot | schematic, bench `channel` |
-| Charge at 400 kHz against 100 kHz | at most 5 % | 4.4 % | slow_cold | schematic, bench `settling` |
-| Linearity, 0 to 300 fF | at most 2 % | 0.006 % | tt | schematic, bench `linearity` |
-| Input-referred noise, 32 periods | at most 30 uV rms | 20.8 uV (17.4 at -20 C) | tt, 85 C | schematic, bench `noise`, .noise estimate |
-| Supply power | at most 1.6 mW | 0.93 mW | tt | schematic, bench `power` |
-| Shift by a 1 V display pulse | at most 10 % | 0.16 % | slow_cold, sample 2 | schematic, bench `display` |
-| Residual after calibration, one vote | at most 6 fF | 5.7 fF | fast_hot, sample 2 | schematic, bench `calibration` |
-| Near Tx line, share of the far-end output | 90 to 110 % | 107 % | tt | schematic, bench `near_tx` (project row) |
-| Cancellation span | at least 105 fF | 108 fF | fast_hot at 1.62 V | schematic, bench `cancel_span` (project row) |
-| Residual after calibration, MIM and supply crossed | at most 6 fF | 3.3 fF | slow_cold at 1.98 V | schematic, bench `calibration` (project row) |
+| Output for a 300 fF touch, 32 periods at 400 kHz | 400 to 800 mV | 523 mV (543 mV at tt) | fast_hot | extracted core, bench `channel` |
+| Charge at 400 kHz against 100 kHz | at most 5 % | 2.13 % | tt | extracted core, bench `settling` |
+| Linearity, 0 to 300 fF | at most 2 % | 0.007 % | slow_cold | extracted core, bench `linearity` |
+| Input-referred noise, 32 periods | at most 30 uV rms | 23.6 uV (20.4 at 27 C, 18.0 at -20 C) | tt, 85 C | extracted core, bench `noise`, .noise estimate |
+| Supply power of the analog blocks | at most 1.6 mW | 0.94 mW | tt | extracted core, bench `power`; the controller in d_cosim draws nothing, so its standard cells are not counted |
+| Shift by a 1 V display pulse | at most 10 % | 0.30 % | slow_cold, sample 2 | extracted core, bench `display` |
+| Residual after calibration, one vote | at most 6 fF | 4.18 fF | fast_hot, sample 1 | extracted core, bench `calibration` |
+| Charge amplifier, differential phase margin | at least 60 deg | 108.8 deg | slow_cold | extracted core, bench `ca_loop` |
+| Charge amplifier, CMFB phase margin | at least 45 deg | 56.7 deg | fast_hot | extracted core, bench `ca_loop` |
+| Buffer, differential phase margin | at least 60 deg | 64.5 deg | fast_hot | extracted core as source, bench `buffer_loop` |
+| Buffer, CMFB phase margin | at least 45 deg | 78.8 deg | fast_hot | bench `buffer_loop` |
+| Integrator, differential phase margin | at least 60 deg | 65.5 deg | fast_hot | schematic, bench `integrator_loop` |
+| Integrator, CMFB phase margin | at least 45 deg | 53.5 deg | fast_hot | schematic, bench `integrator_loop` |
+| CMFB output error 20 us after a supply ramp | at most 30 mV | 12.7 mV | fast_hot | extracted core, bench `startup` |
+| Drawn core alone, CMFB error after a supply ramp | at most 30 mV | 3.6 mV | slow_cold | extracted core, `signoff/rx_frontend.toml`, bench `frontend_startup` |
+| Near Tx line, share of the far-end output | 90 to 110 % | 102 % | tt | extracted core, bench `near_tx` (project row) |
+| Cancellation span | at least 105 fF | 109 fF | fast_hot at 1.62 V | extracted core, bench `cancel_span` (project row) |
+| Residual after calibration, MIM and supply crossed | at most 6 fF | 1.97 fF | fast_hot at 1.98 V | extracted core, bench `calibration` (project row) |
 
-The residual before calibration is the baseline itself, 100 fF. The noise stretch goal of 20 uV is missed at 85 C. The stability, start-up, model and controller rows are not built yet and are listed in `signoff/pending` with the drawn core and the planted faults. Only SIGNOFF PASS is signed off, and this project ends SIGNOFF OPEN until those items exist.
+The drawn core is clean in DRC (KLayout and Magic) and matches its schematic in LVS with Netgen, on 58,854 um2. The noise stretch goal of 20 uV is missed at 27 C and 85 C. The model, the controller's bench, reset test and flow, two of the four planted faults and the datasheet are not built yet, and two Cm positions along the line miss the settling limit (see Tx line settings). All of them are listed in `signoff/pending`. Only SIGNOFF PASS is signed off, and `signoff/nisrx.toml` ends SIGNOFF OPEN until those items exist.
+
+Before calibration, the output at code 0 reads the baseline plus the channel's own offset, which ranged from -1.2 to +6.5 fF over the nine samples (`offset_ff`), so the +100 fF baseline read 98.8 to 106.5 fF. The residual after calibration is the output at the code found, with that offset left in, because the calibration cancels the offset together with the baseline. The calibration row is judged with one vote per step in a noiseless transient. The noise bench prints the noise of one four-period decision (`decision_ff`): 15.6 fF rms at 27 C (13.9 at -20 C, 17.8 at 85 C). Nearly all of it comes from sources ahead of the chopper, which a calibration step sees as a frame does. The behind and frozen parts are taken from the normal-input spectra and are overstated for a step at Rint/8, but they are small. One vote therefore leaves many parts above 6 fF in silicon, and the vote setting that meets 6 fF with noise is left to the model.
 
 ## Use
 
@@ -43,6 +53,38 @@ make check     # unit tests, then the whole sign-off of both configurations
 `make channel` prints `out_mv`, the output for a 300 fF touch over 32 periods. `make check` is the command that CI runs (`.ci/run`). It runs `signoff run signoff/rx_frontend.toml` (the drawn core: DRC, LVS, extraction, its start-up row and its planted layout fault) and then `signoff run signoff/nisrx.toml` (the whole channel), and each run ends with its own verdict line.
 
 Longer records are make targets outside CI, and each writes a file in `doc/sweeps/` whose first line names the target: `make sweep-line` (settling against the line's resistance for every lead setting), `make sweep-position` (settling along the line) and `make crossed` (each block's testbench at the crossed corners). `make layout` draws the core, and `make picture` redraws `doc/rx_frontend_layout.png` from it.
+
+## Tx line settings
+
+The host sets two things for each Tx line, as it drives it: the chopper delay after each Tx edge (`delay1`, `delay0`, in clk cycles of 39 ns) and the lead capacitor beside each integrator input resistor (`lead2` to `lead0`, 100 fF plus 50 fF per step, with the same 600 kOhm in series). The lead makes up for the line's charge that is still arriving when the chopper flips. The 400 kHz settling figure therefore relies on the lead matching the line's first mode, whose time constant is R C / pi^2 for the line's total resistance R and capacitance C (0.30 us for the 3 kOhm and 1 nF of the benches). The charge that crosses Cin alone, without the lead, falls 6.1 % short at 400 kHz on that line (`cin_error_pct`).
+
+For a line whose Tx crossings lie at its far end, the settling limit of 5 % holds at tt over these first-mode time constants, from `make sweep-line` (`doc/sweeps/line_resistance.txt`, extracted core, delay 3):
+
+| Lead setting | Lead | Holds for a time constant of |
+|---|---|---|
+| 0 | 100 fF | up to 0.31 us |
+| 1 | 150 fF | up to 0.32 us |
+| 2 | 200 fF | up to 0.34 us (the benches' setting) |
+| 3 | 250 fF | up to 0.35 us |
+| 4 | 300 fF | up to 0.37 us |
+| 5 | 350 fF | 0.23 to at least 0.39 us |
+| 6 | 400 fF | 0.30 to at least 0.39 us |
+| 7 | 450 fF | 0.34 to at least 0.39 us |
+
+Settings 0 to 4 hold down to at least 0.21 us. The sweep covers 0.21 to 0.39 us (0.7 to 1.3 times the nominal line's resistance). At the far end the figure moves by less than 0.7 % between the corners, so the bands narrow by about that much at slow_cold and fast_hot.
+
+A Tx line that crosses the Rx lines nearer the pins needs less delay, because its charge arrives sooner. The table gives the setting for the benches' line with all of Cm at one section (0 is the pin, 10 the far end), from `make sweep-position` (`doc/sweeps/cm_position.txt`, extracted core). The output is per fF of touch, against the far end's at the same corner.
+
+| Cm at section | Delay | Lead | Settling at tt, slow_cold, fast_hot | Output against the far end |
+|---|---|---|---|---|
+| 10 | 3 | 2 | 2.1, 1.5, 1.5 % | 100 % |
+| 8 | 3 | 2 | 0.8, 0.4, 0.0 % | 99 % |
+| 6 | 1 | 2 | 1.6, 1.6, 2.8 % | 103 to 105 % |
+| 4 | 1 | 5 | 3.8, 3.8, 5.7 % | 104 to 106 % |
+| 2 | 0 | 7 | 0.8, 0.3, 4.5 % | 100 to 106 % |
+| 0 | 0 | 6 | 1.2, 7.4, 5.3 % | 80 to 100 % |
+
+Sections 4 and 0 miss 5 % at one corner with their best setting. They stay open in `signoff/pending`, with the attempts in `doc/attempts/cm-position-*.rst`. A longer delay for sections 0 to 4 puts most of their charge into the previous chopper phase and reverses the output's sign.
 
 ## Power-up
 
