@@ -48,8 +48,8 @@ test: all
 	python3 -c 'import numpy, pytest' 2>/dev/null || python3 -m pip install --quiet numpy pytest
 	python3 -m pytest -q tests
 
-# the whole sign-off; only SIGNOFF PASS is signed off
-# both configurations, the drawn core first; each ends with its own verdict
+# the whole sign-off of both configurations, the drawn core first; each run ends with its own verdict,
+# and only SIGNOFF PASS is signed off
 SIGNOFF_CONFIGS := signoff/rx_frontend.toml $(CONFIG)
 
 signoff: all
