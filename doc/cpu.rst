@@ -84,4 +84,4 @@ With rx_frontend simulated from its extracted layout, the channel at tt (``signo
      - 8 s
      - 3 corners, in ``signoff/rx_frontend.toml``
 
-The whole ``make signoff`` (both configurations) took 21 min 9 s of wall time while one other worker's simulations shared the machine, and 37 min while two characterisation sweeps of four runs each shared it. The drawn core's own configuration takes about 40 s of that. The wall time of the CI run is printed by ``.ci/run`` (``make check took``). The calibration runs remain the longest single runs.
+The whole ``make signoff`` (both configurations) took 21 min 9 s of wall time while one other worker's simulations shared the machine, and 37 min while two characterisation sweeps of four runs each shared it. The drawn core's own configuration takes about 40 s of that. The CI entry point, run whole in a fresh clone with an empty HOME, took 1370 s for ``make check`` (22 min 50 s: the build, the unit tests and both configurations), with three short simulations sharing the machine in its first minutes, against the target of 30 minutes on 8 cores. The calibration runs remain the longest single runs.
