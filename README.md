@@ -14,7 +14,7 @@ A fully differential folded-cascode charge amplifier (`rx_frontend`) turns the d
 
 ## Results
 
-Figures from the whole `make signoff` run at the commit that carries this table (both configurations). rx_frontend is simulated from its extracted layout (capacitance only), the other leaves are schematics with estimated wire loads, and the controller runs in d_cosim with Verilator. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and C). Rows with mismatch use three fixed-seed samples at each corner. Every bench runs the far-end Tx line setting (delay 3, lead 2).
+Figures from the whole `make signoff` run at the commit that carries this table (both configurations). rx_frontend is simulated from its extracted layout (capacitance only), the other leaves are schematics with estimated wire loads, and the controller runs in d_cosim with Verilator. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and C). Rows with mismatch use three fixed-seed samples at each corner. Every bench runs the far-end Tx line setting (delay 3, lead 2), except the near line of `near_tx`, which runs with no delay.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
