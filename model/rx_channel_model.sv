@@ -19,7 +19,7 @@ module rx_channel_model #(
   localparam int SECTIONS = 10;
 
   // parameter names, in file order
-  localparam int COUNT = 32;
+  localparam int COUNT = 33;
   function automatic string name_of(int i);
     case (i)
       0:  return "vdd";
@@ -39,21 +39,22 @@ module rx_channel_model #(
       14: return "ca_tau";
       15: return "buffer_gain";
       16: return "buffer_tau";
-      17: return "rint";
-      18: return "rint_cal";
-      19: return "cint";
-      20: return "lead_c";
-      21: return "lead_step_c";
-      22: return "lead_r";
-      23: return "lead_cal_ratio";
-      24: return "cancel_unit_q";
-      25: return "cancel_half_q";
-      26: return "cancel_array_c";
-      27: return "cancel_edge";
-      28: return "offset_v";
-      29: return "cmp_offset_v";
-      30: return "decision_noise_v";
-      31: return "swing_v";
+      17: return "buffer_tau2";
+      18: return "rint";
+      19: return "rint_cal";
+      20: return "cint";
+      21: return "lead_c";
+      22: return "lead_step_c";
+      23: return "lead_r";
+      24: return "lead_cal_ratio";
+      25: return "cancel_unit_q";
+      26: return "cancel_half_q";
+      27: return "cancel_array_c";
+      28: return "cancel_edge";
+      29: return "offset_v";
+      30: return "cmp_offset_v";
+      31: return "decision_noise_v";
+      32: return "swing_v";
       default: return "";
     endcase
   endfunction
@@ -68,7 +69,7 @@ module rx_channel_model #(
   endfunction
 
   real vdd, vtx, tx_r, tx_edge, line_r, line_c, display_c, display_mismatch, pad_c, pin_bias_r;
-  real cin, rfb, cfb, ca_tau, buffer_gain, buffer_tau, rint, rint_cal, cint;
+  real cin, rfb, cfb, ca_tau, buffer_gain, buffer_tau, buffer_tau2, rint, rint_cal, cint;
   real lead_c, lead_step_c, lead_r, lead_cal_ratio;
   real cancel_unit_q, cancel_half_q, cancel_array_c, cancel_edge;
   real offset_v, cmp_offset_v, decision_noise_v, swing_v;
@@ -178,7 +179,7 @@ module rx_channel_model #(
   real pivot [0:1][0:SECTIONS];
   real cm_now [0:1];
   real tx_source, tx_line, rail;
-  real ca_ideal, ca_out, buffer_out, lead_v, out_diff;
+  real ca_ideal, ca_out, buffer_out, buffer_slope, lead_v, out_diff;
   bit  running, frame_swing;
   int  swing_flags = 0;
 
@@ -201,6 +202,7 @@ module rx_channel_model #(
     ca_tau = p("ca_tau");
     buffer_gain = p("buffer_gain");
     buffer_tau = p("buffer_tau");
+    buffer_tau2 = p("buffer_tau2");
     rint = p("rint");
     rint_cal = p("rint_cal");
     cint = p("cint");
@@ -219,7 +221,7 @@ module rx_channel_model #(
     if (cm_section < 0 || cm_section > SECTIONS)
       $fatal(1, "rx_channel_model: cm_section must lie in 0..%0d", SECTIONS);
     if (line_r <= 0 || line_c <= 0 || cin <= 0 || rfb <= 0 || cfb <= 0 || rint <= 0 || rint_cal <= 0
-        || cint <= 0 || lead_r <= 0 || tx_edge <= 0 || cancel_edge <= 0 || ca_tau < 0 || buffer_tau < 0
+        || cint <= 0 || lead_r <= 0 || tx_edge <= 0 || cancel_edge <= 0 || ca_tau < 0 || buffer_tau < 0 || buffer_tau2 < 0
         || pin_bias_r <= 0 || decision_noise_v < 0)
       $fatal(1, "rx_channel_model: a parameter that must be positive is not");
 
@@ -236,6 +238,7 @@ module rx_channel_model #(
     ca_ideal = 0.0;
     ca_out = 0.0;
     buffer_out = 0.0;
+    buffer_slope = 0.0;
     lead_v = 0.0;
     out_diff = 0.0;
     running = 0;
@@ -337,8 +340,10 @@ module rx_channel_model #(
       ca_ideal = (cfb * ca_ideal + dq_pin) / (cfb + H / rfb);
       ca_out = (ca_tau * ca_out + H * ca_ideal) / (ca_tau + H);
 
-      // buffer
-      buffer_out = (buffer_tau * buffer_out + H * buffer_gain * ca_out) / (buffer_tau + H);
+      // buffer: gain over 1 + s tau + (s tau2)^2
+      buffer_slope = (buffer_gain * ca_out - buffer_out + buffer_tau2 * buffer_tau2 * buffer_slope / H)
+                     / (buffer_tau2 * buffer_tau2 / H + H + buffer_tau);
+      buffer_out += H * buffer_slope;
 
       // integrator: rint beside the lead branch, chopped into cint
       if (run) begin

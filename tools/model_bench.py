@@ -1,0 +1,601 @@
+#!/usr/bin/env python3
+"""Parameters of the channel model from block runs, and the model against the transistors.
+
+Runs in the folder that signoff gives a command bench ($SIGNOFF_DIR), with the
+corner's device models in $SIGNOFF_HEADER and the leaves in $SIGNOFF_NETLIST
+(rx_frontend from its extracted layout). The block runs measure the charge
+amplifier and buffer (.op and .ac), the integrator's input network and Cint
+(transients), the cancellation charge (transients) and the decision noise
+(benches/noise.spice weighted by tools/noise_window.py). The model then runs an
+8-period frame at 0 and 300 fF beside the whole channel in transistors at the
+same settings, and the gain error between the two is printed.
+"""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+
+class BenchError(Exception):
+    pass
+
+
+# panel of the testbenches, benches/panel.spice and benches/stimulus.spice
+PANEL = {
+    "vtx": 3.3,
+    "tx_r": 200.0,
+    "tx_edge": 20e-9,
+    "line_r": 300.0,
+    "line_c": 100e-12,
+    "display_c": 2e-12,
+    "display_mismatch": 0.01,
+    "pad_c": 1e-12,
+    "pin_bias_r": 1e6,
+    "cm_section": 10,
+}
+
+# the frame that both the model and the transistors run
+FRAME = {"len": 0, "delay": 3, "lead": 2, "touch_ff": 300.0}
+CAL_TOUCH_FF = 100.0
+
+# integrator steps: (name, cal, lead, differential step in V, window in s)
+INTEGRATOR_RUNS = [
+    ("lead0", 0, 0, 0.1, 1.5e-6),
+    ("lead4", 0, 4, 0.1, 1.5e-6),
+    ("cal", 1, 2, 0.02, 1.0e-6),
+]
+INTEGRATOR_STEP_AT = 1.5e-6
+
+# cancellation runs: (name, bits, half)
+CANCEL_RUNS = [("none", 0, 0), ("all", 31, 0), ("half", 0, 1)]
+CANCEL_RISE_AT = 1.0e-6
+CANCEL_FALL_AT = 2.2e-6
+CANCEL_PIN_STEP_AT = 3.4e-6
+CANCEL_PIN_STEP = 0.1
+
+ORDER = [
+    "vdd", "vtx", "tx_r", "tx_edge", "line_r", "line_c", "display_c", "display_mismatch", "pad_c",
+    "pin_bias_r", "cm_section", "cin", "rfb", "cfb", "ca_tau", "buffer_gain", "buffer_tau", "buffer_tau2",
+    "rint", "rint_cal", "cint", "lead_c", "lead_step_c", "lead_r", "lead_cal_ratio", "cancel_unit_q",
+    "cancel_half_q", "cancel_array_c", "cancel_edge", "offset_v", "cmp_offset_v", "decision_noise_v",
+    "swing_v",
+]
+
+
+# measurement
+
+def read_columns(path, columns):
+    """A wrdata file with a header line of vector names and one row per point."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            data = np.loadtxt(handle, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"{path}: {error}") from None
+    if data.shape[0] < 2 or data.shape[1] != len(header):
+        raise BenchError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns, header {header}")
+    if not np.all(np.isfinite(data)):
+        raise BenchError(f"{path}: non-finite entries")
+    out = {}
+    for name in columns:
+        if name not in header:
+            raise BenchError(f"{path}: no column {name}")
+        out[name] = data[:, header.index(name)]
+    return out
+
+
+def at_frequency(freq, values, target):
+    """The sample nearest to target, and its own frequency."""
+    index = int(np.argmin(np.abs(np.log(freq / target))))
+    if abs(math.log(freq[index] / target)) > 0.2:
+        raise BenchError(f"no point near {target:g} Hz")
+    return values[index], float(freq[index])
+
+
+def two_pole_fit(freq, ratio):
+    """T1 >= T2 of 1 / ((1 + s T1)(1 + s T2)) from samples of that ratio.
+
+    1/ratio = 1 - w^2 T1 T2 + j w (T1 + T2), fitted by least squares."""
+    omega = 2 * math.pi * np.asarray(freq)
+    inverse = 1 / np.asarray(ratio)
+    total = float(np.sum(omega * inverse.imag) / np.sum(omega ** 2))
+    product = float(np.sum(omega ** 2 * (1 - inverse.real)) / np.sum(omega ** 4))
+    if not (total > 0 and product >= 0):
+        raise BenchError(f"two-pole fit: sum {total:g} s, product {product:g} s2")
+    disc = total ** 2 - 4 * product
+    if disc < 0:
+        # complex poles: keep the sum, split it evenly
+        return total / 2, total / 2
+    root = math.sqrt(disc)
+    return (total + root) / 2, (total - root) / 2
+
+
+def charge_amplifier(freq, h_ca, i_pin, v_pin, band=(300e3, 20e6), f_low=10e3, f_cin=100e3):
+    """Cin, Rfb, Cfb and the closed-loop pole from the .ac of rx_frontend.
+
+    h_ca is the differential output over the differential pin voltage, i_pin the
+    current that one pin source of amplitude v_pin delivers. The response is
+    K s / ((1 + s Rfb Cfb)(1 + s tau)) with K = Cin Rfb; the sign is dropped."""
+    freq = np.asarray(freq, dtype=float)
+    h_ca = np.asarray(h_ca, dtype=complex)
+    gain_low, f_low = at_frequency(freq, h_ca, f_low)
+    charge_gain = abs(gain_low) / (2 * math.pi * f_low)
+    current, f_cin = at_frequency(freq, np.asarray(i_pin, dtype=complex), f_cin)
+    cin = abs(current.imag) / (2 * math.pi * f_cin * v_pin)
+    if not (charge_gain > 0 and cin > 0):
+        raise BenchError("charge amplifier: no gain or no input capacitance")
+    sign = gain_low / abs(gain_low) / 1j
+    inside = (freq >= band[0]) & (freq <= band[1])
+    if np.count_nonzero(inside) < 4:
+        raise BenchError("charge amplifier: fewer than four points in the fit band")
+    ratio = h_ca[inside] / (sign * 1j * 2 * math.pi * freq[inside] * charge_gain)
+    feedback_tau, ca_tau = two_pole_fit(freq[inside], ratio)
+    rfb = charge_gain / cin
+    return {"cin": cin, "rfb": rfb, "cfb": feedback_tau / rfb, "ca_tau": ca_tau}
+
+
+def buffer(freq, h_buffer, f_gain=100e3, band=(300e3, 10e6)):
+    """Gain magnitude and the denominator 1 + s tau + (s tau2)^2 of rx_buffer from its .ac ratio out/in."""
+    freq = np.asarray(freq, dtype=float)
+    h_buffer = np.asarray(h_buffer, dtype=complex)
+    reference, _ = at_frequency(freq, h_buffer, f_gain)
+    gain = abs(reference)
+    if not gain > 0:
+        raise BenchError("buffer: no gain")
+    inside = (freq >= band[0]) & (freq <= band[1])
+    if np.count_nonzero(inside) < 4:
+        raise BenchError("buffer: fewer than four points in the fit band")
+    omega = 2 * math.pi * freq[inside]
+    inverse = reference / h_buffer[inside]
+    tau = float(np.sum(omega * inverse.imag) / np.sum(omega ** 2))
+    square = float(np.sum(omega ** 2 * (1 - inverse.real)) / np.sum(omega ** 4))
+    if not tau > 0:
+        raise BenchError(f"buffer: pole time constant {tau:g} s")
+    # a slightly negative square term is a fit of a plain pole: keep the pole alone
+    return {"buffer_gain": gain, "buffer_tau": tau, "buffer_tau2": math.sqrt(max(square, 0.0))}
+
+
+def integrator_step(time, i_a, i_b, out_diff, step, t_step, settle=0.5):
+    """Rint, Cint, lead capacitance and lead resistance from one input step.
+
+    The differential input rises by `step` at t_step. The input current is
+    step/Rint plus the lead branch's step/Rlead*exp(-t/(Rlead*Clead)); the
+    output moves by the charge over Cint. The last `settle` share of the window
+    gives the steady current."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(i_a, dtype=float) - np.asarray(i_b, dtype=float)
+    out_diff = np.asarray(out_diff, dtype=float)
+    after = time >= t_step
+    if np.count_nonzero(after) < 20 or time[-1] <= t_step:
+        raise BenchError("integrator: no samples after the step")
+    t = time[after] - t_step
+    current = current[after]
+    late = t >= (1 - settle) * t[-1]
+    steady = float(np.mean(current[late]))
+    if steady == 0 or step == 0:
+        raise BenchError("integrator: no steady input current")
+    rint = step / steady
+    excess = current - steady
+    charge = np.concatenate([[0.0], np.cumsum(np.diff(t) * (current[1:] + current[:-1]) / 2)])
+    lead_charge = float(np.trapezoid(excess, t))
+    lead_moment = float(np.trapezoid(excess * t, t))
+    lead_c = lead_charge / step
+    if not (rint > 0 and lead_c > 0 and lead_moment > 0):
+        raise BenchError(f"integrator: rint {rint:g}, lead {lead_c:g}")
+    lead_tau = lead_moment / lead_charge
+    swing = out_diff[after][-1] - out_diff[after][0]
+    if swing == 0:
+        raise BenchError("integrator: the output does not move")
+    cint = abs(charge[-1] / swing)
+    return {"rint": rint, "cint": cint, "lead_c": lead_c, "lead_r": lead_tau / lead_c,
+            "sign": 1.0 if swing * step > 0 else -1.0}
+
+
+def edge_charge(time, current, start, stop):
+    time = np.asarray(time, dtype=float)
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise BenchError(f"no samples between {start:g} and {stop:g} s")
+    return float(np.trapezoid(np.asarray(current, dtype=float)[inside], time[inside]))
+
+
+def ramp_time(time, level, start, stop):
+    """Full-swing time of a linear ramp between start and stop, from its 10 % and 90 % points."""
+    time = np.asarray(time, dtype=float)
+    level = np.asarray(level, dtype=float)
+    inside = (time >= start) & (time <= stop)
+    t, v = time[inside], level[inside]
+    if t.size < 10:
+        raise BenchError("ramp: too few samples")
+    low, high = v[0], v[-1]
+    if not high - low > 0:
+        raise BenchError("ramp: the level does not rise")
+    crossings = []
+    for share in (0.1, 0.9):
+        above = np.nonzero(v >= low + share * (high - low))[0]
+        if above.size == 0 or above[0] == 0:
+            raise BenchError("ramp: no crossing")
+        k = above[0]
+        target = low + share * (high - low)
+        crossings.append(t[k - 1] + (target - v[k - 1]) * (t[k] - t[k - 1]) / (v[k] - v[k - 1]))
+    return (crossings[1] - crossings[0]) / 0.8
+
+
+def gain_error_pct(model_per_ff, transistor_per_ff):
+    if not transistor_per_ff or not math.isfinite(transistor_per_ff) or not math.isfinite(model_per_ff):
+        raise BenchError("gain error: no transistor gain")
+    return 100 * abs(model_per_ff / transistor_per_ff - 1)
+
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+def figures(text, names):
+    """`name = number` lines of a log; every name must appear once with a finite number."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) in names:
+            if match.group(1) in found:
+                raise BenchError(f"{match.group(1)} printed twice")
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise BenchError(f"{match.group(1)}: unparsed value {match.group(2)}") from None
+            if not math.isfinite(value):
+                raise BenchError(f"{match.group(1)}: {value}")
+            found[match.group(1)] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"not printed: {', '.join(missing)}")
+    return found
+
+
+def format_parameters(values, first_line):
+    lines = [f"# {first_line}"]
+    for name in ORDER:
+        if name not in values:
+            raise BenchError(f"parameter {name} not measured")
+        lines.append(f"{name} {values[name]:.6g}")
+    return "\n".join(lines) + "\n"
+
+
+# simulation
+
+def expand(path, root):
+    """A project file with its project .includes inlined and $ROOT resolved, as signoff does for decks."""
+    out = []
+    with open(os.path.join(root, path)) as handle:
+        for line in handle:
+            words = line.split()
+            if len(words) == 2 and words[0].lower() == ".include" and not os.path.isabs(words[1]):
+                out.append(expand(words[1], root))
+            else:
+                out.append(line.replace("$ROOT", root))
+    return "".join(out)
+
+
+class Runner:
+    def __init__(self, root, folder, header, netlist):
+        self.root = root
+        self.folder = folder
+        self.header = header
+        self.netlist = netlist
+        with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+            handle.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
+
+    def spice(self, name, title, body):
+        deck = os.path.join(self.folder, f"{name}.sp")
+        with open(deck, "w") as handle:
+            handle.write(f"{title}\n.include {self.header}\n.include {self.netlist}\n{body}\n.end\n")
+        log = os.path.join(self.folder, f"{name}.log")
+        result = subprocess.run(["ngspice", "-b", deck], cwd=self.folder, capture_output=True, text=True)
+        with open(log, "w") as handle:
+            handle.write(result.stdout + result.stderr)
+        text = result.stdout + result.stderr
+        bad = [line for line in text.splitlines()
+               if re.search(r"\berror\b|failed|no such vector|singular|timestep too small", line, re.I)]
+        if result.returncode != 0 or bad:
+            raise BenchError(f"{name}: ngspice failed, see {log}: {' | '.join(bad[:3])}")
+        return text
+
+    def command(self, name, args):
+        log = os.path.join(self.folder, f"{name}.log")
+        result = subprocess.run(args, cwd=self.folder, capture_output=True, text=True)
+        with open(log, "w") as handle:
+            handle.write(" ".join(args) + "\n" + result.stdout + result.stderr)
+        if result.returncode != 0:
+            raise BenchError(f"{name}: exit {result.returncode}, see {log}")
+        return result.stdout
+
+
+BIAS = """vdd vdd 0 {vdd}
+iref vdd iref 5u
+xbias vdd 0 iref ib_ca ib_buf ib_int ib_cana ib_canb vcm vmid rx_bias
+"""
+
+CHAIN_DECK = BIAS + """vpina rx_a 0 dc 0 ac 0.5
+vpinb rx_b 0 dc 0 ac -0.5
+xfrontend vdd 0 rx_a rx_b ca_a ca_b vcm ib_ca rx_frontend
+xbuffer vdd 0 ca_a ca_b buf_a buf_b vcm ib_buf rx_buffer
+
+* the integrator's input network at lead 2 into a virtual ground at vcm
+xrinta buf_a ia 0 sky130_fd_pr__res_high_po w=0.35 l=410
+xrleada buf_a la 0 sky130_fd_pr__res_high_po w=0.35 l=599
+xcleada la ia sky130_fd_pr__cap_mim_m3_1 w=9.76 l=9.76
+vprobea ia vcm 0
+xrintb buf_b ib 0 sky130_fd_pr__res_high_po w=0.35 l=410
+xrleadb buf_b lb 0 sky130_fd_pr__res_high_po w=0.35 l=599
+xcleadb lb ib sky130_fd_pr__cap_mim_m3_1 w=9.76 l=9.76
+vprobeb ib vcm 0
+
+.control
+op
+let offset = v(buf_b) - v(buf_a)
+echo "chain_offset = $&offset"
+ac dec 20 1k 100meg
+let ca_re = real(v(ca_a) - v(ca_b))
+let ca_im = imag(v(ca_a) - v(ca_b))
+let buf_re = real(v(buf_b) - v(buf_a))
+let buf_im = imag(v(buf_b) - v(buf_a))
+let pin_re = real(i(vpina))
+let pin_im = imag(i(vpina))
+let freq = real(frequency)
+set wr_singlescale
+set wr_vecnames
+wrdata chain.txt freq ca_re ca_im buf_re buf_im pin_re pin_im
+.endc
+"""
+
+INTEGRATOR_DECK = BIAS + """.param step=0.1 cal=0 lead=0
+vina in_a vcm pwl(0 0 {tstep} 0 {tstep+1n} {step/2})
+vinb in_b vcm pwl(0 0 {tstep} 0 {tstep+1n} {-step/2})
+vos os 0 pwl(0 {vdd} 0.96u {vdd} 0.962u 0)
+vrst rst 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
+vhold hold 0 0
+vchop chop 0 {vdd}
+vcal cal 0 {vdd*cal}
+vlead2 lead2 0 {vdd*floor(lead/4)}
+vlead1 lead1 0 {vdd*(floor(lead/2)-2*floor(lead/4))}
+vlead0 lead0 0 {vdd*(lead-2*floor(lead/2))}
+xintegrator vdd 0 in_a in_b out_p out_n vcm vmid ib_int chop rst os cal hold lead2 lead1 lead0 rx_integrator
+xcomparator vdd 0 out_p out_n 0 cmp rx_comparator
+
+.control
+set wr_singlescale
+set wr_vecnames
+save out_p out_n vina#branch vinb#branch
+RUNS
+.endc
+"""
+
+CANCEL_DECK = BIAS + """.param bits=0 half=0
+vpin pin 0 pwl(0 0 {tpin} 0 {tpin+10n} {vpinstep})
+vcph cph 0 pwl(0 0 {trise} 0 {trise+2n} {vdd} {tfall} {vdd} {tfall+2n} 0)
+vb4 b4 0 {vdd*(floor(bits/16)-2*floor(bits/32))}
+vb3 b3 0 {vdd*(floor(bits/8)-2*floor(bits/16))}
+vb2 b2 0 {vdd*(floor(bits/4)-2*floor(bits/8))}
+vb1 b1 0 {vdd*(floor(bits/2)-2*floor(bits/4))}
+vb0 b0 0 {vdd*(bits-2*floor(bits/2))}
+vbh bh 0 {vdd*half}
+xcancel vdd 0 pin cph b4 b3 b2 b1 b0 bh ib_cana rx_cancel
+
+.control
+set wr_singlescale
+set wr_vecnames
+save vpin#branch xcancel.rail
+RUNS
+.endc
+"""
+
+FRAME_DECK = """.param dcm=0 code=0 rate=1 len={len} cal_en=0 votes=0 vdisplay=0 tdisplay=0 delay={delay} lead={lead}
+STIMULUS
+xpanel txl vcom rx_a rx_b panel cma=2p cmb={{2p-dcm}}
+
+.control
+let out = vector(2)
+let index = 0
+foreach touch 0 {touch}f
+  alterparam dcm=$touch
+  reset
+  save out_p out_n valid
+  tran 10n {stop}
+  meas tran tvalid when v(valid)=0.9 rise=1
+  let tread = tvalid + 1u
+  let vdiff = v(out_p) - v(out_n)
+  meas tran vout find vdiff at=$&tread
+  echo "tvalid$&index = $&tvalid"
+  echo "vout$&index = $&vout"
+  let index = index + 1
+end
+.endc
+"""
+
+
+def measure_blocks(runner, vdd):
+    values = {}
+
+    # charge amplifier and buffer
+    text = runner.spice("chain", "model bench: charge amplifier and buffer", CHAIN_DECK)
+    offset_raw = figures(text, ["chain_offset"])["chain_offset"]
+    chain = read_columns(os.path.join(runner.folder, "chain.txt"),
+                         ["freq", "ca_re", "ca_im", "buf_re", "buf_im", "pin_re", "pin_im"])
+    h_ca = chain["ca_re"] + 1j * chain["ca_im"]
+    h_buf = (chain["buf_re"] + 1j * chain["buf_im"]) / h_ca
+    values.update(charge_amplifier(chain["freq"], h_ca, chain["pin_re"] + 1j * chain["pin_im"], 0.5))
+    values.update(buffer(chain["freq"], h_buf))
+
+    # integrator: one step per run
+    runs = []
+    for name, cal, lead, step, window in INTEGRATOR_RUNS:
+        runs.append(f"alterparam step={step}\nalterparam cal={cal}\nalterparam lead={lead}\nreset\n"
+                    f"tran 0.5n {INTEGRATOR_STEP_AT + window:.4g}\n"
+                    f"let out_diff = v(out_p) - v(out_n)\nlet i_a = vina#branch\nlet i_b = vinb#branch\n"
+                    f"wrdata integrator_{name}.txt out_diff i_a i_b")
+    deck = INTEGRATOR_DECK.replace("RUNS", "\n".join(runs)).replace("{tstep}", f"{INTEGRATOR_STEP_AT:.4g}") \
+        .replace("{tstep+1n}", f"{INTEGRATOR_STEP_AT + 1e-9:.6g}")
+    runner.spice("integrator", "model bench: integrator input network and cint", deck)
+    steps = {}
+    for name, cal, lead, step, window in INTEGRATOR_RUNS:
+        data = read_columns(os.path.join(runner.folder, f"integrator_{name}.txt"), ["time", "out_diff", "i_a", "i_b"])
+        # current into the block is minus the source's branch current
+        steps[name] = integrator_step(data["time"], -data["i_a"], -data["i_b"], data["out_diff"], step,
+                                      INTEGRATOR_STEP_AT + 0.5e-9)
+    normal, wide, cal = steps["lead0"], steps["lead4"], steps["cal"]
+    values["rint"] = normal["rint"]
+    values["cint"] = normal["cint"]
+    values["lead_c"] = normal["lead_c"]
+    values["lead_step_c"] = (wide["lead_c"] - normal["lead_c"]) / 4
+    values["lead_r"] = (normal["lead_r"] + wide["lead_r"]) / 2
+    values["rint_cal"] = cal["rint"]
+    values["lead_cal_ratio"] = cal["lead_c"] / (normal["lead_c"] + 2 * values["lead_step_c"])
+    if values["lead_step_c"] <= 0:
+        raise BenchError("integrator: the lead setting does not add capacitance")
+    # the model's chop = 1 integrates its input upwards; map the transistor's input onto that
+    values["offset_v"] = normal["sign"] * offset_raw
+
+    # cancellation array
+    runs = []
+    for name, bits, half in CANCEL_RUNS:
+        runs.append(f"alterparam bits={bits}\nalterparam half={half}\nreset\ntran 1n {CANCEL_PIN_STEP_AT + 1e-6:.4g}\n"
+                    f"let i_pin = -vpin#branch\nlet rail = v(xcancel.rail)\nwrdata cancel_{name}.txt i_pin rail")
+    deck = CANCEL_DECK.replace("RUNS", "\n".join(runs))
+    for key, number in (("tpin", CANCEL_PIN_STEP_AT), ("trise", CANCEL_RISE_AT), ("tfall", CANCEL_FALL_AT)):
+        deck = deck.replace("{" + key + "+2n}", f"{number + 2e-9:.6g}").replace("{" + key + "+10n}", f"{number + 10e-9:.6g}")
+        deck = deck.replace("{" + key + "}", f"{number:.6g}")
+    deck = deck.replace("{vpinstep}", f"{CANCEL_PIN_STEP:g}")
+    runner.spice("cancel", "model bench: cancellation charge per rail edge", deck)
+    charge = {}
+    for name, bits, half in CANCEL_RUNS:
+        data = read_columns(os.path.join(runner.folder, f"cancel_{name}.txt"), ["time", "i_pin", "rail"])
+        rise = edge_charge(data["time"], data["i_pin"], CANCEL_RISE_AT - 0.1e-6, CANCEL_FALL_AT - 0.1e-6)
+        fall = edge_charge(data["time"], data["i_pin"], CANCEL_FALL_AT - 0.1e-6, CANCEL_PIN_STEP_AT - 0.1e-6)
+        charge[name] = (fall - rise) / 2
+        if name == "none":
+            values["cancel_edge"] = ramp_time(data["time"], data["rail"], CANCEL_RISE_AT - 0.05e-6,
+                                              CANCEL_FALL_AT - 0.1e-6)
+            values["cancel_array_c"] = edge_charge(data["time"], data["i_pin"], CANCEL_PIN_STEP_AT - 0.05e-6,
+                                                   CANCEL_PIN_STEP_AT + 0.9e-6) / CANCEL_PIN_STEP
+    values["cancel_unit_q"] = (charge["all"] - charge["none"]) / 31
+    values["cancel_half_q"] = charge["half"] - charge["none"]
+    if not (values["cancel_unit_q"] > 0 and values["cancel_half_q"] > 0 and values["cancel_array_c"] > 0):
+        raise BenchError(f"cancel: unit {values['cancel_unit_q']:g} C, half {values['cancel_half_q']:g} C, "
+                         f"array {values['cancel_array_c']:g} F")
+    return values
+
+
+def decision_noise(runner):
+    """decision_ff of the noise bench: .noise of the chain, window weighting by tools/noise_window.py."""
+    folder = os.path.join(runner.folder, "noise")
+    os.makedirs(folder, exist_ok=True)
+    body = expand("benches/noise.spice", runner.root).split("\n", 1)[1]
+    body = body.replace("wrdata ahead.txt", "wrdata noise/ahead.txt").replace("wrdata behind.txt", "wrdata noise/behind.txt")
+    body = body.replace("wrdata frozen.txt", "wrdata noise/frozen.txt").replace("wrdata gain.txt", "wrdata noise/gain.txt")
+    body = body.replace("> gain400.txt", "> noise/gain400.txt")
+    body = re.sub(r"^\.end\s*$", "", body, flags=re.M)
+    runner.spice("noise", "model bench: decision noise (.noise estimate)", body)
+    out = runner.command("noise_window", [sys.executable, os.path.join(runner.root, "tools/noise_window.py"),
+                                          "--dir", folder])
+    return figures(out, ["decision_ff"])["decision_ff"]
+
+
+def transistor_frame(runner):
+    stimulus = expand("benches/stimulus.spice", runner.root)
+    stop = 32e-6
+    body = FRAME_DECK.format(len=FRAME["len"], delay=FRAME["delay"], lead=FRAME["lead"],
+                             touch=f"{FRAME['touch_ff']:g}", stop=f"{stop * 1e6:g}u").replace("STIMULUS", stimulus)
+    text = runner.spice("frame", "model bench: 8-period frame of the channel in transistors", body)
+    found = figures(text, ["tvalid0", "tvalid1", "vout0", "vout1"])
+    for key in ("tvalid0", "tvalid1"):
+        if not 5e-6 < found[key] < stop - 1.5e-6:
+            raise BenchError(f"frame: valid rises at {found[key]:g} s")
+    return found["vout0"], found["vout1"]
+
+
+def build_model(runner):
+    sources = [os.path.join(runner.root, path) for path in
+               ("rtl/rx_controller.sv", "model/rx_channel_model.sv", "model/rx_channel_model_tb.sv")]
+    runner.command("verilator", ["verilator", "--binary", "-Wno-fatal", "-Wno-lint", "-Wno-style", "--unroll-count", "4",
+                                 "-CFLAGS", "-O1", "--top-module", "rx_channel_model_tb", "-Mdir", "model_obj",
+                                 "-o", "frame"] + sources)
+    return os.path.join(runner.folder, "model_obj", "frame")
+
+
+def run_model(runner, binary, params, name, args, figure):
+    out = runner.command(name, [binary, f"+model_params={params}"] + args)
+    return figures(out, [figure])[figure]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.parse_args(argv)
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        corner = os.environ["SIGNOFF_CORNER"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        vtx = float(os.environ.get("SIGNOFF_VTX", PANEL["vtx"]))
+    except (KeyError, ValueError) as error:
+        print(f"model_bench: environment: {error}", file=sys.stderr)
+        return 1
+    root = os.getcwd()
+    try:
+        runner = Runner(root, folder, header, netlist)
+        values = dict(PANEL, vdd=vdd, vtx=vtx, cmp_offset_v=0.0, swing_v=0.5, decision_noise_v=0.0)
+        values.update(measure_blocks(runner, vdd))
+        decision_ff = decision_noise(runner)
+        zero, touched = transistor_frame(runner)
+        transistor_per_ff = (touched - zero) / FRAME["touch_ff"]
+
+        binary = build_model(runner)
+        params = os.path.join(folder, "model_params.txt")
+        with open(params, "w") as handle:
+            handle.write(format_parameters(values, "noiseless draft of this run"))
+        settings = [f"+len={FRAME['len']}", f"+delay={FRAME['delay']}", f"+lead={FRAME['lead']}"]
+        model_zero = run_model(runner, binary, params, "model_zero", settings + ["+touch_ff=0"], "out_v")
+        model_touched = run_model(runner, binary, params, "model_touch",
+                                  settings + [f"+touch_ff={FRAME['touch_ff']:g}"], "out_v")
+        model_per_ff = (model_touched - model_zero) / FRAME["touch_ff"]
+
+        # a calibration step's gain turns the noise bench's decision_ff into volts at the comparator
+        cal = [f"+delay={FRAME['delay']}", f"+lead={FRAME['lead']}", "+cal_en=1"]
+        step_zero = run_model(runner, binary, params, "model_step_zero", cal + ["+touch_ff=0"], "step_v")
+        step_touched = run_model(runner, binary, params, "model_step_touch",
+                                 cal + [f"+touch_ff={CAL_TOUCH_FF:g}"], "step_v")
+        step_per_ff = abs(step_touched - step_zero) / CAL_TOUCH_FF
+        values["decision_noise_v"] = decision_ff * step_per_ff
+
+        source = (f"block runs of the model bench at {corner} (schematic leaves, rx_frontend extracted); "
+                  f"decision noise from the .noise estimate")
+        with open(params, "w") as handle:
+            handle.write(format_parameters(values, source))
+        error = gain_error_pct(model_per_ff, transistor_per_ff)
+    except BenchError as error:
+        print(f"model_bench: {error}", file=sys.stderr)
+        return 1
+
+    print(f"model_uv_per_ff = {model_per_ff * 1e6:.5g}")
+    print(f"transistor_uv_per_ff = {transistor_per_ff * 1e6:.5g}")
+    print(f"gain_error_pct = {error:.4g}")
+    print(f"cin_pf = {values['cin'] * 1e12:.4g}")
+    print(f"rfb_kohm = {values['rfb'] * 1e-3:.4g}")
+    print(f"cfb_ff = {values['cfb'] * 1e15:.4g}")
+    print(f"ca_tau_ns = {values['ca_tau'] * 1e9:.4g}")
+    print(f"buffer_gain = {values['buffer_gain']:.4g}")
+    print(f"buffer_tau_ns = {values['buffer_tau'] * 1e9:.4g}")
+    print(f"rint_kohm = {values['rint'] * 1e-3:.4g}")
+    print(f"cint_pf = {values['cint'] * 1e12:.4g}")
+    print(f"cancel_unit_fc = {values['cancel_unit_q'] * 1e15:.4g}")
+    print(f"decision_ff = {decision_ff:.4g}")
+    print(f"decision_noise_mv = {values['decision_noise_v'] * 1e3:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
