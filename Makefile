@@ -121,9 +121,9 @@ MODEL_CORNERS := tt slow_cold fast_hot
 MODEL_OUT := build/model-params
 
 model-params: all
-	rm -rf $(MODEL_OUT) && mkdir -p $(MODEL_OUT)
+	rm -rf $(MODEL_OUT) $(MODEL_OUT).log
 	signoff sim $(CONFIG) model --corner $(subst $(eval) ,$(comma),$(MODEL_CORNERS)) -j 3 --out $(MODEL_OUT) \
-	  2>&1 | tee $(MODEL_OUT)/run.log
+	  2>&1 | tee $(MODEL_OUT).log
 	for corner in $(MODEL_CORNERS); do \
 	  file=$(MODEL_OUT)/spec/model/$$corner/model_params.txt; \
 	  test -f $$file || { echo "$$file: not written"; exit 1; }; \

@@ -80,19 +80,19 @@ module rx_channel_model #(
   string words [$];
   int unsigned noise_state;
 
-  task automatic split(input string line);
-    string c;
+  task split(input string line);
+    byte c;
     int start;
     words.delete();
     start = -1;
     for (int i = 0; i <= line.len(); i++) begin
-      if (i < line.len()) c = line.substr(i, i);
-      else c = " ";
+      c = (i < line.len()) ? line[i] : 8'd32;
       if (c == "#") begin
         if (start >= 0) words.push_back(line.substr(start, i - 1));
         return;
       end
-      if (c == " " || c == "\t" || c == "\n" || c == "\r") begin
+      // any control character or space ends a word
+      if (c <= 8'd32) begin
         if (start >= 0) words.push_back(line.substr(start, i - 1));
         start = -1;
       end else if (start < 0) begin
@@ -102,11 +102,11 @@ module rx_channel_model #(
   endtask
 
   function automatic bit numeric(string word);
-    string c;
+    byte c;
     bit digit;
     digit = 0;
     for (int i = 0; i < word.len(); i++) begin
-      c = word.substr(i, i);
+      c = word[i];
       if (c >= "0" && c <= "9") digit = 1;
       else if (!(c == "." || c == "e" || c == "E" || c == "+" || c == "-")) return 0;
     end

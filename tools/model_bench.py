@@ -298,8 +298,10 @@ class Runner:
         with open(log, "w") as handle:
             handle.write(result.stdout + result.stderr)
         text = result.stdout + result.stderr
+        # gmin stepping that gives way to source stepping is a warning; a failed operating point ends in an error
         bad = [line for line in text.splitlines()
-               if re.search(r"\berror\b|failed|no such vector|singular|timestep too small", line, re.I)]
+               if re.search(r"\berror\b|failed|no such vector|singular|timestep too small", line, re.I)
+               and not re.match(r"Warning: (Dynamic|True) gmin stepping failed", line)]
         if result.returncode != 0 or bad:
             raise BenchError(f"{name}: ngspice failed, see {log}: {' | '.join(bad[:3])}")
         return text

@@ -1,0 +1,57 @@
+Channel model
+=============
+
+``model/rx_channel_model.sv`` is a real-number SystemVerilog model of the whole receive channel, panel lines included, driven by the controller's outputs. It compiles in Verilator 5 (``--binary``) and in Icarus (``iverilog -g2012``) and advances on every rising edge of the 25.6 MHz clock, in four backward-Euler sub-steps per clock cycle. The inputs sampled at an edge are those that held over the cycle that ends there, so they must be driven with nonblocking assignments, as the controller drives them.
+
+Equations
+---------
+
+Each Rx line is the ten-section ladder of the testbenches (``line_r``, ``line_c`` per section, ``display_c`` to the display electrode per section with line b larger by ``display_mismatch``). The pin node holds the pad, Cin and the cancellation array's own capacitance, and drains through the pin bias. Each sub-step solves ``(C + hG) v' = C v + dq`` for both lines with the tridiagonal factors, which are formed again whenever ``cm_a_ff`` or ``cm_b_ff`` moves. The injected charge ``dq`` is Cm times the step of the Tx line at section ``cm_section``, the display capacitance times the step of ``vcom``, and at the pin the cancellation code's charge times the step of the rail.
+
+The Tx source ramps to ``vtx`` in ``tx_edge`` and reaches the lines through ``tx_r``, a lag of ``tx_r`` (Cm_a + Cm_b). The cancellation rail follows ``cph`` as a linear ramp of ``cancel_edge``. Each set bit adds ``cancel_unit_q`` times its weight, and the half unit ``cancel_half_q``, per full rail swing.
+
+The charge ``Cin (dv_pin_a - dv_pin_b)`` enters the charge amplifier, which is ``Rfb || Cfb`` followed by a pole ``ca_tau``. The buffer has the gain ``buffer_gain`` over ``1 + s buffer_tau + (s buffer_tau2)^2``. While the integrator runs (``int_rst``, ``int_os`` and ``int_hold`` low), the buffer output plus ``offset_v`` drives ``rint`` beside the lead branch (``lead_c + lead * lead_step_c`` in series with ``lead_r``), and the chopper adds the charge to ``out_p - out_n`` over ``cint`` with the sign of ``chop``. With ``int_cal`` the input resistance is ``rint_cal`` and the lead branch's admittance grows by ``lead_cal_ratio``. Reset and offset sampling clear the output, and hold freezes it with the lead branch. The outputs are ``vdd/2`` plus and minus half the difference.
+
+At each rising edge of ``cmp_clk`` the comparator decides on ``out_p - out_n + cmp_offset_v`` plus one Gaussian draw of rms ``decision_noise_v`` (xorshift and Box-Muller, seeded by ``+model_seed=N``). A frame in which ``|out_p - out_n|`` passes twice ``swing_v`` is counted in ``swing_flags``, printed at the end of the run.
+
+Without resistance in the line and with ideal amplifiers the model reproduces the gain equation of the architecture, ``Vout = N 2 Vtx (dCm / Cline) Cin Rfb G / (Rint Cint)``, to 0.5 % (``tests/test_channel_model.py``).
+
+Parameters
+----------
+
+The parameters are read from the file named by ``+model_params=FILE``, one ``name value`` pair per line in SI units, and any of them can be overridden by ``+NAME=VALUE``. A missing file, a missing or unknown name or an unparsed value stops the run. ``model/params/CORNER.txt`` are written by ``make model-params`` from the model bench at tt, slow_cold and fast_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameters
+     - Source in the model bench
+   * - ``vtx``, ``tx_r``, ``tx_edge``, ``line_r``, ``line_c``, ``display_c``, ``display_mismatch``, ``pad_c``, ``pin_bias_r``, ``cm_section``
+     - the panel and Tx driver of the testbenches, with the corner's ``vtx``
+   * - ``cin``
+     - rx_frontend .ac, pin admittance at 100 kHz with the pins driven (bottom-plate capacitance included)
+   * - ``rfb``, ``cfb``, ``ca_tau``
+     - rx_frontend .ac with rx_buffer as load: ``Cin Rfb`` from the output at 10 kHz, the two poles from a least-squares fit from 300 kHz to 20 MHz, the slower one as ``Rfb Cfb``
+   * - ``buffer_gain``, ``buffer_tau``, ``buffer_tau2``
+     - rx_buffer .ac in the same run, gain at 100 kHz and a second-order fit from 300 kHz to 10 MHz
+   * - ``offset_v``
+     - buffer output difference at the operating point of that run
+   * - ``rint``, ``cint``, ``lead_c``, ``lead_step_c``, ``lead_r``
+     - rx_integrator transients, a 100 mV differential step with the chopper held, at lead 0 and lead 4: steady input current, output step against the input charge, and the charge and first moment of the excess current
+   * - ``rint_cal``, ``lead_cal_ratio``
+     - the same step of 20 mV with ``cal`` high at lead 2
+   * - ``cancel_unit_q``, ``cancel_half_q``, ``cancel_edge``, ``cancel_array_c``
+     - rx_cancel transients with the pin held at 0 V: charge per rail edge at code 0, all five bits and the half unit alone, the rail's 10 to 90 % time, and the charge of a 100 mV pin step
+   * - ``decision_noise_v``
+     - ``decision_ff`` of benches/noise.spice and tools/noise_window.py (.noise estimate) times the model's own output per fF in the first calibration step
+   * - ``cmp_offset_v``, ``swing_v``
+     - 0 (no mismatch in the nominal runs) and the specified 0.5 V swing per side
+
+The parts that the model leaves out are the buffer's offset servo (a corner near 400 Hz), the integrator amplifier's bandwidth, the switches' edges and charge injection, and the display's effect on the amplifiers' operating points.
+
+Model bench
+-----------
+
+The ``model`` bench (``tools/model_bench.py``) runs the block runs above at one corner through the corner's device models and the leaves that signoff provides (rx_frontend extracted, the other leaves as schematics), writes ``model_params.txt`` in its run folder, builds the model with the controller in Verilator, and runs an 8-period frame at 0 and 300 fF (delay 3, lead 2, Cm at the far end) in the model and in transistors (benches/stimulus.spice and spice/rx_channel.spice, the controller in d_cosim). It prints the two gains per fF and ``gain_error_pct``, which the specification limits to 3 %. Any failed simulation, missing file or unparsed figure ends the bench with an error.
+
+The planted fault ``tests/faults/integrator_lead_pin.patch`` wires the integrator's ``lead2`` pin to the ``lead1`` line in spice/rx_channel.spice. The block runs drive the lead pins directly and do not see it, so the transistor frame runs lead setting 6 while the model runs setting 2.

@@ -1,0 +1,196 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+import model_bench as mb  # noqa: E402
+
+
+FREQ = np.logspace(3, 8, 101)
+
+
+def charge_amplifier_response(gain, t1, t2, sign=-1):
+    s = 2j * math.pi * FREQ
+    return sign * gain * s / ((1 + s * t1) * (1 + s * t2))
+
+
+def pin_current(cin, v_pin=0.5):
+    return -2j * math.pi * FREQ * cin * v_pin
+
+
+# charge amplifier
+
+def test_charge_amplifier_known_answer():
+    out = mb.charge_amplifier(FREQ, charge_amplifier_response(4e-12 * 200e3, 40e-9, 8e-9), pin_current(4e-12), 0.5)
+    assert out["cin"] == pytest.approx(4e-12, rel=1e-3)
+    assert out["rfb"] == pytest.approx(200e3, rel=0.01)
+    assert out["cfb"] == pytest.approx(200e-15, rel=0.02)
+    assert out["ca_tau"] == pytest.approx(8e-9, rel=0.05)
+
+
+def test_charge_amplifier_twice_the_feedback():
+    out = mb.charge_amplifier(FREQ, charge_amplifier_response(4e-12 * 400e3, 40e-9, 8e-9), pin_current(4e-12), 0.5)
+    assert out["rfb"] == pytest.approx(400e3, rel=0.01)
+    assert out["cfb"] == pytest.approx(100e-15, rel=0.02)
+
+
+def test_charge_amplifier_poles_in_either_order():
+    one = mb.charge_amplifier(FREQ, charge_amplifier_response(8e-7, 40e-9, 8e-9), pin_current(4e-12), 0.5)
+    two = mb.charge_amplifier(FREQ, charge_amplifier_response(8e-7, 8e-9, 40e-9), pin_current(4e-12), 0.5)
+    assert one["cfb"] == pytest.approx(two["cfb"], rel=1e-6)
+    assert one["ca_tau"] == pytest.approx(8e-9, rel=0.05)
+
+
+def test_charge_amplifier_unstable_pole_fails():
+    # a pole in the right half plane turns the phase the other way
+    s = 2j * math.pi * FREQ
+    response = -8e-7 * s / ((1 - s * 40e-9) * (1 + s * 8e-9))
+    with pytest.raises(mb.BenchError):
+        mb.charge_amplifier(FREQ, response, pin_current(4e-12), 0.5)
+
+
+def test_charge_amplifier_no_band_fails():
+    low = FREQ < 200e3
+    with pytest.raises(mb.BenchError):
+        mb.charge_amplifier(FREQ[low], charge_amplifier_response(8e-7, 40e-9, 8e-9)[low], pin_current(4e-12)[low], 0.5)
+
+
+# buffer
+
+def buffer_response(gain, tau, tau2):
+    s = 2j * math.pi * FREQ
+    return -gain / (1 + s * tau + (s * tau2) ** 2)
+
+
+def test_buffer_known_answer():
+    out = mb.buffer(FREQ, buffer_response(10, 15e-9, 10e-9))
+    assert out["buffer_gain"] == pytest.approx(10, rel=1e-3)
+    assert out["buffer_tau"] == pytest.approx(15e-9, rel=0.02)
+    assert out["buffer_tau2"] == pytest.approx(10e-9, rel=0.02)
+
+
+def test_buffer_twice_the_gain():
+    assert mb.buffer(FREQ, buffer_response(20, 15e-9, 0))["buffer_gain"] == pytest.approx(20, rel=1e-3)
+
+
+def test_buffer_plain_pole():
+    out = mb.buffer(FREQ, buffer_response(10, 15e-9, 0))
+    assert out["buffer_tau"] == pytest.approx(15e-9, rel=0.02)
+    assert out["buffer_tau2"] < 1e-9
+
+
+def test_buffer_swapped_phase_fails():
+    with pytest.raises(mb.BenchError):
+        mb.buffer(FREQ, np.conj(buffer_response(10, 15e-9, 0)))
+
+
+# integrator step
+
+def integrator_waves(rint=410e3, cint=2e-12, lead_c=200e-15, lead_r=600e3, step=0.1, t_step=1e-6, window=1.5e-6):
+    time = np.linspace(0, t_step + window, 20001)
+    t = np.clip(time - t_step, 0, None)
+    on = time >= t_step
+    current = on * (step / rint + step / lead_r * np.exp(-t / (lead_r * lead_c)))
+    charge = on * (step * t / rint + step * lead_c * (1 - np.exp(-t / (lead_r * lead_c))))
+    return time, current / 2, -current / 2, charge / cint
+
+
+def test_integrator_known_answer():
+    out = mb.integrator_step(*integrator_waves(), 0.1, 1e-6)
+    assert out["rint"] == pytest.approx(410e3, rel=1e-3)
+    assert out["cint"] == pytest.approx(2e-12, rel=0.01)
+    assert out["lead_c"] == pytest.approx(200e-15, rel=0.02)
+    assert out["lead_r"] == pytest.approx(600e3, rel=0.03)
+    assert out["sign"] == 1.0
+
+
+def test_integrator_twice_cint():
+    assert mb.integrator_step(*integrator_waves(cint=4e-12), 0.1, 1e-6)["cint"] == pytest.approx(4e-12, rel=0.01)
+
+
+def test_integrator_inverted_output():
+    time, i_a, i_b, out = integrator_waves()
+    assert mb.integrator_step(time, i_a, i_b, -out, 0.1, 1e-6)["sign"] == -1.0
+
+
+def test_integrator_swapped_current_fails():
+    time, i_a, i_b, out = integrator_waves()
+    with pytest.raises(mb.BenchError):
+        mb.integrator_step(time, i_b, i_a, out, 0.1, 1e-6)
+
+
+def test_integrator_no_step_fails():
+    time, i_a, i_b, out = integrator_waves()
+    with pytest.raises(mb.BenchError):
+        mb.integrator_step(time, i_a, i_b, out, 0.1, 5e-6)
+
+
+# cancellation edges
+
+def test_ramp_time_known_answer():
+    time = np.linspace(0, 1e-6, 1001)
+    rail = np.clip((time - 0.2e-6) / 120e-9, 0, 1) * 1.8
+    assert mb.ramp_time(time, rail, 0, 1e-6) == pytest.approx(120e-9, rel=0.01)
+
+
+def test_ramp_time_falling_edge_fails():
+    time = np.linspace(0, 1e-6, 1001)
+    rail = 1.8 - np.clip((time - 0.2e-6) / 120e-9, 0, 1) * 1.8
+    with pytest.raises(mb.BenchError):
+        mb.ramp_time(time, rail, 0, 1e-6)
+
+
+def test_edge_charge_known_answer():
+    time = np.linspace(0, 1e-6, 1001)
+    current = np.where((time > 0.2e-6) & (time < 0.3e-6), 1e-7, 0.0)
+    assert mb.edge_charge(time, current, 0, 1e-6) == pytest.approx(1e-14, rel=0.02)
+    with pytest.raises(mb.BenchError):
+        mb.edge_charge(time, current, 2e-6, 3e-6)
+
+
+# figures and files
+
+def test_gain_error_both_orders():
+    assert mb.gain_error_pct(1.03, 1.0) == pytest.approx(3.0)
+    assert mb.gain_error_pct(0.97, 1.0) == pytest.approx(3.0)
+    assert mb.gain_error_pct(2.0, 1.0) == pytest.approx(100.0)
+    with pytest.raises(mb.BenchError):
+        mb.gain_error_pct(1.0, 0.0)
+
+
+def test_figures_parse():
+    text = "tvalid = 2.5e-05\nnoise\nvout = 0.1385\n"
+    assert mb.figures(text, ["tvalid", "vout"]) == {"tvalid": 2.5e-05, "vout": 0.1385}
+
+
+@pytest.mark.parametrize("text", ["vout = 0.13x\n", "vout = nan\n", "other = 1\n", "vout = 1\nvout = 2\n", ""])
+def test_figures_garbled_or_missing_fail(text):
+    with pytest.raises(mb.BenchError):
+        mb.figures(text, ["vout"])
+
+
+def test_read_columns(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("time a b\n0 1 2\n1 3 4\n")
+    assert list(mb.read_columns(path, ["time", "b"])["b"]) == [2, 4]
+    with pytest.raises(mb.BenchError):
+        mb.read_columns(path, ["c"])
+    path.write_text("time a b\n0 1 2\n1 x 4\n")
+    with pytest.raises(mb.BenchError):
+        mb.read_columns(path, ["a"])
+    with pytest.raises(mb.BenchError):
+        mb.read_columns(tmp_path / "missing.txt", ["a"])
+
+
+def test_parameter_file_needs_every_name():
+    values = {name: 1.0 for name in mb.ORDER}
+    text = mb.format_parameters(values, "test")
+    assert text.splitlines()[0] == "# test"
+    assert len(text.splitlines()) == len(mb.ORDER) + 1
+    del values["cint"]
+    with pytest.raises(mb.BenchError):
+        mb.format_parameters(values, "test")
