@@ -55,9 +55,11 @@ module rx_controller (
   assign half_period = fast ? 8'd32 : 8'd128;
   assign phase_next  = (phase == 2 * half_period - 1) ? 8'd0 : phase + 8'd1;
 
+  // tx rises on the first edge after reset, so the first chopper rise opens one whole warm-up
+  // period at the first frame's rate and the second starts that frame's reset period
   always_ff @(posedge clk or posedge rst_q)
     if (rst_q) begin
-      phase      <= '0;
+      phase      <= 8'd63;
       tx         <= 1'b0;
       tx_history <= '0;
     end else begin
@@ -67,9 +69,11 @@ module rx_controller (
     end
 
   // the chopper follows tx by `delay` cycles, the cancellation rail by one more
-  assign tx_delayed = {tx_history, tx};
-  assign chop = tx_delayed[{1'b0, delay}];
-  assign cph  = ~tx_delayed[{1'b0, delay} + 3'd1] && (search != IDLE);
+  logic [3:0] delay_select;
+  assign delay_select = 4'b0001 << delay;
+  assign tx_delayed   = {tx_history, tx};
+  assign chop = |(delay_select & tx_delayed[3:0]);
+  assign cph  = ~|(delay_select & tx_delayed[4:1]) && (search != IDLE);
 
   // period boundaries fall on the rising chopper edge
   logic [7:0] tick_phase, since_tick;
@@ -130,7 +134,7 @@ module rx_controller (
           end
           // a whole hold period after reset lets the panel settle before the first frame
           default: begin
-            fast <= calibrating || (search == IDLE) || rate;
+            fast <= calibrating || (search == IDLE && cal_en) || rate;
             if (warm_up != 2'd0)
               warm_up <= warm_up - 2'd1;
             if (warm_up <= 2'd1) begin
@@ -202,7 +206,8 @@ module rx_controller (
     end else begin
       unique case (search)
         IDLE: begin
-          search    <= cal_en ? SIGN : DONE;
+          if (cal_en) search <= SIGN;
+          else        search <= DONE;
           side      <= cal_en ? 1'b0 : code_in[5];
           magnitude <= cal_en ? 5'd0 : code_in[4:0];
         end
