@@ -8,8 +8,9 @@ CONFIG := signoff/nisrx.toml
 CORNER ?= tt
 
 .PHONY: all netlists cosim layout picture test check signoff channel block crossed sweeps sweep-line sweep-position clean
+.PHONY: stdcell reset flow
 
-all: netlists cosim layout
+all: netlists cosim layout stdcell
 
 netlists: $(NETLISTS)
 
@@ -38,6 +39,29 @@ build/layout/rx_frontend.gds: layout/rx_frontend.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 	  $(abspath layout/rx_frontend.tcl) > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	test -f $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+# controller: kit standard cells at transistor level, the reset test and the flow
+STDCELL_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+STDCELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+STDCELL_AVOID := -dont_use *lpflow* -dont_use *probe*
+STDCELL_SYNTH := read_slang rtl/rx_controller.sv --top rx_controller; synth -top rx_controller -flatten; \
+  dfflibmap -liberty $(STDCELL_LIB) $(STDCELL_AVOID); abc -liberty $(STDCELL_LIB) $(STDCELL_AVOID); \
+  hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; opt_clean; \
+  tee -o build/stdcell/stat.txt stat -liberty $(STDCELL_LIB); write_json build/stdcell/rx_controller.json
+
+stdcell: build/stdcell/rx_controller.spice
+
+build/stdcell/rx_controller.spice: rtl/rx_controller.sv tools/cells_spice.py
+	rm -rf build/stdcell && mkdir -p build/stdcell
+	TMPDIR=/tmp yosys -q -l build/stdcell/yosys.log -p '$(STDCELL_SYNTH)'
+	python3 tools/cells_spice.py build/stdcell/rx_controller.json $(STDCELL_SPICE) $@
+
+# Icarus reset test and the OpenROAD flow, by hand into build/
+reset:
+	python3 tools/reset_test.py --work build/reset
+
+flow:
+	flow/run.sh
 
 # the committed picture of the layout
 picture: build/layout/rx_frontend.gds
