@@ -54,10 +54,12 @@ xl28 code0 vload leaf_input
 
 .option klu
 .control
-save chop vlogic vlogic#branch
-tran 10n 2.9u
+save tx chop vlogic vlogic#branch
+tran 10n 3.3u
 meas tran tfirst when v(chop)=0.9 rise=1
 meas tran tsecond when v(chop)=0.9 rise=2
+meas tran txfirst when v(tx)=0.9 rise=1
+meas tran txfall when v(tx)=0.9 fall=1
 meas tran supply avg i(vlogic) from=$&tfirst to=$&tsecond
 meas tran rail avg v(vlogic) from=$&tfirst to=$&tsecond
 let logic_uw = -1e6 * supply * rail

@@ -21,3 +21,7 @@ The first flow run stopped in clock tree synthesis with RSZ-0060 (maximum buffer
 ## Standard cells too slow in the power bench
 
 The 381 cells of the controller hold about 4,000 transistors. ngspice as signoff runs it took 369 s to expand their subcircuits, against 15 s with the kit's `ngbehavior=hsa`, and about 5 to 7 s of transient per clk cycle, so a frame would take hours and the cells alongside the channel's 77 us power run would still cost every one of its time points. The cells are simulated alone over one 400 kHz Tx period in `logic_power`, and the power row still counts the analog blocks only.
+
+## Tx period of 67 cycles in the standard cells
+
+`logic_power` at tt (`signoff sim signoff/nisrx.toml logic_power --corner tt`) drew 49.5 uW from the logic supply between the first two chopper rises, but that period was 2617 ns, or 67 clk cycles instead of 64. Tx stayed high for 32 cycles and low for 35. The same Yosys netlist, simulated in Icarus with the kit's functional Verilog models, gives 64 cycles at every delay and rate, so the difference lies in the transistor-level run (one clkbuf_16 drives every clock pin there, where the flow builds a tree). The cause is not found yet, and the figure stays provisional until it is.
