@@ -133,7 +133,7 @@ model-params: all
 
 # model records, too long for CI; each writes doc/model/NAME.txt from the parameter files in model/params
 RECORDS := linearity calibration display windows settling
-RECORD_PARTS ?= 5
+RECORD_PARTS ?= 4
 RECORD_JOBS ?= 4
 
 .PHONY: model-records $(RECORDS:%=model-%)

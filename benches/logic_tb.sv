@@ -534,9 +534,9 @@ module logic_tb;
 
   // the model's weights as the comparator sees them: the array is held at one setting for two
   // calibration steps each and the second step's output is read at its strobe. The first step
-  // after a change reads a little off the second because the model keeps state from step to step,
-  // so the largest such difference, over settings that include the search's largest step, is taken
-  // as the margin within which either neighbouring code is right.
+  // after a change of code reads a little off the second because the model keeps state from step
+  // to step, so the largest such difference is taken as the margin within which either neighbouring
+  // code is right. Settings 16 and 18 repeat the search's largest step (code 0 to 16 and the half unit).
   localparam int SETTINGS = 19;
 
   task automatic measure_weights();
@@ -603,7 +603,7 @@ module logic_tb;
     half_b_ff = (reading[14] - reading[0]) / gain_v_per_ff;
     offset_ff = (reading[0] + cmp_offset_v) / gain_v_per_ff;
     memory_ff = 0.0;
-    for (int i = 1; i < SETTINGS; i++)
+    for (int i = 4; i < SETTINGS; i++)
       if ((first_reading[i] - reading[i]) / gain_v_per_ff > memory_ff)
         memory_ff = (first_reading[i] - reading[i]) / gain_v_per_ff;
       else if ((reading[i] - first_reading[i]) / gain_v_per_ff > memory_ff)
@@ -616,7 +616,7 @@ module logic_tb;
              weight_a[3], weight_a[4], half_a_ff);
     $display("model weights b: %0.3f %0.3f %0.3f %0.3f %0.3f, half %0.3f fF", weight_b[0], weight_b[1], weight_b[2],
              weight_b[3], weight_b[4], half_b_ff);
-    $display("model memory: a step after a change of setting reads up to %0.3f fF off the next, tie margin %0.3f fF",
+    $display("model memory: a step after a change of code reads up to %0.3f fF off the next, tie margin %0.3f fF",
              memory_ff, tie_ff);
 
     // a touch on line b must read positive, and the array must reach past 100 fF of baseline

@@ -269,7 +269,7 @@ module model_records_tb;
   // power-up calibrations over the baselines, each read from the second 8-period frame after it
   task automatic record_calibration();
     real value, gain_zero, plus_v, minus_v, baseline;
-    int  flags, low_ff, high_ff, waited;
+    int  flags, low_ff, high_ff;
     string vote_list;
     real vote_settings[$];
 
@@ -299,12 +299,15 @@ module model_records_tb;
         votes = 2'(int'(vote_settings[v]));
         repeat (8) drive_point();
         rst_n = 1'b1;
-        waited = 0;
-        while (!cal_done) begin
-          @(negedge clk);
-          waited++;
-          if (waited > 700_000) $fatal(1, "no cal_done after %0d clk", waited);
-        end
+        fork
+          wait (cal_done);
+          begin
+            #(700_000 * CLK_NS);
+            $fatal(1, "no cal_done within 700000 clk");
+          end
+        join_any
+        disable fork;
+        @(negedge clk);
         settled_frame(value, flags);
         $display("point votes=%0d baseline_ff=%0d code=%0d out_v=%.9g swing=%0d", votes == 2'd0 ? 1 : votes == 2'd1 ? 15 :
                  votes == 2'd2 ? 63 : 255, step, code[5] ? -int'(code[4:0]) : int'(code[4:0]), value, flags);

@@ -151,3 +151,22 @@ def test_points_of_a_broken_run_fail():
         mr.parse_points(text.replace("zero_v=0.000208414654", "zero_v=nan"))
     with pytest.raises(mr.RecordError):
         mr.parse_points("done\n")
+
+
+def test_calibration_table_from_parts():
+    gain = 0.002
+    results = {}
+    for corner in mr.CORNERS:
+        for votes in mr.VOTES:
+            for part in range(2):
+                residuals = [1.0, -2.0] if votes > 1 else [7.0 * (1 - 2 * part), 0.5]
+                steps = [{"out_v": gain * value, "swing": 0.0, "baseline_ff": 0.0, "code": 0.0} for value in residuals]
+                results[(corner, part, votes)] = (gain, steps)
+    del results[("fast_hot", 1, 255)]
+    lines = mr.calibration_lines(results, [0.001, -0.0005], 2, ["fast_hot part 1 at 255 votes: FAILED, crash"])
+    assert "fast_hot part 1 at 255 votes: FAILED, crash" in lines
+    assert "tt 1 4 50.00 2/2 3.750 +7.000 0" in lines
+    assert "slow_cold 15 4 0.00 0/2 1.500 -2.000 0" in lines
+    assert "fast_hot 255 2 0.00 0/1 1.500 -2.000 0" in lines
+    assert "tt 1 1 -0.500 1 -7.000" in lines
+    assert "tt 1 2 0 0 0 0 0 0 2 0 0 0" in lines

@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Builds the controller's bench around the channel model in Verilator and runs its groups.
-
-Prints every failed check, then `checks = N` and `failures = N`. Exits non-zero when the build or a
-run fails to finish with its own count of checks.
-"""
+"""The controller's bench around the channel model, in Verilator."""
 import argparse
 import os
 import re

@@ -272,7 +272,8 @@ def display(binary, work, corner):
 
 def calibration(binary, work, parts, workers):
     offsets = [float(np.random.default_rng(1000 + part).normal(0.0, CMP_OFFSET_SIGMA_V)) for part in range(parts)]
-    jobs = [(corner, part, votes) for corner in CORNERS for part in range(parts) for votes in VOTES]
+    # the longest searches first, so the workers finish together
+    jobs = [(corner, part, votes) for votes in reversed(VOTES) for corner in CORNERS for part in range(parts)]
 
     def one(job):
         corner, part, votes = job
@@ -298,6 +299,11 @@ def calibration(binary, work, parts, workers):
             except RecordError as error:
                 failed.append(f"{job[0]} part {job[1]} at {job[2]} votes: FAILED, {error}")
 
+    return calibration_lines(results, offsets, parts, failed), bool(failed)
+
+
+def calibration_lines(results, offsets, parts, failed=()):
+    """The record's table from {(corner, part, votes): (gain per fF, points)}."""
     lines = [f"parts: {parts} at each corner, part k with decision noise seed k + 1 and a comparator offset drawn from "
              f"a normal spread of {1000 * CMP_OFFSET_SIGMA_V:.3f} mV rms (fixed seeds); the same parts at every corner",
              "offsets_mv: " + " ".join(f"{1000 * value:+.3f}" for value in offsets),
@@ -305,9 +311,11 @@ def calibration(binary, work, parts, workers):
              "the residual is the output of the second 8-period frame after the search, divided by the gain per fF "
              "of 8-period frames at code 0 (+100 and -100 fF), with the channel's own offset left in",
              "a part is counted above 6 fF when any of its 201 calibrations is", ""]
-    lines += failed
+    lines += list(failed)
     lines.append("corner votes calibrations share_above_6ff_pct parts_above_6ff mean_abs_ff worst_ff swing_frames")
-    detail = []
+    detail = ["", "per part: corner votes part offset_mv calibrations_above_6ff worst_ff"]
+    spread = ["", "residual spread: corner votes, then the count of calibrations in each 1 fF bin of |residual| "
+                  "from 0-1 to 9-10 fF and above 10 fF"]
     for corner in CORNERS:
         for votes in VOTES:
             by_part = {}
@@ -318,8 +326,9 @@ def calibration(binary, work, parts, workers):
                 per_ff, steps = results[(corner, part, votes)]
                 by_part[part] = [step["out_v"] / per_ff for step in steps]
                 swings += sum(int(step["swing"]) for step in steps)
-                for step, residual in zip(steps, by_part[part]):
-                    detail.append(f"{corner} {votes} {part} {step['baseline_ff']:.0f} {step['code']:.0f} {residual:+.3f}")
+                above = sum(abs(value) > RESIDUAL_LIMIT_FF for value in by_part[part])
+                detail.append(f"{corner} {votes} {part} {1000 * offsets[part]:+.3f} {above} "
+                              f"{worst_magnitude(by_part[part]):+.3f}")
             if not by_part:
                 lines.append(f"{corner} {votes}: no part finished")
                 continue
@@ -327,15 +336,18 @@ def calibration(binary, work, parts, workers):
             lines.append(f"{corner} {votes} {summary['calibrations']} {summary['share_above_pct']:.2f} "
                          f"{summary['parts_above']}/{summary['parts']} {summary['mean_ff']:.3f} "
                          f"{summary['worst_ff']:+.3f} {swings}")
-    lines += ["", "corner votes part baseline_ff code residual_ff"] + detail
-    return lines, bool(failed)
+            magnitudes = np.abs([value for values in by_part.values() for value in values])
+            counts = np.histogram(np.minimum(magnitudes, 10.5), bins=np.arange(12))[0]
+            spread.append(f"{corner} {votes} " + " ".join(str(count) for count in counts))
+    lines += detail + spread
+    return lines
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("record", choices=["linearity", "calibration", "display", "windows", "settling"])
     parser.add_argument("--out", help="work folder (default: a new one under /tmp)")
-    parser.add_argument("--parts", type=int, default=8)
+    parser.add_argument("--parts", type=int, default=4)
     parser.add_argument("--jobs", type=int, default=4)
     args = parser.parse_args(argv)
 
@@ -369,8 +381,9 @@ def main(argv=None):
         lines.append(f"FAILED: {error}")
         failed = True
     record.write_text("\n".join(lines) + "\n")
-    print("\n".join(line for line in lines if line.startswith("#") or ":" in line or not line[:1].isalpha()
-                    or line.count(" ") > 5 and "/" in line))
+    long_tables = args.record in ("linearity", "display")
+    print(f"{record.relative_to(ROOT)}:")
+    print("\n".join(line for line in lines if not long_tables or ": " in line or line.startswith("#")))
     return 1 if failed else 0
 
 
