@@ -145,7 +145,6 @@ module logic_tb;
   int     window_chops;
   bit     window_open, reset_open, hold_open, window_clean, window_cal;
   bit     os_was_high;
-  int     windows_seen;
   int     window_length_seen[int];
   bit     first_frame_pending;
 
@@ -340,7 +339,6 @@ module logic_tb;
         end
         if (window_cal && tracking)
           check(!trial_mismatch, $sformatf("step %0d: the cancellation presented while integrating differs from the search's own", step));
-        windows_seen++;
         window_open = 1'b0;
         hold_open = 1'b1;
         hold_start = edges;
@@ -433,7 +431,6 @@ module logic_tb;
     preload_errors = 0;
     trial_errors = 0;
     mixed_steps = 0;
-    windows_seen = 0;
     code_changes = 0;
     window_length_seen.delete();
   endtask

@@ -55,3 +55,51 @@ Model bench
 The ``model`` bench (``tools/model_bench.py``) runs the block runs above at one corner through the corner's device models and the leaves that signoff provides (rx_frontend extracted, the other leaves as schematics), writes ``model_params.txt`` in its run folder, builds the model with the controller in Verilator, and runs an 8-period frame at 0 and 300 fF (delay 3, lead 2, Cm at the far end) in the model and in transistors (benches/stimulus.spice and spice/rx_channel.spice, the controller in d_cosim). It prints the two gains per fF and ``gain_error_pct``, which the specification limits to 3 %. Any failed simulation, missing file or unparsed figure ends the bench with an error.
 
 The planted fault ``tests/faults/integrator_lead_pin.patch`` wires the integrator's ``lead2`` pin to the ``lead1`` line in spice/rx_channel.spice. The block runs drive the lead pins directly and do not see it, so the transistor frame runs lead setting 6 while the model runs setting 2.
+
+Records
+-------
+
+Records too long for CI are make targets that run the model with the controller in Verilator (``tools/model_records.py``, ``benches/model_records_tb.sv``) at the three parameter files and write ``doc/model/NAME.txt``. ``make model-records`` runs them all. Every figure in them comes from the model, and a failed run is written into its record. The table gives their headline figures from the committed records.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Target
+     - Contents
+     - tt
+     - slow_cold
+     - fast_hot
+   * - ``make model-linearity``
+     - worst deviation from the endpoint line, every fF from 0 to 300 fF, 32 periods at 400 kHz
+     - -0.010 %
+     - -0.009 %
+     - -0.010 %
+   * - ``make model-display``
+     - shift by a 100 kHz display pulse, worst of four phases, 400 kHz Tx
+     - -0.034 %
+     - -0.036 %
+     - -0.032 %
+   * -
+     - the same at a 100 kHz Tx
+     - -20.7 %
+     - -20.7 %
+     - -20.7 %
+   * - ``make model-settling``
+     - settling error at 400 kHz, and the Tx rate at which it reaches 5 %
+     - 4.0 %, 423 kHz
+     - 3.2 %, 449 kHz
+     - 4.6 %, 407 kHz
+   * - ``make model-windows``
+     - full-scale touch for 8, 16, 32 and 64 periods at 400 kHz
+     - above 2000, 1091, 546, 272 fF
+     - above 2000, 1080, 540, 270 fF
+     - above 2000, 1112, 556, 278 fF
+   * - ``make model-calibration``
+     - share of calibrations above 6 fF at 1, 15, 63 and 255 votes
+     - 58, 16, 1.9, 0.25 %
+     - 60, 18, 4.9, 1.1 %
+     - 65, 23, 3.2, 0.12 %
+
+The calibration record runs four parts at each corner, each a decision-noise seed with a comparator offset drawn from 0.83 mV rms, through every baseline from -100 to 100 fF in 1 fF steps at each vote setting. Its residual is the second 8-period frame after the search divided by the gain per fF at code 0, with the channel's own offset left in. At 255 votes the worst residual is 6.7 fF at tt, 7.2 fF at slow_cold and 6.8 fF at fast_hot. The tail above 6 fF comes from half a code step of rounding (2.5 fF at slow_cold), from a code weighing about 1.5 % less in an ordinary frame than in a calibration step (the lead branch's calibration ratio differs from the input resistor's), and from the decision noise that 255 votes leave.
+
+The display pulse at 400 kHz is in band and moves the 400 kHz output by up to 15 %, and its third and fifth harmonics reach the Tx rate at 133 and 80 kHz (5.2 and 4.1 %). The 8-period window holds the whole 2000 fF of Cm inside the integrator's swing. The settling sweep runs whole even numbers of clk cycles per period and ends at 492 kHz.

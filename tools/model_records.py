@@ -359,14 +359,19 @@ def main(argv=None):
 
     what = {
         "linearity": "output of a 32-period frame at 400 kHz (delay 3, lead 2) for every fF of touch from 0 to 300 fF, "
-                     "deviation from the line through 0 and 300 fF as a share of the 300 fF output",
+                     "each read from the second frame after the touch is set; deviation from the line through 0 and "
+                     "300 fF as a share of the 300 fF output",
         "calibration": "power-up calibration of the controller with decision noise, residual per part",
         "display": "shift of the 32-period output of a 300 fF touch by a 1 V display pulse (50 % duty, 1 us edges) "
-                   "against the display rate, share of the 300 fF signal",
-        "windows": "gain per fF and full-scale touch (largest touch whose frame the model's swing check passes, "
-                   "whole fF) for each window at 400 and 100 kHz, delay 3, lead 2",
-        "settling": "charge of 8 periods after 2 from rest against the Tx rate (whole clk periods, chopper 3 clk "
-                    "behind Tx, lead 2), 300 fF against 0 fF, error against 100 kHz",
+                   "against the display rate, share of the 300 fF signal; the pulse runs from the power-up reset, "
+                   "starting at four phases a quarter of its period apart, and the second frame is read (delay 3, "
+                   "lead 2)",
+        "windows": "gain per fF (frames at 0 and 100 fF) and full-scale touch (largest whole-fF touch whose frame "
+                   "the model's swing check passes, at most the 2000 fF of Cm) for each window at 400 and 100 kHz, "
+                   "delay 3, lead 2",
+        "settling": "output of 8 periods after 2 from rest against the Tx rate (whole clk periods, chopper 3 clk "
+                    "behind Tx, lead 2), 300 fF against 0 fF, error against 100 kHz; the sweep ends at 492 kHz, "
+                    "the fastest rate of an even number of clk cycles below 500 kHz",
     }[args.record]
     lines = header(target, what)
     try:
