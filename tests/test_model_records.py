@@ -170,3 +170,5 @@ def test_calibration_table_from_parts():
     assert "fast_hot 255 2 0.00 0/1 1.500 -2.000 0" in lines
     assert "tt 1 1 -0.500 1 -7.000" in lines
     assert "tt 1 2 0 0 0 0 0 0 2 0 0 0" in lines
+    assert "tt 1 0 -7.000 +7.000" in lines
+    assert "fast_hot 255 0 -2.000 +1.000" in lines

@@ -316,6 +316,7 @@ def calibration_lines(results, offsets, parts, failed=()):
     detail = ["", "per part: corner votes part offset_mv calibrations_above_6ff worst_ff"]
     spread = ["", "residual spread: corner votes, then the count of calibrations in each 1 fF bin of |residual| "
                   "from 0-1 to 9-10 fF and above 10 fF"]
+    baselines = ["", "per baseline, over the parts: corner votes baseline_ff lowest_ff highest_ff"]
     for corner in CORNERS:
         for votes in VOTES:
             by_part = {}
@@ -339,7 +340,15 @@ def calibration_lines(results, offsets, parts, failed=()):
             magnitudes = np.abs([value for values in by_part.values() for value in values])
             counts = np.histogram(np.minimum(magnitudes, 10.5), bins=np.arange(12))[0]
             spread.append(f"{corner} {votes} " + " ".join(str(count) for count in counts))
-    lines += detail + spread
+            by_baseline = {}
+            for part in by_part:
+                per_ff, steps = results[(corner, part, votes)]
+                for step in steps:
+                    by_baseline.setdefault(step["baseline_ff"], []).append(step["out_v"] / per_ff)
+            for baseline in sorted(by_baseline):
+                values = by_baseline[baseline]
+                baselines.append(f"{corner} {votes} {baseline:g} {min(values):+.3f} {max(values):+.3f}")
+    lines += detail + spread + baselines
     return lines
 
 
