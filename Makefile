@@ -8,7 +8,7 @@ CONFIG := signoff/nisrx.toml
 CORNER ?= tt
 comma := ,
 
-.PHONY: all netlists cosim layout picture test check signoff channel block crossed sweeps sweep-line sweep-position model-params stdcell reset flow clean
+.PHONY: all netlists cosim layout picture test check signoff channel block crossed sweeps sweep-line sweep-position model-params stdcell reset flow datasheet plots clean
 
 all: netlists cosim layout stdcell
 
@@ -171,3 +171,19 @@ model-linearity model-display model-windows model-settling:
 model-calibration:
 	rm -rf build/records/calibration
 	python3 tools/model_records.py calibration --parts $(RECORD_PARTS) --jobs $(RECORD_JOBS) --out build/records/calibration
+
+# datasheet: the figure table from a whole sign-off run's values, then the plots from the committed records
+DATASHEET_VALUES ?= spec/values.csv
+
+datasheet:
+	test -f $(DATASHEET_VALUES) || { echo "$(DATASHEET_VALUES): no values, run make signoff first"; exit 1; }
+	mkdir -p doc/records
+	cp $(DATASHEET_VALUES) doc/records/signoff_values.csv
+	echo "doc/records/signoff_values.csv: values.csv of a whole signoff run of $(CONFIG), copied by make datasheet at commit $$(git rev-parse --short HEAD)" \
+	  > doc/records/signoff_run.txt
+	python3 tools/datasheet_table.py doc/records/signoff_values.csv $(CONFIG) doc/datasheet.md
+	$(MAKE) plots
+
+plots:
+	python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install --quiet matplotlib
+	python3 tools/datasheet_plots.py doc
