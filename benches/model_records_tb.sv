@@ -254,7 +254,7 @@ module model_records_tb;
     int  periods[] = '{256, 200, 160, 128, 112, 100, 90, 80, 76, 72, 70, 68, 66, 64, 62, 60, 58, 56, 54, 52};
     real zero_v, touch_v;
     rst_n = 1'b0;
-    // each touch runs twice and the second is read, as the model keeps its lead branch from run to run
+    // each touch runs twice and the second is read, so no state of the last setting is left
     foreach (periods[i]) begin
       set_touch(0.0);
       repeat (2) own_frame(periods[i], zero_v);

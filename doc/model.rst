@@ -10,7 +10,7 @@ Each Rx line is the ten-section ladder of the testbenches (``line_r``, ``line_c`
 
 The Tx source ramps to ``vtx`` in ``tx_edge`` and reaches the lines through ``tx_r``, a lag of ``tx_r`` (Cm_a + Cm_b). The cancellation rail follows ``cph`` as a linear ramp of ``cancel_edge``. Each set bit adds ``cancel_unit_q`` times its weight, and the half unit ``cancel_half_q``, per full rail swing.
 
-The charge ``Cin (dv_pin_a - dv_pin_b)`` enters the charge amplifier, which is ``Rfb || Cfb`` followed by a pole ``ca_tau``. The buffer has the gain ``buffer_gain`` over ``1 + s buffer_tau + (s buffer_tau2)^2``. While the integrator runs (``int_rst``, ``int_os`` and ``int_hold`` low), the buffer output plus ``offset_v`` drives ``rint`` beside the lead branch (``lead_c + lead * lead_step_c`` in series with ``lead_r``), and the chopper adds the charge to ``out_p - out_n`` over ``cint`` with the sign of ``chop``. With ``int_cal`` the input resistance is ``rint_cal`` and the lead branch's admittance grows by ``lead_cal_ratio``. Reset and offset sampling clear the output, and hold freezes it with the lead branch. The outputs are ``vdd/2`` plus and minus half the difference.
+The charge ``Cin (dv_pin_a - dv_pin_b)`` enters the charge amplifier, which is ``Rfb || Cfb`` followed by a pole ``ca_tau``. The buffer has the gain ``buffer_gain`` over ``1 + s buffer_tau + (s buffer_tau2)^2``. While the integrator runs (``int_rst``, ``int_os`` and ``int_hold`` low), the buffer output plus ``offset_v`` drives ``rint`` beside the lead branch (``lead_c + lead * lead_step_c`` in series with ``lead_r``), and the chopper adds the charge to ``out_p - out_n`` over ``cint`` with the sign of ``chop``. With ``int_cal`` the input resistance is ``rint_cal`` and the lead branch's admittance grows by ``lead_cal_ratio``. The amplifier's finite DC gain ``int_gain`` leaves the output over that gain on its virtual ground, so Cint leaks through the input resistance with the time constant ``int_gain rint cint``. Reset and offset sampling clear the output, and hold freezes it. Whenever the integrator is not running, the lead branch discharges through ``rint``, a loop that moves no charge into Cint. The outputs are ``vdd/2`` plus and minus half the difference.
 
 At each rising edge of ``cmp_clk`` the comparator decides on ``out_p - out_n + cmp_offset_v`` plus one Gaussian draw of rms ``decision_noise_v`` (xorshift and Box-Muller, seeded by ``+model_seed=N``). A frame in which ``|out_p - out_n|`` passes twice ``swing_v`` is counted in ``swing_flags``, printed at the end of the run.
 
@@ -38,6 +38,8 @@ The parameters are read from the file named by ``+model_params=FILE``, one ``nam
      - buffer output difference at the operating point of that run
    * - ``rint``, ``cint``, ``lead_c``, ``lead_step_c``, ``lead_r``
      - rx_integrator transients, a 100 mV differential step with the chopper held, at lead 0 and lead 4: steady input current, output step against the input charge, and the charge and first moment of the excess current
+   * - ``int_gain``
+     - the lead 0 step: output ramp over the movement of the node between ``rint`` and the chopper, fitted over the second half of the window
    * - ``rint_cal``, ``lead_cal_ratio``
      - the same step of 20 mV with ``cal`` high at lead 2
    * - ``cancel_unit_q``, ``cancel_half_q``, ``cancel_edge``, ``cancel_array_c``
@@ -47,7 +49,7 @@ The parameters are read from the file named by ``+model_params=FILE``, one ``nam
    * - ``cmp_offset_v``, ``swing_v``
      - 0 (no mismatch in the nominal runs) and the specified 0.5 V swing per side
 
-The parts that the model leaves out are the buffer's offset servo (a corner near 400 Hz), the integrator amplifier's bandwidth, the switches' edges and charge injection, and the display's effect on the amplifiers' operating points.
+The parts that the model leaves out are the buffer's offset servo (a corner near 400 Hz), the integrator amplifier's bandwidth (its DC gain is modelled), the switches' edges and charge injection, and the display's effect on the amplifiers' operating points.
 
 Model bench
 -----------
@@ -71,14 +73,14 @@ Records too long for CI are make targets that run the model with the controller 
      - fast_hot
    * - ``make model-linearity``
      - worst deviation from the endpoint line, every fF from 0 to 300 fF, 32 periods at 400 kHz
-     - -0.010 %
-     - -0.009 %
-     - -0.010 %
+     - -0.0095 %
+     - -0.0094 %
+     - -0.0095 %
    * - ``make model-display``
      - shift by a 100 kHz display pulse, worst of four phases, 400 kHz Tx
-     - -0.034 %
-     - -0.036 %
-     - -0.032 %
+     - -0.009 %
+     - -0.012 %
+     - -0.009 %
    * -
      - the same at a 100 kHz Tx
      - -20.7 %
@@ -86,20 +88,20 @@ Records too long for CI are make targets that run the model with the controller 
      - -20.7 %
    * - ``make model-settling``
      - settling error at 400 kHz, and the Tx rate at which it reaches 5 %
-     - 4.0 %, 423 kHz
-     - 3.2 %, 449 kHz
-     - 4.6 %, 407 kHz
+     - 2.4 %, 457 kHz
+     - 2.0 %, 475 kHz
+     - 1.7 %, 463 kHz
    * - ``make model-windows``
      - full-scale touch for 8, 16, 32 and 64 periods at 400 kHz
-     - above 2000, 1091, 546, 272 fF
-     - above 2000, 1080, 540, 270 fF
-     - above 2000, 1112, 556, 278 fF
+     - above 2000, 1104, 558, 285 fF
+     - above 2000, 1090, 550, 279 fF
+     - above 2000, 1135, 578, 300 fF
    * - ``make model-calibration``
      - share of calibrations above 6 fF at 1, 15, 63 and 255 votes
      - 58, 16, 1.9, 0.25 %
      - 60, 18, 4.9, 1.1 %
      - 65, 23, 3.2, 0.12 %
 
-The calibration record runs four parts at each corner, each a decision-noise seed with a comparator offset drawn from 0.83 mV rms, through every baseline from -100 to 100 fF in 1 fF steps at each vote setting. Its residual is the second 8-period frame after the search divided by the gain per fF at code 0, with the channel's own offset left in. At 255 votes the worst residual is 6.7 fF at tt, 7.2 fF at slow_cold and 6.8 fF at fast_hot. The tail above 6 fF comes from half a code step of rounding (2.5 fF at slow_cold), from a code weighing about 1.5 % less in an ordinary frame than in a calibration step (the lead branch's calibration ratio differs from the input resistor's), and from the decision noise that 255 votes leave.
+The committed calibration record predates ``int_gain`` and the lead branch's discharge, so its figures come from the earlier model. The calibration record runs four parts at each corner, each a decision-noise seed with a comparator offset drawn from 0.83 mV rms, through every baseline from -100 to 100 fF in 1 fF steps at each vote setting. Its residual is the second 8-period frame after the search divided by the gain per fF at code 0, with the channel's own offset left in. At 255 votes the worst residual is 6.7 fF at tt, 7.2 fF at slow_cold and 6.8 fF at fast_hot. The tail above 6 fF comes from half a code step of rounding (2.5 fF at slow_cold), from a code weighing about 1.5 % less in an ordinary frame than in a calibration step (the lead branch's calibration ratio differs from the input resistor's), and from the decision noise that 255 votes leave.
 
-The display pulse at 400 kHz is in band and moves the 400 kHz output by up to 15 %, and its third and fifth harmonics reach the Tx rate near 133 and 80 kHz (5.2 % and up to 4.1 % at tt). The 8-period window holds the whole 2000 fF of Cm inside the integrator's swing. The settling sweep runs whole even numbers of clk cycles per period and ends at 492 kHz.
+The display pulse at 400 kHz is in band and moves the 400 kHz output by up to 15 %, and its third and fifth harmonics reach the Tx rate near 133 and 80 kHz (5.2 % and 3.0 % at tt). The 8-period window holds the whole 2000 fF of Cm inside the integrator's swing. The settling sweep runs whole even numbers of clk cycles per period and ends at 492 kHz.

@@ -129,6 +129,44 @@ def test_integrator_no_step_fails():
         mb.integrator_step(time, i_a, i_b, out, 0.1, 5e-6)
 
 
+def virtual_ground(out, gain, step=0.1, offset=3e-4):
+    """The node before the chopper: a fixed drop plus the output over the gain, along the step."""
+    return offset + np.sign(step) * np.abs(out) / gain
+
+
+def test_amplifier_gain_known_answer():
+    time, _, _, out = integrator_waves()
+    assert mb.amplifier_gain(time, out, virtual_ground(out, 2000), 0.1, 1e-6) == pytest.approx(2000, rel=1e-3)
+
+
+def test_amplifier_gain_half_the_gain():
+    time, _, _, out = integrator_waves()
+    assert mb.amplifier_gain(time, out, virtual_ground(out, 1000), 0.1, 1e-6) == pytest.approx(1000, rel=1e-3)
+
+
+def test_amplifier_gain_inverted_output():
+    time, _, _, out = integrator_waves()
+    assert mb.amplifier_gain(time, -out, virtual_ground(out, 2000), 0.1, 1e-6) == pytest.approx(2000, rel=1e-3)
+
+
+def test_amplifier_gain_against_the_step_fails():
+    time, _, _, out = integrator_waves()
+    with pytest.raises(mb.BenchError):
+        mb.amplifier_gain(time, out, virtual_ground(out, 2000, step=-0.1), 0.1, 1e-6)
+
+
+def test_amplifier_gain_still_output_fails():
+    time, _, _, out = integrator_waves()
+    with pytest.raises(mb.BenchError):
+        mb.amplifier_gain(time, 0 * out, virtual_ground(out, 2000), 0.1, 1e-6)
+
+
+def test_amplifier_gain_no_step_fails():
+    time, _, _, out = integrator_waves()
+    with pytest.raises(mb.BenchError):
+        mb.amplifier_gain(time, out, virtual_ground(out, 2000), 0.1, 5e-6)
+
+
 # cancellation edges
 
 def test_ramp_time_known_answer():

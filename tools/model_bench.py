@@ -61,7 +61,7 @@ CANCEL_PIN_STEP = 0.1
 ORDER = [
     "vdd", "vtx", "tx_r", "tx_edge", "line_r", "line_c", "display_c", "display_mismatch", "pad_c",
     "pin_bias_r", "cm_section", "cin", "rfb", "cfb", "ca_tau", "buffer_gain", "buffer_tau", "buffer_tau2",
-    "rint", "rint_cal", "cint", "lead_c", "lead_step_c", "lead_r", "lead_cal_ratio", "cancel_unit_q",
+    "rint", "rint_cal", "cint", "int_gain", "lead_c", "lead_step_c", "lead_r", "lead_cal_ratio", "cancel_unit_q",
     "cancel_half_q", "cancel_array_c", "cancel_edge", "offset_v", "cmp_offset_v", "decision_noise_v",
     "swing_v",
 ]
@@ -194,6 +194,26 @@ def integrator_step(time, i_a, i_b, out_diff, step, t_step, settle=0.5):
     cint = abs(charge[-1] / swing)
     return {"rint": rint, "cint": cint, "lead_c": lead_c, "lead_r": lead_tau / lead_c,
             "sign": 1.0 if swing * step > 0 else -1.0}
+
+
+def amplifier_gain(time, out_diff, x_diff, step, t_step, settle=0.5):
+    """DC gain of the integrator's amplifier from the same step: while the output ramps, the node
+    between rint and the chopper follows it by out/gain, in the direction of the step."""
+    time = np.asarray(time, dtype=float)
+    out_diff = np.asarray(out_diff, dtype=float)
+    x_diff = np.asarray(x_diff, dtype=float)
+    after = time >= t_step
+    if np.count_nonzero(after) < 20 or time[-1] <= t_step:
+        raise BenchError("integrator gain: no samples after the step")
+    t = time[after] - t_step
+    late = t >= (1 - settle) * t[-1]
+    if np.ptp(out_diff[after][late]) == 0:
+        raise BenchError("integrator gain: the output does not move")
+    slope = float(np.polyfit(out_diff[after][late], x_diff[after][late], 1)[0])
+    moved = x_diff[after][late][-1] - x_diff[after][late][0]
+    if slope == 0 or moved * step <= 0:
+        raise BenchError(f"integrator gain: the virtual ground moves {moved:g} V against a {step:g} V step")
+    return 1.0 / abs(slope)
 
 
 def edge_charge(time, current, start, stop):
@@ -371,7 +391,7 @@ xcomparator vdd 0 out_p out_n 0 cmp rx_comparator
 .control
 set wr_singlescale
 set wr_vecnames
-save out_p out_n vina#branch vinb#branch
+save out_p out_n vina#branch vinb#branch xintegrator.xa xintegrator.xb
 RUNS
 .endc
 """
@@ -438,16 +458,20 @@ def measure_blocks(runner, vdd):
         runs.append(f"alterparam step={step}\nalterparam cal={cal}\nalterparam lead={lead}\nreset\n"
                     f"tran 0.5n {INTEGRATOR_STEP_AT + window:.4g}\n"
                     f"let out_diff = v(out_p) - v(out_n)\nlet i_a = vina#branch\nlet i_b = vinb#branch\n"
-                    f"wrdata integrator_{name}.txt out_diff i_a i_b")
+                    f"let x_diff = v(xintegrator.xa) - v(xintegrator.xb)\n"
+                    f"wrdata integrator_{name}.txt out_diff i_a i_b x_diff")
     deck = INTEGRATOR_DECK.replace("RUNS", "\n".join(runs)).replace("{tstep}", f"{INTEGRATOR_STEP_AT:.4g}") \
         .replace("{tstep+1n}", f"{INTEGRATOR_STEP_AT + 1e-9:.6g}")
     runner.spice("integrator", "model bench: integrator input network and cint", deck)
     steps = {}
     for name, cal, lead, step, window in INTEGRATOR_RUNS:
-        data = read_columns(os.path.join(runner.folder, f"integrator_{name}.txt"), ["time", "out_diff", "i_a", "i_b"])
+        data = read_columns(os.path.join(runner.folder, f"integrator_{name}.txt"), ["time", "out_diff", "i_a", "i_b", "x_diff"])
         # current into the block is minus the source's branch current
         steps[name] = integrator_step(data["time"], -data["i_a"], -data["i_b"], data["out_diff"], step,
                                       INTEGRATOR_STEP_AT + 0.5e-9)
+        if name == "lead0":
+            values["int_gain"] = amplifier_gain(data["time"], data["out_diff"], data["x_diff"], step,
+                                                INTEGRATOR_STEP_AT + 0.5e-9)
     normal, wide, cal = steps["lead0"], steps["lead4"], steps["cal"]
     values["rint"] = normal["rint"]
     values["cint"] = normal["cint"]

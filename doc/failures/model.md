@@ -13,3 +13,13 @@ Icarus reads the string literal `"\r"` as the letter r, so the parameter reader 
 ## Operating point at slow_cold
 
 The block run of the charge amplifier and buffer reached its slow_cold operating point only through source stepping, after gmin stepping warned that it failed. The bench took the warnings for a failed simulation. It now passes those two warnings and still fails on an error, a failed measure or a missing figure.
+
+## Settling error against the transistors
+
+The settling record put the model's 400 kHz error at 4.0 % at tt, while the settling bench (`signoff sim signoff/nisrx.toml settling --corner tt`, leaves as schematics, rx_frontend extracted) gave 2.1 %. The model read 1.0 % low at 400 kHz (7.03 against 7.10 fC per period) and 1.0 % high at 100 kHz (7.32 against 7.25 fC). The settling bench's own charge across Cin settles alike in both (6.1 % in the transistors, 5.7 % in the model), so the line, the pin and the definition of the figure were ruled out.
+
+A copy of the settling deck that saved the buffer output and the integrator's internal nodes split the rest. The model's integrator equations fed with the transistor buffer's own output came within 0.4 % of the transistor output at 400 kHz but 1.2 % above it at 100 kHz. The node between rint and the chopper followed the output by 1/2100 of it through the frame, the amplifier's finite DC gain, which the model had left out. Cint therefore leaks through rint with a time constant of about 1.8 ms. That costs 2.3 % of an 80 us frame at 100 kHz and 0.6 % of a 20 us frame at 400 kHz, and accounts for 1.7 of the 1.9 points between the two figures. The transistors' smaller settling error comes partly from this droop of the 100 kHz reference and not from faster settling.
+
+The model now carries `int_gain`, read by the model bench from the lead 0 step of the integrator as the output ramp over the movement of that node (2107 at tt, 2294 at slow_cold, 1501 at fast_hot). The same probe showed that the lead branch discharges through rint whenever the input switches are open, while the model had held its voltage, so the model discharges it as well. The remaining 0.3 points lie in the buffer output's shape around the chopper edges and were not followed further. The lead branch's extraction includes about 30 fF of parasitic capacitance to ground at lead 0 (133 fF measured against about 100 fF drawn), which moves the model's figure the wrong way and is not the cause.
+
+With both changes `make model-settling` gives 2.4 % at tt (2.0 % at slow_cold, 1.7 % at fast_hot) against the 2.1 % of the tt settling bench. The model bench's `gain_error_pct` rose from 1.1 to 1.6 % at tt (1.7 to 2.2 % at slow_cold, 0.4 to 1.4 % at fast_hot), because at either rate the transistor integrator delivers about 1 % more than the model's equations on the same buffer output, which the leak no longer hides. That common part is still open.
