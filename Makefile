@@ -40,7 +40,8 @@ build/layout/rx_frontend.gds: layout/rx_frontend.tcl
 	  $(abspath layout/rx_frontend.tcl) > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	test -f $@ || { tail -20 build/layout/magic.log; exit 1; }
 
-# controller: kit standard cells at transistor level, the reset test and the flow
+# controller: kit standard cells at transistor level, with the flow's clock tree of a root and 8 leaf
+# clkbuf_16, the reset test and the flow
 STDCELL_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 STDCELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 STDCELL_AVOID := -dont_use *lpflow* -dont_use *probe*
@@ -54,7 +55,8 @@ stdcell: build/stdcell/rx_controller.spice
 build/stdcell/rx_controller.spice: rtl/rx_controller.sv tools/cells_spice.py
 	rm -rf build/stdcell && mkdir -p build/stdcell
 	TMPDIR=/tmp yosys -q -l build/stdcell/yosys.log -p '$(STDCELL_SYNTH)'
-	python3 tools/cells_spice.py build/stdcell/rx_controller.json $(STDCELL_SPICE) $@
+	python3 tools/cells_spice.py build/stdcell/rx_controller.json $(STDCELL_SPICE) $@ \
+	  --clock clk --leaves 8 --kit-cells build/stdcell/kit_cells.spice
 
 # Icarus reset test and the OpenROAD flow, by hand into build/
 reset:

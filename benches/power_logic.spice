@@ -1,16 +1,20 @@
-nisrx logic power: the controller as kit standard cells over one 400 kHz Tx period after reset
-* the settings of the power bench (rate 1, len 0, cal_en 0, code 0, delay 3); cmp is held low because
-* cal_en 0 leaves it unread
+nisrx power, logic part: the controller as kit standard cells over one 400 kHz Tx period after reset
+* the settings of the analog part (rate 1, len 0, cal_en 0, code 0, votes 0, delay 3); cmp is held
+* low because cal_en 0 leaves it unread
+.include build/stdcell/kit_cells.spice
 .include build/stdcell/rx_controller.spice
 
 vlogic vlogic 0 {vdd}
 vload vload 0 {vdd}
 vhigh high 0 {vdd}
-vclock clk_in 0 pulse(0 {vdd} 19.531n 2n 2n 17.531n 39.0625n)
 vrst rst_n 0 pwl(0 0 100n 0 102n {vdd})
 
-* one buffer from the logic supply stands in for the clock tree
-xclock clk_in 0 0 vlogic vlogic clk sky130_fd_sc_hd__clkbuf_16
+* the 2 ns edges stand in for the host's clock driver; the netlist's own root and leaf clkbuf_16
+* carry the clock to the flip-flops. The rising ramp has a corner every 0.1 ns over its second half,
+* where the flip-flops switch, because each corner is a breakpoint after which ngspice restarts with
+* a short first-order step. Without them the steps grew to 0.5 ns across the edge, longer than the
+* flip-flops' hold margin, and the phase counter lost or gained counts.
+vclock clk 0 pwl(0 {vdd} 2n 0 19.531n 0 20.531n {0.50*vdd} 20.631n {0.55*vdd} 20.731n {0.60*vdd} 20.831n {0.65*vdd} 20.931n {0.70*vdd} 21.031n {0.75*vdd} 21.131n {0.80*vdd} 21.231n {0.85*vdd} 21.331n {0.90*vdd} 21.431n {0.95*vdd} 21.531n {vdd} 39.0625n {vdd}) r=0
 
 xcontroller vlogic 0 clk rst_n high 0 0 0 0 0 0 0 0 0 0 0 high high 0
 + tx chop cph int_rst int_os int_cal int_hold cmp_clk bits_a4 bits_a3 bits_a2 bits_a1 bits_a0 half_a
@@ -18,7 +22,7 @@ xcontroller vlogic 0 clk rst_n high 0 0 0 0 0 0 0 0 0 0 0 high high 0
 + rx_controller_cells
 
 * every output drives one inverter like a leaf's input inverter; the leaves draw their own current
-* from vdd in the power bench, so these have a supply of their own that is not counted
+* from vdd in the analog part, so these have a supply of their own that is not counted
 .subckt leaf_input in vload
 xn out in 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xp out in vload vload sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -54,17 +58,18 @@ xl28 code0 vload leaf_input
 
 .option klu
 .control
-save tx chop vlogic vlogic#branch
-tran 10n 3.3u
+set wr_singlescale
+set wr_vecnames
+save clk tx chop vlogic vlogic#branch xcontroller.phase_0 xcontroller.phase_1 xcontroller.phase_2 xcontroller.phase_3 xcontroller.phase_4 xcontroller.phase_5 xcontroller.phase_6 xcontroller.phase_7
+tran 10n 2.99u
 meas tran tfirst when v(chop)=0.9 rise=1
 meas tran tsecond when v(chop)=0.9 rise=2
-meas tran txfirst when v(tx)=0.9 rise=1
-meas tran txfall when v(tx)=0.9 fall=1
 meas tran supply avg i(vlogic) from=$&tfirst to=$&tsecond
 meas tran rail avg v(vlogic) from=$&tfirst to=$&tsecond
 let logic_uw = -1e6 * supply * rail
 let period_ns = 1e9 * (tsecond - tfirst)
 echo "logic_uw = $&logic_uw"
 echo "period_ns = $&period_ns"
+wrdata power_logic.txt clk tx chop xcontroller.phase_0 xcontroller.phase_1 xcontroller.phase_2 xcontroller.phase_3 xcontroller.phase_4 xcontroller.phase_5 xcontroller.phase_6 xcontroller.phase_7
 .endc
 .end

@@ -1,4 +1,5 @@
-nisrx power: supply power of the running channel over two 8-period frames
+nisrx power, analog part: supply power of the running channel over two 8-period frames
+* the controller runs in d_cosim and draws nothing; tools/power_bench.py adds its standard cells
 * averaged between the first and third valid edges, so over two whole frame cycles
 .param dcm=300f code=0 rate=1 len=0 cal_en=0 votes=0 vdisplay=0 tdisplay=0 delay=3 lead=2
 .include benches/stimulus.spice
@@ -11,7 +12,7 @@ meas tran tfirst when v(valid)=0.9 rise=1
 meas tran tthird when v(valid)=0.9 rise=3
 meas tran supply avg i(vdd) from=$&tfirst to=$&tthird
 meas tran rail avg v(vdd) from=$&tfirst to=$&tthird
-let total_mw = -1000 * supply * rail
-echo "total_mw = $&total_mw"
+let analog_mw = -1000 * supply * rail
+echo "analog_mw = $&analog_mw"
 .endc
 .end
