@@ -1,6 +1,6 @@
 # rx_controller design failures
 
-These notes come from Icarus runs of the controller (`make reset` and a scratch testbench), the flow (`flow/run.sh`) and the standard-cell bench `logic_power` at tt.
+These notes come from Icarus runs of the controller (`make reset` and a scratch testbench), the flow (`flow/run.sh`) and the standard-cell runs of the `power` bench at tt, with scratch decks of its logic part.
 
 ## First frame started early
 
@@ -20,8 +20,14 @@ The first flow run stopped in clock tree synthesis with RSZ-0060 (maximum buffer
 
 ## Standard cells too slow in the power bench
 
-The 381 cells of the controller hold about 4,000 transistors. ngspice as signoff runs it took 369 s to expand their subcircuits, against 15 s with the kit's `ngbehavior=hsa`, and about 5 to 7 s of transient per clk cycle, so a frame would take hours and the cells alongside the channel's 77 us power run would still cost every one of its time points. The cells are simulated alone over one 400 kHz Tx period in `logic_power`, and the power row still counts the analog blocks only.
+The 381 cells of the controller hold about 4,000 transistors. ngspice as signoff runs a deck took 369 s to expand their subcircuits, against 15 s with the kit's `ngbehavior=hsa`, and about 5 to 7 s of transient per clk cycle, so a frame would take hours and the cells alongside the channel's 77 us power run would still cost every one of its time points. The `power` bench is therefore a command (`tools/power_bench.py`) that runs the channel with the controller in d_cosim and then the cells alone over one 400 kHz Tx period after reset, both under `ngbehavior=hsa`, and adds the two.
 
 ## Tx period of 67 cycles in the standard cells
 
-`logic_power` at tt (`signoff sim signoff/nisrx.toml logic_power --corner tt`) drew 49.5 uW from the logic supply between the first two chopper rises, but that period was 2617 ns, or 67 clk cycles instead of 64. Tx stayed high for 32 cycles and low for 35. The same Yosys netlist, simulated in Icarus with the kit's functional Verilog models, gives 64 cycles at every delay and rate, so the difference lies in the transistor-level run (one clkbuf_16 drives every clock pin there, where the flow builds a tree). The cause is not found yet, and the figure stays provisional until it is.
+The first standard-cell run (a deck bench at tt, one clkbuf_16 on every clock pin) drew 49.5 uW between the first two chopper rises, but that period was 67 clk cycles instead of 64. Tx stayed high for 32 cycles and low for 35. The same Yosys netlist gives 64 cycles in Icarus with the kit's functional models.
+
+Scratch reruns of that deck at tt with the eight phase bits saved showed the cause. On the clock edge at 1.93 us, 44 cycles after tx first rose, the phase counter went from 43 to 41 instead of 44, so the counts 41 to 43 came twice and the low half of tx lasted 35 cycles. ngspice took steps of 0.5 ns and 1 ns across that edge, and at the first of them the outputs of the counter's flip-flops had already moved while their clock was still low, which no circuit can do. A single dfrtp_1 simulated with 2 ps steps has a clock-to-output delay of 0.17 ns and captures new data up to about the clock's mid-rail crossing at its pin, so its hold margin in the counter is near 0.1 ns, well below the step. The simulator, not the circuit, decided the race.
+
+Other settings moved the error without removing it. The flow's clock tree (a root and 8 leaf clkbuf_16) gave the same 43 to 41 step, `trtol=1` gave a step from 15 to 17 (a 63-cycle period) at twice the time points, and Gear integration left the counter stuck. The clock source's rising ramp now has a corner every 0.1 ns over its second half, where the flip-flops switch. Each corner is a breakpoint after which ngspice restarts with a short first-order step, so the edge is resolved in steps of about 10 to 50 ps. The bench reads the phase counter after every clock edge of the measured period and fails unless tx, chop and the counter each repeat after exactly 64 cycles. The netlist also carries the flow's clock tree now, because its buffers draw part of the controller's power.
+
+With both changes the logic part of `power` at tt (kit cells from the Yosys netlist, no wiring parasitics) ran tx, chop and the phase counter exactly 64 cycles between the first two chopper rises (2500 ns), and the cells drew 82.8 uW over that period. The earlier 49.5 uW came from one clock buffer and a miscounted period, and is void. The breakpoints nearly triple the time points of the logic run, which took 11 min 49 s on one core in a standalone rerun; the whole bench (`signoff sim signoff/nisrx.toml power --corner tt`) took 14 min.
