@@ -24,7 +24,7 @@ Plan review
      - Keeping a bit while the sign holds truncates, which leaves 0 to 1 LSB instead of half an LSB either way, and a baseline near a code step fails.
      - blocks calibration
      - A half unit on the other line adds half an LSB of baseline during the bit trials, so the kept code rounds.
-     - calibration bench, third baseline just below a code step (built); the controller's self-checking bench over -100 to +100 fF is open
+     - calibration bench, third baseline just below a code step (built); the controller's self-checking bench ``logic`` checks the code against the rounded baseline from -100 to +100 fF in 1 fF steps on the model (built)
    * - 3
      - The chain's own offset is chopped into a square wave that ramps the integrator. With Rint at one thirty-second, 25 mV at the chopper ramps 1.2 V and picks the wrong side.
      - blocks calibration with mismatch
@@ -34,7 +34,7 @@ Plan review
      - A four-period decision carries about 34 uV (10.6 fF) of noise, so one vote leaves about half of all parts above 6 fF, while the noiseless transient passes.
      - risks calibration in silicon
      - Each step takes the majority of 1, 15, 63 or 255 decisions (``votes``). The transistor bench runs one vote.
-     - majority logic in the controller (built); the model's residual distribution is open
+     - majority logic in the controller (built); ``make model-calibration``, the residual distribution at 1, 15, 63 and 255 votes in ``doc/model/calibration.txt`` (built)
    * - 5
      - The error frozen on COFF was left out of the noise estimate, and sources behind the chopper were weighted with the chopped window.
      - risks noise
@@ -44,12 +44,12 @@ Plan review
      - The CA's phase margin falls below 60 deg at fast_hot because the feedback factor rises through the Rfb-Cfb zero.
      - blocks ca_dm_stability
      - Loop crossover at least twice that zero at every corner, with the Cin bottom plate on the pin side.
-     - ca_loop bench (open)
+     - ca_loop bench (built)
    * - 7
      - The pfet_01v8 threshold near 1.1 V at ss and -20 C leaves no headroom for an input pair at 1.62 V.
      - blocks rows at slow_cold
      - pfet_01v8_lvt input pairs at a common mode near VDD/3.
-     - block testbenches print the worst saturation margin (built); loop benches are open
+     - block testbenches print the worst saturation margin, and the loop benches run at every corner (built)
    * - 8
      - In the integrating state COFF leaves the amplifier inputs without a DC path, so .noise has no operating point, and a behavioural resistor body makes no noise.
      - risks noise
@@ -59,12 +59,12 @@ Plan review
      - At a 100 kHz Tx the display pulse is in band and moves the output by about 20 %.
      - risks display at 100 kHz
      - The display row is judged at 400 kHz. The 100 kHz figure belongs to the model.
-     - display bench at 400 kHz (built); model figure open
+     - display bench at 400 kHz (built); ``make model-display``: 20.7 % at a 100 kHz Tx with a 100 kHz display (model, built)
    * - 10
      - 300 fF over 64 periods needs 1.12 V against a 1.0 V swing at 1.62 V.
      - minor
      - The datasheet gives the full-scale touch for each window.
-     - model (open)
+     - ``make model-windows``: 272 to 278 fF at 64 periods, 540 to 556 fF at 32 (model, built)
    * - 11
      - Whole-channel runs that each begin with a power-up search would not fit the CI time.
      - risks CI time
@@ -213,3 +213,38 @@ Each block's shortest testbench was run once, outside CI, with slow devices at 1
      - risks settling at those crossings
      - None needed: the settling bench, run once by hand at the passive crossings with a scratch copy of ``signoff/crossed.toml`` that adds it, gave 0.37 % at ff_rc_high, 1.17 % at tt_rc_high and 2.08 % at ss_rc_low.
      - ``make crossed`` (``buffer_tb``); settling at the passive crossings is not part of the record
+
+Controller and model
+--------------------
+
+These cases were found by review runs of the controller in Icarus and by building the controller's bench and the model's records. Figures name their bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - With delay 1 and rate 0 the first 100 kHz frame started about 7.5 us early. The phase counter reset to the period tick of delay 1, so the first tick came while the search was still idle and one 400 kHz period stood in for the 100 kHz warm-up period.
+     - wrong first frame
+     - The phase counter resets to the last phase of a 400 kHz period, so Tx rises on the first clk edge and the first chopper rise is the warm-up tick at every delay. A search still idle at that tick takes the first frame's rate from ``cal_en`` and ``rate``.
+     - ``logic`` checks one whole warm-up period at the first frame's rate at every delay, rate and ``cal_en`` (built); planted fault ``warmup_idle_rate``
+   * - C2
+     - With ``delay`` unknown, ``chop`` and ``cph`` were unknown in reset, because they indexed the Tx history with ``delay``.
+     - unknown outputs
+     - The chopper and rail pick their tap with a one-hot mask, which is low in reset whatever ``delay`` is.
+     - ``reset``: 0 unknown outputs in Icarus (built); planted fault ``controller_valid_unreset``
+   * - C3
+     - After a calibration with ``rate`` low, the first 100 kHz frame's reset period follows a 400 kHz period directly.
+     - minor
+     - None. That reset period is itself a whole 100 kHz period of Tx ahead of the window, and 100 kHz is for characterisation only.
+     - read from the RTL; not checked by ``logic``, which checks the warm-up after reset
+   * - C4
+     - The model reads a code about 1.5 % lighter in an ordinary frame than in a calibration step, because the lead branch's calibration ratio (6.1) differs from the input resistor's (7.4). With half a step of rounding and the noise left after 255 votes, 0.1 to 1.1 % of calibrations end above 6 fF.
+     - risks the residual in silicon
+     - None in this issue. 255 votes is the product setting, and the transistor calibration row (one vote, no noise) holds at every corner with mismatch.
+     - ``make model-calibration`` (``doc/model/calibration.txt``)
