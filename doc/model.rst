@@ -98,10 +98,10 @@ Records too long for CI are make targets that run the model with the controller 
      - above 2000, 1135, 578, 300 fF
    * - ``make model-calibration``
      - share of calibrations above 6 fF at 1, 15, 63 and 255 votes
-     - 58, 16, 1.9, 0.25 %
-     - 60, 18, 4.9, 1.1 %
-     - 65, 23, 3.2, 0.12 %
+     - 58, 15, 1.7, 0.12 %
+     - 60, 17, 4.0, 0.50 %
+     - 65, 23, 3.9, 0 %
 
-The committed calibration record predates ``int_gain`` and the lead branch's discharge, so its figures come from the earlier model. The calibration record runs four parts at each corner, each a decision-noise seed with a comparator offset drawn from 0.83 mV rms, through every baseline from -100 to 100 fF in 1 fF steps at each vote setting. Its residual is the second 8-period frame after the search divided by the gain per fF at code 0, with the channel's own offset left in. At 255 votes the worst residual is 6.7 fF at tt, 7.2 fF at slow_cold and 6.8 fF at fast_hot. The tail above 6 fF comes from half a code step of rounding (2.5 fF at slow_cold), from a code weighing about 1.5 % less in an ordinary frame than in a calibration step (the lead branch's calibration ratio differs from the input resistor's), and from the decision noise that 255 votes leave.
+The calibration record runs four parts at each corner, each a decision-noise seed with a comparator offset drawn from 0.83 mV rms, through every baseline from -100 to 100 fF in 1 fF steps at each vote setting. Its residual is the second 8-period frame after the search divided by the gain per fF at code 0, with the channel's own offset left in. At 255 votes the worst residual is 6.5 fF at tt, 6.9 fF at slow_cold and 5.9 fF at fast_hot. The tail above 6 fF comes from half a code step of rounding (2.5 fF at slow_cold), from a code weighing about 1.5 % less in an ordinary frame than in a calibration step (the lead branch's calibration ratio differs from the input resistor's), and from the decision noise that 255 votes leave.
 
 The display pulse at 400 kHz is in band and moves the 400 kHz output by up to 15 %, and its third and fifth harmonics reach the Tx rate near 133 and 80 kHz (5.2 % and 3.0 % at tt). The 8-period window holds the whole 2000 fF of Cm inside the integrator's swing. The settling sweep runs whole even numbers of clk cycles per period and ends at 492 kHz.
