@@ -175,7 +175,7 @@ model-calibration:
 	python3 tools/model_records.py calibration --parts $(RECORD_PARTS) --jobs $(RECORD_JOBS) --out build/records/calibration
 
 # datasheet: the figure table from a whole sign-off run's values, then the plots from the committed records
-DATASHEET_VALUES ?= spec/values.csv
+DATASHEET_VALUES ?= build/signoff/nisrx/spec/values.csv
 
 datasheet:
 	test -f $(DATASHEET_VALUES) || { echo "$(DATASHEET_VALUES): no values, run make signoff first"; exit 1; }

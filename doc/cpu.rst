@@ -85,3 +85,42 @@ With rx_frontend simulated from its extracted layout, the channel at tt (``signo
      - 3 corners, in ``signoff/rx_frontend.toml``
 
 The whole ``make signoff`` (both configurations) took 21 min 9 s of wall time while one other worker's simulations shared the machine, and 37 min while two characterisation sweeps of four runs each shared it. The drawn core's own configuration takes about 40 s of that. The CI entry point, run whole in a fresh clone with an empty HOME, took 1370 s for ``make check`` (22 min 50 s: the build, the unit tests and both configurations), with three short simulations sharing the machine in its first minutes, against the target of 30 minutes on 8 cores. The calibration runs remain the longest single runs.
+
+Model, controller and power
+---------------------------
+
+The benches added with the model and the controller, timed with ``signoff sim signoff/nisrx.toml BENCH --corner tt`` while other work shared the machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - What it runs
+     - Wall time at tt
+     - Runs in a whole sign-off
+   * - model
+     - block runs of five leaves, a .noise run, the model in Verilator and an 8-period transistor frame at 0 and 300 fF
+     - about 3.5 min
+     - 3 corners
+   * - logic
+     - the Verilator build of the controller with the model (about 2 min) and six groups of checks (about 11 s)
+     - 2 min 20 s
+     - once
+   * - reset
+     - the controller in Icarus, 16 clk cycles in reset
+     - 1.4 s
+     - once
+   * - flow
+     - the stock sky130hd flow on the controller and OpenSTA at the slow and fast libraries
+     - 5 min 12 s
+     - once
+   * - power
+     - the channel over two 8-period frames with the controller in d_cosim (about 2 min), then the controller as 390 kit cells (381 from Yosys at typical and a clock tree of nine buffers) at transistor level over one Tx period (about 12 min)
+     - 14 min
+     - tt
+
+The standard-cell part of ``power`` is the longest single run of the sign-off. Its clock edges carry a corner every 0.1 ns so that ngspice resolves the flip-flops' hold margin of about 0.1 ns, which roughly triples its time points (``doc/failures/rx_controller.md``).
+
+The model's records run outside CI. With five workers, ``make model-calibration`` took about 28 minutes (48 runs of the controller with the model in Verilator, 201 calibrations each), and each of the other four records takes under two minutes, most of it the Verilator build.
+
+``.ci/run``, run once, whole, in a fresh clone of commit b3f0305 with an empty HOME, ended with both configurations at SIGNOFF PASS, but ``make check`` took 4260 s (71 min, 441 min of CPU), against the target of 30 minutes on 8 cores. The nisrx spec check alone took 3601 s and the five planted faults 534 s. This machine ran the same benches 2.5 to 3.5 times slower than the previous one: the channel bench at tt took 4 min 38 s with one other simulation sharing the machine, against 98 s, with the earlier and the present controller alike, and in the CI run the calibration samples took 13 to 15 min each, the display samples 10 min and the power bench 17 min. The target is missed and stands in ``signoff/pending``.

@@ -142,7 +142,7 @@ The first cut was reviewed by reading its netlists and running short decks at on
      - The settling row had 0.6 % to spare at slow_cold, and the coupling of the drawn core adds to Cfb.
      - risks settling on the extracted core
      - The lead capacitor beside Rint is set by the host (R6). The far-end setting of 200 fF gives the largest error at tt.
-     - ``settling``: 1.45 to 2.13 % on the extracted core (built, met)
+     - ``settling``: 1.45 to 2.12 % on the extracted core (built, met)
    * - R6
      - The settling figure includes the lead branch and hung on one exact line: 5.0 % with the line's resistance 3 % high, 14 % at 1.3 times.
      - settling on real panels

@@ -14,18 +14,18 @@ A fully differential folded-cascode charge amplifier (`rx_frontend`) turns the d
 
 ## Results
 
-Figures from the whole `make signoff` run at the commit that carries this table (both configurations). rx_frontend is simulated from its extracted layout (capacitance only), the other leaves are schematics with estimated wire loads, and the controller runs in d_cosim with Verilator. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and C). Rows with mismatch use three fixed-seed samples at each corner. Every bench runs the far-end Tx line setting (delay 3, lead 2), except the near line of `near_tx`, which runs with no delay.
+Figures from the whole `make signoff` run of `.ci/run` in a fresh clone of commit b3f0305 (both configurations), kept in `doc/records/signoff_values.csv`. rx_frontend is simulated from its extracted layout (capacitance only), the other leaves are schematics with estimated wire loads, and the controller runs in d_cosim with Verilator. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and C). Rows with mismatch use three fixed-seed samples at each corner. Every bench runs the far-end Tx line setting (delay 3, lead 2), except the near line of `near_tx`, which runs with no delay.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
 | Output for a 300 fF touch, 32 periods at 400 kHz | 400 to 800 mV | 523 mV (543 mV at tt) | fast_hot | extracted core, bench `channel` |
-| Charge at 400 kHz against 100 kHz | at most 5 % | 2.13 % | tt | extracted core, bench `settling` |
-| Linearity, 0 to 300 fF | at most 2 % | 0.007 % | slow_cold | extracted core, bench `linearity` |
+| Charge at 400 kHz against 100 kHz | at most 5 % | 2.12 % | tt | extracted core, bench `settling` |
+| Linearity, 0 to 300 fF | at most 2 % | 0.008 % | slow_cold | extracted core, bench `linearity` |
 | Input-referred noise, 32 periods | at most 30 uV rms | 23.6 uV (20.4 at 27 C, 18.0 at -20 C) | tt, 85 C | extracted core, bench `noise`, .noise estimate |
-| Supply power of the analog blocks | at most 1.6 mW | 0.94 mW | tt | extracted core, bench `power`; the controller in d_cosim draws nothing, so its standard cells are not counted |
+| Supply power of the channel | at most 1.6 mW | 1.02 mW (analog blocks 0.94, controller 0.083) | tt | extracted core and the other leaves as schematics with the controller in d_cosim, and the controller as kit standard cells at transistor level over one Tx period, bench `power` |
 | Shift by a 1 V display pulse | at most 10 % | 0.30 % | slow_cold, sample 2 | extracted core, bench `display` |
-| Residual after calibration, one vote | at most 6 fF | 4.18 fF | fast_hot, sample 1 | extracted core, bench `calibration` |
-| Charge amplifier, differential phase margin | at least 60 deg | 108.8 deg | slow_cold | extracted core, bench `ca_loop` |
+| Residual after calibration, one vote | at most 6 fF | 4.24 fF | fast_hot, sample 1 | extracted core, bench `calibration` |
+| Charge amplifier, differential phase margin | at least 60 deg | 109 deg | slow_cold | extracted core, bench `ca_loop` |
 | Charge amplifier, CMFB phase margin | at least 45 deg | 56.7 deg | fast_hot | extracted core, bench `ca_loop` |
 | Buffer, differential phase margin | at least 60 deg | 64.5 deg | fast_hot | extracted core as source, bench `buffer_loop` |
 | Buffer, CMFB phase margin | at least 45 deg | 78.8 deg | fast_hot | bench `buffer_loop` |
@@ -36,10 +36,15 @@ Figures from the whole `make signoff` run at the commit that carries this table 
 | Near Tx line, share of the far-end output | 90 to 110 % | 102 % | tt | extracted core, bench `near_tx` (project row) |
 | Cancellation span | at least 105 fF | 109 fF | fast_hot at 1.62 V | extracted core, bench `cancel_span` (project row) |
 | Residual after calibration, MIM and supply crossed | at most 6 fF | 1.97 fF | fast_hot at 1.98 V | extracted core, bench `calibration` (project row) |
+| Model output per fF against the transistors | at most 3 % | 2.15 % (1.64 % at tt) | slow_cold | model against extracted core, bench `model` |
+| Failures of the controller's bench around the model | 0 | 0 of 87,327 checks | | RTL with the model in Verilator, bench `logic` |
+| Unknown controller outputs in reset | 0 | 0 | | RTL in Icarus, bench `reset` |
+| Routing and design rule violations | 0 | 0 | | stock sky130hd flow, bench `flow` |
+| Worst slack, slow and fast library corners, 5 % derate | at least 0 ns | 0.304 ns slow, 0.115 ns fast (both hold) | | OpenSTA on the routed controller, bench `flow` |
 
-The drawn core is clean in DRC (KLayout and Magic) and matches its schematic in LVS with Netgen, on 58,854 um2. The noise stretch goal of 20 uV is missed at 27 C and 85 C. The model, the controller's bench, reset test and flow, two of the four planted faults and the datasheet are not built yet, and two Cm positions along the line miss the settling limit (see Tx line settings). All of them are listed in `signoff/pending`. Only SIGNOFF PASS is signed off, and `signoff/nisrx.toml` ends SIGNOFF OPEN until those items exist.
+The drawn core is clean in DRC (KLayout and Magic) and matches its schematic in LVS with Netgen, on 58,854 um2. The noise stretch goal of 20 uV is missed at 27 C and 85 C. Two Cm positions along the line miss the settling limit with their best setting (see Tx line settings). They are project rows, listed in `signoff/pending` with three recorded attempts. Both configurations end SIGNOFF PASS in the run that the table quotes, and only SIGNOFF PASS is signed off. Five planted faults are caught in the same run: a Miller capacitor of the wrong unit in the integrator, a Cin unit on the wrong side in the layout (in `signoff/rx_frontend.toml`), the integrator's `lead2` pin on the `lead1` line in the channel netlist (seen only by the model row), the warm-up rate select in the controller and a controller register left out of the reset. The datasheet, `doc/datasheet.md`, gives every figure at every corner from the same run.
 
-Before calibration, the output at code 0 reads the baseline plus the channel's own offset, which ranged from -1.2 to +6.5 fF over the nine samples (`offset_ff`), so the +100 fF baseline read 98.8 to 106.5 fF. The residual after calibration is the output at the code found, with that offset left in, because the calibration cancels the offset together with the baseline. The calibration row is judged with one vote per step in a noiseless transient. The noise bench prints the noise of one four-period decision (`decision_ff`): 15.6 fF rms at 27 C (13.9 at -20 C, 17.8 at 85 C). Nearly all of it comes from sources ahead of the chopper, which a calibration step sees as a frame does. The behind and frozen parts are taken from the normal-input spectra and are overstated for a step at Rint/8, but they are small. One vote therefore leaves many parts above 6 fF in silicon, and the vote setting that meets 6 fF with noise is left to the model.
+Before calibration, the output at code 0 reads the baseline plus the channel's own offset, which ranged from -1.2 to +6.5 fF over the nine samples (`offset_ff`), so the +100 fF baseline read 98.8 to 106.5 fF. The residual after calibration is the output at the code found, with that offset left in, because the calibration cancels the offset together with the baseline. The calibration row is judged with one vote per step in a noiseless transient. The noise bench prints the noise of one four-period decision (`decision_ff`): 15.6 fF rms at 27 C (13.9 at -20 C, 17.8 at 85 C). Nearly all of it comes from sources ahead of the chopper, which a calibration step sees as a frame does. The behind and frozen parts are taken from the normal-input spectra and are overstated for a step at Rint/8, but they are small. One vote therefore leaves many parts above 6 fF in silicon. The model's calibration record (`make model-calibration`, with that decision noise and a comparator offset spread) gives the share of calibrations above 6 fF at each vote setting: 58 to 65 % at one vote, 15 to 23 % at 15, 1.7 to 4.0 % at 63 and 0 to 0.5 % at 255, with a worst residual of 6.9 fF at 255 votes. The product therefore runs 255 votes per step, a 23 ms search.
 
 ## Use
 
@@ -52,7 +57,9 @@ make check     # unit tests, then the whole sign-off of both configurations
 
 `make channel` prints `out_mv`, the output for a 300 fF touch over 32 periods. `make check` is the command that CI runs (`.ci/run`). It runs `signoff run signoff/rx_frontend.toml` (the drawn core: DRC, LVS, extraction, its start-up row and its planted layout fault) and then `signoff run signoff/nisrx.toml` (the whole channel), and each run ends with its own verdict line.
 
-Longer records are make targets outside CI, and each writes a file in `doc/sweeps/` whose first line names the target: `make sweep-line` (settling against the line's resistance for every lead setting), `make sweep-position` (settling along the line) and `make crossed` (each block's testbench at the crossed corners). `make layout` draws the core, and `make picture` redraws `doc/rx_frontend_layout.png` from it.
+Longer records are make targets outside CI, and each writes a file whose first line names the target. In `doc/sweeps/`, from transistors: `make sweep-line` (settling against the line's resistance for every lead setting), `make sweep-position` (settling along the line) and `make crossed` (each block's testbench at the crossed corners). In `doc/model/`, from the channel model with the controller in Verilator: `make model-linearity`, `make model-calibration`, `make model-display`, `make model-windows` and `make model-settling` (`make model-records` runs them all). `make model-params` renews the model's parameter files from the model bench at the three corners.
+
+`make layout` draws the core, and `make picture` redraws `doc/rx_frontend_layout.png` from it. `make datasheet` writes the datasheet's figure table from the last whole sign-off run's `build/signoff/nisrx/spec/values.csv` (kept in `doc/records/`) and then runs `make plots`, which installs matplotlib if it is missing and draws `doc/plots/` from the committed records. `make reset` and `make flow` run the controller's reset test and flow by hand.
 
 ## Tx line settings
 
@@ -98,8 +105,10 @@ The project needs these on the machine:
 - ngspice 45 with XSPICE's `d_cosim` and its `vlnggen` script, and Verilator, for the controller inside the transistor simulation.
 - xschem, which writes each leaf's netlist into `build/xschem/`.
 - Magic, which draws the core from `layout/rx_frontend.tcl` with the PDK's device generators, and Netgen and KLayout, which `signoff` uses for LVS and DRC.
-- The SKY130 PDK (sky130A) under `PDK_ROOT`.
-- Python 3 with NumPy and pytest.
+- Icarus Verilog for the controller's reset test and the model's unit tests.
+- Yosys, which maps the controller onto the kit's sky130_fd_sc_hd cells for the power bench, and OpenROAD-flow-scripts under `FLOW_HOME` with OpenROAD and OpenSTA for the controller's flow.
+- The SKY130 PDK (sky130A) under `PDK_ROOT`, with its sky130_fd_sc_hd library.
+- Python 3 with NumPy and pytest, and matplotlib for `make plots`, which installs it.
 
 ## Ports
 
@@ -130,8 +139,10 @@ The project needs these on the machine:
 | `layout/` | the Magic Tcl script that draws rx_frontend |
 | `spice/` | the channel above the leaves (`rx_channel.spice`) |
 | `rtl/` | the controller and its d_cosim wrapper |
-| `benches/` | the panel, one ngspice deck per row, and the block testbenches in `blocks/` |
-| `tools/` | the noise window weighting that the noise bench runs after .noise, and the layout picture |
-| `tests/` | tests of the measurement code, of the kit's resistor noise and of the loop-gain method, and the planted faults in `faults/` |
+| `model/` | the real-number channel model and its parameter files per corner |
+| `flow/` | the controller's OpenROAD flow script, its configuration and constraints |
+| `benches/` | the panel, one ngspice deck per row, the block testbenches in `blocks/`, and the SystemVerilog benches of the controller and the model's records |
+| `tools/` | the scripts of the command benches (model, logic, reset, power), the noise window weighting, the standard-cell netlist writer, the model's records, and the datasheet's table and plots |
+| `tests/` | tests of the measurement code, the model, the kit's resistor noise and the loop-gain method, and the planted faults in `faults/` |
 | `signoff/` | the two configurations with their locked limits, the crossed corners and the pending list |
-| `doc/` | design review, design failures, attempt records, sweep records, the CPU table and the layout picture |
+| `doc/` | datasheet and its plots, design review, design failures, attempt records, sweep and model records, the model and controller bench notes, and the CPU table |

@@ -57,7 +57,16 @@ Every figure below was taken with that panel and drive (benches/panel.spice and 
 
 With `cal_en` low the controller loads `code_in` instead, and takes a new `code_in` at the end of the next frame's reset period.
 
-The decision noise of one four-period step is 15.6 fF rms at 27 C (a .noise estimate, bench `noise` on the extracted core), so the vote setting decides the residual in silicon. @@VOTES@@
+The decision noise of one four-period step is 15.6 fF rms at 27 C (a .noise estimate, bench `noise` on the extracted core), so the vote setting decides the residual in silicon. The model's calibration record (`make model-calibration`, `doc/model/calibration.txt`, model) runs the controller's search with that decision noise (25.6 mV rms at the comparator at tt) and a comparator offset spread of 0.83 mV rms, four parts at each corner over every baseline from -100 to 100 fF in 1 fF steps. The share of calibrations that end above 6 fF:
+
+| Votes | Search time | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| 1 | 90 us | 58 % | 60 % | 65 % |
+| 15 | 1.4 ms | 15 % | 17 % | 23 % |
+| 63 | 5.7 ms | 1.7 % | 4.0 % | 3.9 % |
+| 255 | 23 ms | 0.12 % | 0.50 % | 0 % |
+
+Use 255 votes in silicon. It meets the 6 fF residual in at least 99.5 % of calibrations at every corner, and the worst residual in the record is 6.9 fF (slow_cold). No setting meets 6 fF in every part. The tail comes from half a code step of rounding, from a code weighing about 1.5 % less in a frame than in a calibration step, and from the noise that 255 votes leave.
 
 ## Tx line settings
 
@@ -65,18 +74,57 @@ The chopper delay and the lead capacitor make up for the charge that is still ar
 
 ## Figures
 
-The table holds every row of the specification and the project's own rows at every corner, from one whole run of `signoff run signoff/nisrx.toml` and `signoff run signoff/rx_frontend.toml`: @@RUN@@. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and C). "Extracted core" means rx_frontend from its extracted layout (capacitance only) with the other leaves as schematics with estimated wire loads. Rows with mismatch give the least and greatest of three fixed-seed samples. Noise is given at tt at -20, 27 and 85 C. The controller runs in d_cosim with Verilator in every transistor bench.
+The table holds every row of the specification and the project's own rows at every corner, from one whole run of `signoff run signoff/nisrx.toml` and `signoff run signoff/rx_frontend.toml`: `.ci/run` in a fresh clone of commit b3f0305, which ended SIGNOFF PASS for both configurations (`doc/records/signoff_values.csv`, `doc/records/signoff_run.txt`). The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and C). "Extracted core" means rx_frontend from its extracted layout (capacitance only) with the other leaves as schematics with estimated wire loads. Rows with mismatch give the least and greatest of three fixed-seed samples. Noise is given at tt at -20, 27 and 85 C. The controller runs in d_cosim with Verilator in every transistor bench.
 
 <!-- figures: written by tools/datasheet_table.py from doc/records/signoff_values.csv -->
+| Row | Limit | tt | slow_cold | fast_hot | Unit | Source |
+|---|---|---|---|---|---|---|
+| output for a 300 fF touch over 32 periods at 400 kHz, typical | 400 to 800 | 543 |  |  | mV | extracted core, bench `channel` |
+| output for a 300 fF touch over 32 periods at 400 kHz | 400 to 800 | 543 | 555 | 523 | mV | extracted core, bench `channel` |
+| charge per Tx period at 400 kHz against 100 kHz, 8 periods after 2 | at most 5 | 2.12 | 1.45 | 1.52 | % | extracted core, bench `settling` |
+| deviation of the output from a straight line, 0 to 300 fF | at most 2 | 0.00315 | 0.00796 | 0.00394 | % | extracted core, bench `linearity` |
+| input-referred noise at the Rx electrode, 32-period window (.noise estimate) | at most 30 | 18 to 23.6 |  |  | uV rms | extracted core, .noise estimate, bench `noise` |
+| input-referred noise, stretch goal (.noise estimate) (stretch goal) | at most 20 | 18 to 23.6 |  |  | uV rms | extracted core, .noise estimate, bench `noise` |
+| supply power of the running channel | at most 1.6 | 1.02 |  |  | mW | extracted core, bench `power` |
+| shift of the 32-period output at a 400 kHz Tx by a 1 V display pulse, share of a 300 fF signal, with mismatch | at most 10 | 0.000882 to 0.0353 | 0.165 to 0.296 | 0.00905 to 0.017 | % | extracted core, bench `display` |
+| baseline residual after calibration with one vote per step, baselines up to 100 fF, with mismatch | at most 6 | 1.34 to 3.3 | 1.44 to 2.89 | 1.71 to 4.24 | fF | extracted core, bench `calibration` |
+| model output per fF against the transistors at the same corner | at most 3 | 1.64 | 2.15 | 1.42 | % | model against extracted core, bench `model` |
+| charge amplifier differential phase margin, buffer as load | at least 60 | 110 | 109 | 112 | deg | extracted core, bench `ca_loop` |
+| charge amplifier CMFB phase margin | at least 45 | 60.5 | 62.3 | 56.7 | deg | extracted core, bench `ca_loop` |
+| buffer differential phase margin, integrator as load, both gain settings | at least 60 | 72.6 | 81.1 | 64.5 | deg | extracted core, bench `buffer_loop` |
+| buffer CMFB phase margin | at least 45 | 88.7 | 97.2 | 78.8 | deg | extracted core, bench `buffer_loop` |
+| integrator differential phase margin, integrating and offset sampling, comparator as load | at least 60 | 79.1 | 81.7 | 65.5 | deg | extracted core, bench `integrator_loop` |
+| integrator CMFB phase margin | at least 45 | 63.8 | 79.7 | 53.5 | deg | extracted core, bench `integrator_loop` |
+| worst CMFB output common-mode error 20 us after a supply ramp, from either rail | at most 30 | 9.89 | 8.75 | 12.7 | mV | extracted core, bench `startup` |
+| failures of the controller's self-checking bench around the model | at most 0 | 0 |  |  |  | RTL with the model, Verilator, bench `logic` |
+| controller outputs unknown after reset, Icarus | at most 0 | 0 |  |  |  | RTL, Icarus, bench `reset` |
+| routing and design rule violations after the stock sky130hd flow | at most 0 | 0 |  |  |  | sky130hd flow, bench `flow` |
+| worst setup or hold slack at the slow corner, 5 % derate | at least 0 | 0.304 |  |  | ns | sky130hd flow, bench `flow` |
+| worst setup or hold slack at the fast corner, 5 % derate | at least 0 | 0.115 |  |  | ns | sky130hd flow, bench `flow` |
+| output for a touch on a tx line crossing next to the pins, share of the far-end output | 90 to 110 | 102 |  |  | % | extracted core, bench `near_tx` |
+| baseline covered by the cancellation array at 400 kHz | at least 105 |  | 158 to 194 | 109 to 134 | fF | extracted core, bench `cancel_span` |
+| baseline residual after calibration with MIM and supply extremes crossed | at most 6 |  | 0.723 to 1.79 | 1.6 to 1.97 | fF | extracted core, bench `calibration` |
 <!-- end of figures -->
 
-@@NOTES@@
+The drawn core's own configuration adds one row: the common-mode error of rx_frontend with rx_buffer 20 us after a supply ramp is 2.1, 3.6 and 3.2 mV at tt, slow_cold and fast_hot against 30 mV (extracted layout, bench `frontend_startup`). The noise stretch goal of 20 uV is missed at 27 C (20.4 uV) and 85 C (23.6 uV). Power is 0.94 mW for the analog blocks over two running frames and 0.083 mW for the controller as kit standard cells over the first Tx period after reset, which holds every periodic activity of a frame once. Before calibration the +100 fF baseline reads with the channel's own offset of up to 6.5 fF. The controller's routed block has 593 cells on 13,154 um2, and its worst slack at both library corners is a hold slack.
 
 ## Characterisation from the model
 
 The channel model (`model/rx_channel_model.sv`, doc/model.rst) takes its parameters from block runs at each corner and agrees with the transistors' 400 kHz gain within 1.7 %. The records in `doc/model/` come from it, with the controller in Verilator, and are made by `make model-records`.
 
-@@MODEL@@
+| Record | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Output for 300 fF, 32 periods at 400 kHz | 536 mV | 545 mV | 518 mV |
+| Worst deviation from a straight line, every fF from 0 to 300 fF | 0.010 % | 0.009 % | 0.010 % |
+| Settling error at 400 kHz (transistors: see the table above) | 2.4 % | 2.0 % | 1.7 % |
+| Tx rate up to which settling holds 5 % | 457 kHz | 475 kHz | 463 kHz |
+| Full-scale touch at 400 kHz, 16, 32 and 64 periods | 1104, 558, 285 fF | 1090, 550, 279 fF | 1135, 578, 300 fF |
+| Full-scale touch at 100 kHz, 16, 32 and 64 periods | 1096, 572, 312 fF | 1082, 559, 298 fF | 1146, 618, 357 fF |
+| Shift by a 100 kHz display pulse, 400 kHz Tx | 0.009 % | 0.012 % | 0.009 % |
+| Shift by a 100 kHz display pulse, 100 kHz Tx | 20.7 % | 20.7 % | 20.8 % |
+| Shift by a 400 kHz display pulse, 400 kHz Tx | 15.0 % | 15.3 % | 14.8 % |
+
+Full scale is the largest touch whose frame keeps the integrator within 0.5 V per side. The 8-period window holds the whole 2 pF of Cm at both rates. The gain per fF is 0.45 mV at 8 periods and doubles with each longer window at 400 kHz. A display pulse at the Tx rate or at its odd subharmonics (133 and 80 kHz) is in band and moves the output by up to 15 %, while the specified 100 kHz pulse leaves it within 0.012 %. At a 100 kHz Tx the 100 kHz pulse moves the output by about 21 %, which is why 100 kHz is for characterisation only.
 
 ## Plots
 
