@@ -42,7 +42,7 @@ Figures from the whole `make signoff` run of `.ci/run` in a fresh clone of commi
 | Routing and design rule violations | 0 | 0 | | stock sky130hd flow, bench `flow` |
 | Worst slack, slow and fast library corners, 5 % derate | at least 0 ns | 0.304 ns slow, 0.115 ns fast (both hold) | | OpenSTA on the routed controller, bench `flow` |
 
-The drawn core is clean in DRC (KLayout and Magic) and matches its schematic in LVS with Netgen, on 58,854 um2. The noise stretch goal of 20 uV is missed at 27 C and 85 C. Two Cm positions along the line miss the settling limit with their best setting (see Tx line settings). They are project rows, listed in `signoff/pending` with three recorded attempts. Both configurations end SIGNOFF PASS in the run that the table quotes, and only SIGNOFF PASS is signed off. Five planted faults are caught in the same run: a Miller capacitor of the wrong unit in the integrator, a Cin unit on the wrong side in the layout (in `signoff/rx_frontend.toml`), the integrator's `lead2` pin on the `lead1` line in the channel netlist (seen only by the model row), the warm-up rate select in the controller and a controller register left out of the reset. The datasheet, `doc/datasheet.md`, gives every figure at every corner from the same run.
+The drawn core is clean in DRC (KLayout and Magic) and matches its schematic in LVS with Netgen, on 58,854 um2. The noise stretch goal of 20 uV is missed at 27 C and 85 C. Two Cm positions along the line miss the settling limit with their best setting (see Tx line settings). They are project rows, listed in `signoff/pending` with three recorded attempts. Both configurations end SIGNOFF PASS in the run that the table quotes, and only SIGNOFF PASS is signed off. Five planted faults are caught in the same run: a Miller capacitor of the wrong unit in the integrator, a Cin unit on the wrong side in the layout (in `signoff/rx_frontend.toml`), the integrator's `lead2` pin on the `lead1` line in the channel netlist (seen only by the model row), the warm-up rate select in the controller and a controller register left out of the reset. The datasheet, `doc/datasheet.md`, gives every figure at every corner from the same run. That CI run took 71 minutes on this machine against the 30-minute target, which stands open in `signoff/pending` (see `doc/cpu.rst`).
 
 Before calibration, the output at code 0 reads the baseline plus the channel's own offset, which ranged from -1.2 to +6.5 fF over the nine samples (`offset_ff`), so the +100 fF baseline read 98.8 to 106.5 fF. The residual after calibration is the output at the code found, with that offset left in, because the calibration cancels the offset together with the baseline. The calibration row is judged with one vote per step in a noiseless transient. The noise bench prints the noise of one four-period decision (`decision_ff`): 15.6 fF rms at 27 C (13.9 at -20 C, 17.8 at 85 C). Nearly all of it comes from sources ahead of the chopper, which a calibration step sees as a frame does. The behind and frozen parts are taken from the normal-input spectra and are overstated for a step at Rint/8, but they are small. One vote therefore leaves many parts above 6 fF in silicon. The model's calibration record (`make model-calibration`, with that decision noise and a comparator offset spread) gives the share of calibrations above 6 fF at each vote setting: 58 to 65 % at one vote, 15 to 23 % at 15, 1.7 to 4.0 % at 63 and 0 to 0.5 % at 255, with a worst residual of 6.9 fF at 255 votes. The product therefore runs 255 votes per step, a 23 ms search.
 
