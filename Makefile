@@ -8,9 +8,9 @@ CONFIG := signoff/nisrx.toml
 CORNER ?= tt
 comma := ,
 
-.PHONY: all netlists cosim layout picture test check signoff channel block crossed sweeps sweep-line sweep-position model-params stdcell reset flow datasheet plots clean
+.PHONY: all netlists xspice layout picture test check signoff channel block crossed sweeps sweep-line sweep-position model-params stdcell reset flow datasheet plots clean
 
-all: netlists cosim layout stdcell
+all: netlists xspice layout stdcell
 
 netlists: $(NETLISTS)
 
@@ -20,16 +20,18 @@ build/xschem/%.spice: xschem/%.sch
 	  -o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
 
-cosim: build/cosim/rx_controller.so
+# the controller as XSPICE gates for the channel decks: Yosys maps it to two-input gates, multiplexers
+# and flip-flops with an asynchronous reset or set, and tools/xspice_controller.py writes the subcircuit
+XSPICE_SYNTH := read_slang rtl/rx_controller.sv --top rx_controller; synth -top rx_controller -flatten -noabc; \
+  dfflegalize -cell $$_DFF_P_ 01 -cell $$_DFF_PN0_ 01 -cell $$_DFF_PN1_ 01 -cell $$_DFF_PP0_ 01 -cell $$_DFF_PP1_ 01; \
+  abc -g AND,NAND,OR,NOR,XOR,XNOR,ANDNOT,ORNOT,MUX; opt_clean; stat; write_json build/xspice/rx_controller.json
 
-# vlnggen names its library after a .v source, so the .sv build comes out as .so and is renamed
-build/cosim/rx_controller.so: rtl/rx_controller.sv rtl/rx_controller_cosim.sv
-	rm -rf build/cosim && mkdir -p build/cosim
-	cd build/cosim && ngspice vlnggen -- --top-module rx_controller_cosim -Wall \
-	  $(abspath rtl/rx_controller.sv) $(abspath rtl/rx_controller_cosim.sv) > vlnggen.log 2>&1 \
-	  || { tail -20 vlnggen.log; exit 1; }
-	test -f build/cosim/.so || { tail -20 build/cosim/vlnggen.log; exit 1; }
-	mv build/cosim/.so $@
+xspice: build/xspice/rx_controller.spice
+
+build/xspice/rx_controller.spice: rtl/rx_controller.sv tools/xspice_controller.py
+	rm -rf build/xspice && mkdir -p build/xspice
+	TMPDIR=/tmp yosys -q -l build/xspice/yosys.log -p '$(XSPICE_SYNTH)'
+	python3 tools/xspice_controller.py build/xspice/rx_controller.json $@
 
 layout: build/layout/rx_frontend.gds
 

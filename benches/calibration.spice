@@ -24,7 +24,7 @@ let decision = 1
 
 * no touch
 save out_p out_n valid
-tran 10n 27u
+tran 10n 27u 0 100n
 meas tran tvalid when v(valid)=0.9 rise=1
 let tread = tvalid + 0.5u
 let vdiff = v(out_p) - v(out_n)
@@ -36,7 +36,7 @@ foreach step 100f -100f 60.8f
   alterparam dcm=$step
   reset
   save out_p out_n valid
-  tran 10n 27u
+  tran 10n 27u 0 100n
   meas tran tvalid when v(valid)=0.9 rise=1
   let tread = tvalid + 0.5u
   let vdiff = v(out_p) - v(out_n)
@@ -51,7 +51,7 @@ alterparam dcm=0
 alterparam code=31
 reset
 save out_p out_n valid xchannel.ca_a xchannel.ca_b xchannel.buf_a xchannel.buf_b
-tran 10n 27u
+tran 10n 27u 0 100n
 meas tran tvalid when v(valid)=0.9 rise=1
 let tread = tvalid + 0.5u
 let vdiff = v(out_p) - v(out_n)
@@ -80,7 +80,7 @@ foreach step 100f -100f 60.8f
   alterparam dcm=$step
   reset
   save out_p out_n valid vdd cal_done xchannel.cmp_clk code5 code4 code3 code2 code1 code0
-  tran 10n 118u
+  tran 10n 118u 0 100n
   meas tran tdone when v(cal_done)=0.9 rise=1
   meas tran tvalid when v(valid)=0.9 rise=1
   let tread = tvalid + 0.5u

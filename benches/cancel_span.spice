@@ -17,7 +17,7 @@ foreach setting 0 1 2
   end
   reset
   save out_p out_n valid
-  tran 10n 27u
+  tran 10n 27u 0 100n
   meas tran tvalid when v(valid)=0.9 rise=1
   let tread = tvalid + 0.5u
   let vdiff = v(out_p) - v(out_n)

@@ -8,7 +8,7 @@ xpanel txl vcom rx_a rx_b panel cma=2p cmb={2p-dcm}
 .control
 let out = vector(3)
 save out_p out_n valid
-tran 10n 172u
+tran 10n 172u 0 100n
 meas tran tfirst when v(valid)=0.9 rise=1
 meas tran tsecond when v(valid)=0.9 rise=2
 let vdiff = v(out_p) - v(out_n)
@@ -23,7 +23,7 @@ alterparam dcm=0
 alterparam vdisplay=0
 reset
 save out_p out_n valid
-tran 10n 87u
+tran 10n 87u 0 100n
 meas tran tvalid when v(valid)=0.9 rise=1
 let tread = tvalid + 1u
 let vdiff = v(out_p) - v(out_n)

@@ -11,7 +11,7 @@ foreach step 0 100f 200f 300f
   alterparam dcm=$step
   reset
   save out_p out_n valid
-  tran 10n 87u
+  tran 10n 87u 0 100n
   meas tran tvalid when v(valid)=0.9 rise=1
   let tread = tvalid + 1u
   let vdiff = v(out_p) - v(out_n)

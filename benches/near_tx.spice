@@ -17,7 +17,7 @@ foreach place 0 1
     alterparam dcm=$touch
     reset
     save out_p out_n valid
-    tran 10n 30u
+    tran 10n 30u 0 100n
     meas tran tvalid when v(valid)=0.9 rise=1
     let tread = tvalid + 0.5u
     let vdiff = v(out_p) - v(out_n)

@@ -25,7 +25,7 @@ foreach speed 1 0
     alterparam dcm=$touch
     reset
     save out_p out_n valid vdd rx_a rx_b xchannel.xfrontend.ina xchannel.xfrontend.inb xchannel.chop xchannel.int_hold
-    tran 10n $stop
+    tran 10n $stop 0 100n
     meas tran tvalid when v(valid)=0.9 rise=1
     let tread = tvalid + 0.5u
     let vdiff = v(out_p) - v(out_n)

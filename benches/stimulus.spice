@@ -1,6 +1,8 @@
 * channel testbench common part: supply, reference, clock, tx driver and channel.
 * a deck sets dcm, code, rate, len, cal_en, votes, delay, lead and the display pulse through .param,
 * and places the panel itself (xpanel between txl, vcom, rx_a and rx_b).
+* each deck's transient runs with a 10 ns step and a 100 ns max step: the edges of tx, chop and the switches
+* are breakpoints, and between them the local truncation error sets the step (doc/sim_accuracy.rst).
 
 .include benches/panel.spice
 .include spice/rx_channel.spice

@@ -169,7 +169,7 @@ The first cut was reviewed by reading its netlists and running short decks at on
      - The signal gain is the ahead plane's demodulated response to a 400 kHz square wave, and Cp is summed from the operating point (about 170 fF, 0.034 of COFF).
      - ``noise``: 17.96 to 23.58 uV; ``tests/test_noise_window.py`` (built, met)
    * - R11
-     - The power row counts the analog blocks only, as the controller in d_cosim draws nothing.
+     - The power row counted the analog blocks only, as the controller in the channel decks (then d_cosim, now XSPICE gates) draws nothing.
      - figure incomplete
      - Stated in the README's results table.
      - ``power`` (built)
@@ -248,3 +248,8 @@ These cases were found by review runs of the controller in Icarus and by buildin
      - risks the residual in silicon
      - None in this issue. 255 votes is the product setting, and the transistor calibration row (one vote, no noise) holds at every corner with mismatch.
      - ``make model-calibration`` (``doc/model/calibration.txt``)
+   * - C5
+     - Found while shortening CI: the controller in d_cosim lost or gained clk cycles when an analog step held more than one clk edge, because the co-simulation cannot step back with ngspice. At the 10 ns step every run still printed about 100 such warnings, though ``valid`` rose on time.
+     - channel figures at the simulator's mercy
+     - The channel decks run the controller's Yosys netlist as XSPICE gates (``make xspice``), with xtrtol 3 and a 100 ns max step; trtol 7 was found to misjudge a calibration step (``doc/sim_accuracy.rst``).
+     - ``tests/test_xspice_controller.py``; every channel bench (built)

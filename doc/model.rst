@@ -54,7 +54,7 @@ The parts that the model leaves out are the buffer's offset servo (a corner near
 Model bench
 -----------
 
-The ``model`` bench (``tools/model_bench.py``) runs the block runs above at one corner through the corner's device models and the leaves that signoff provides (rx_frontend extracted, the other leaves as schematics), writes ``model_params.txt`` in its run folder, builds the model with the controller in Verilator, and runs an 8-period frame at 0 and 300 fF (delay 3, lead 2, Cm at the far end) in the model and in transistors (benches/stimulus.spice and spice/rx_channel.spice, the controller in d_cosim). It prints the two gains per fF and ``gain_error_pct``, which the specification limits to 3 %. Any failed simulation, missing file or unparsed figure ends the bench with an error.
+The ``model`` bench (``tools/model_bench.py``) runs the block runs above at one corner through the corner's device models and the leaves that signoff provides (rx_frontend extracted, the other leaves as schematics), writes ``model_params.txt`` in its run folder, builds the model with the controller in Verilator, and runs an 8-period frame at 0 and 300 fF (delay 3, lead 2, Cm at the far end) in the model and in transistors (benches/stimulus.spice and spice/rx_channel.spice, the controller as XSPICE gates). It prints the two gains per fF and ``gain_error_pct``, which the specification limits to 3 %. Any failed simulation, missing file or unparsed figure ends the bench with an error.
 
 The planted fault ``tests/faults/integrator_lead_pin.patch`` wires the integrator's ``lead2`` pin to the ``lead1`` line in spice/rx_channel.spice. The block runs drive the lead pins directly and do not see it, so the transistor frame runs lead setting 6 while the model runs setting 2.
 

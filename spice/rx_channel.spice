@@ -1,5 +1,8 @@
 * nisrx receive channel
 
+* the controller's gates, rx_controller_gates (make xspice)
+.include build/xspice/rx_controller.spice
+
 .subckt rx_channel vdd vss rx_a rx_b out_p out_n iref clk rst_n rate len1 len0 cal_en votes1 votes0
 + code_in5 code_in4 code_in3 code_in2 code_in1 code_in0 delay1 delay0 lead2 lead1 lead0 tx valid cal_done code5 code4 code3 code2 code1 code0
 
@@ -29,19 +32,15 @@ xbuffer vdd vss ca_a ca_b buf_a buf_b vcm ib_buf rx_buffer
 xintegrator vdd vss buf_b buf_a out_p out_n vcm vmid ib_int chop int_rst int_os int_cal int_hold lead2 lead1 lead0 rx_integrator
 xcomparator vdd vss out_p out_n cmp_clk cmp rx_comparator
 
-* controller
-acontroller [clk rst_nd rated len0d len1d cal_end votes0d votes1d
-+ code_in0d code_in1d code_in2d code_in3d code_in4d code_in5d delay0d delay1d cmpd]
-+ [txd chopd cphd int_rst_nd int_os_nd int_cald int_hold_nd cmp_clkd
+* controller: the Yosys netlist of rtl/rx_controller.sv as XSPICE gates. ngspice steps its
+* event-driven simulation back with the analog one, which a d_cosim co-simulation cannot do: that lost or
+* gained clk cycles whenever an analog step held more than one clk edge (doc/failures/channel.md).
+xcontroller clk rst_nd rated len0d len1d cal_end votes0d votes1d
++ code_in0d code_in1d code_in2d code_in3d code_in4d code_in5d delay0d delay1d cmpd
++ txd chopd cphd int_rstd int_osd int_cald int_holdd cmp_clkd
 + bits_a0d bits_a1d bits_a2d bits_a3d bits_a4d half_ad
 + bits_b0d bits_b1d bits_b2d bits_b3d bits_b4d half_bd
-+ validd cal_doned code0d code1d code2d code3d code4d code5d] rx_controller
-.model rx_controller d_cosim simulation="$ROOT/build/cosim/rx_controller.so"
-* the three lines that reset high cross the cosim boundary inverted
-arstinv int_rst_nd int_rstd rx_controller_inv
-aosinv int_os_nd int_osd rx_controller_inv
-aholdinv int_hold_nd int_holdd rx_controller_inv
-.model rx_controller_inv d_inverter rise_delay=10p fall_delay=10p
++ validd cal_doned code0d code1d code2d code3d code4d code5d rx_controller_gates
 
 * bridges: inputs at half supply, outputs with 2 ns edges into the leaves' own inverters
 ain [rst_n rate len1 len0 cal_en votes1 votes0 code_in0 code_in1 code_in2 code_in3 code_in4 code_in5 delay1 delay0 cmp]

@@ -426,7 +426,7 @@ foreach touch 0 {touch}f
   alterparam dcm=$touch
   reset
   save out_p out_n valid
-  tran 10n {stop}
+  tran 10n {stop} 0 100n
   meas tran tvalid when v(valid)=0.9 rise=1
   let tread = tvalid + 1u
   let vdiff = v(out_p) - v(out_n)

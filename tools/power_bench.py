@@ -4,7 +4,7 @@
 Runs in the folder that signoff gives a command bench ($SIGNOFF_DIR), with the
 corner's device models in $SIGNOFF_HEADER and the leaves in $SIGNOFF_NETLIST.
 benches/power_analog.spice runs the channel over two frames with the controller
-in d_cosim, which draws nothing. benches/power_logic.spice runs the controller's
+as XSPICE gates, which draw nothing. benches/power_logic.spice runs the controller's
 synthesised netlist as kit standard cells over one 400 kHz Tx period after
 reset at the same settings. Before its power is taken, the clock cycles of that
 period are counted at transistor level: tx, chop and the phase counter must
@@ -216,7 +216,7 @@ def main(argv=None):
     root = os.getcwd()
     try:
         runner = Runner(root, folder, header)
-        analog = runner.spice("analog", "nisrx power: the channel with the controller in d_cosim", [netlist],
+        analog = runner.spice("analog", "nisrx power: the channel with the controller as XSPICE gates", [netlist],
                               body("benches/power_analog.spice", root))
         analog_mw = figures(analog, ["analog_mw"])["analog_mw"]
 

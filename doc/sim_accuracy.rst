@@ -1,0 +1,148 @@
+Simulation settings of the channel decks
+========================================
+
+The channel decks (``channel``, ``settling``, ``linearity``, ``display``, ``calibration``, ``near_tx``, ``cancel_span``, the analog part of ``power`` and the transistor frame of ``model``) simulate the whole channel with its controller. Three settings changed together to bring the CI run closer to its 30-minute target (``doc/cpu.rst``):
+
+- The controller runs as its Yosys netlist in XSPICE gates (``make xspice``, ``tools/xspice_controller.py``), not as the Verilator model in ``d_cosim``. ngspice steps its own event-driven simulation back with the analog one, which a co-simulation cannot do. Under ``d_cosim`` an analog step that held more than one clk edge made the controller lose or gain clk cycles (``doc/failures/channel.md``), so the decks had to keep every step under half a clk period.
+- ``xtrtol=3`` in ``[spice]`` of ``signoff/nisrx.toml``. ngspice lowers trtol from 7 to 1 whenever a circuit holds XSPICE devices. At 7, its default for every other circuit, frames were still accurate but a calibration step was not (below).
+- Each transient runs as ``tran 10n STOP 0 100n``: a 100 ns max step, where the 10 ns step alone had set it to 10 ns. The edges of tx, chop and the switch lines are breakpoints, and between them the local truncation error sets the step.
+
+The noise, loop, start-up and block benches are unchanged.
+
+Frames
+------
+
+One 87 us frame of the linearity deck at tt with a 100 fF touch, from hand-made copies of the deck that ``signoff sim signoff/nisrx.toml linearity --corner tt`` wrote, run with ngspice 45 while up to eight other simulations shared the machine (so the times compare only roughly). The reference is the d_cosim controller at reltol 1e-4 and a 5 ns max step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Controller, settings
+     - valid rises at
+     - Output at 100 fF
+     - From the reference
+     - Time points
+     - Wall time
+   * - d_cosim, reltol 1e-4, max step 5 ns (reference)
+     - 85.33403 us
+     - 181.4138 mV
+     - 0
+     - 29,325
+     - 311 s
+   * - d_cosim, 10 ns step (the earlier decks)
+     - 85.33403 us
+     - 181.3877 mV
+     - -0.014 %
+     - 14,648
+     - 181 s
+   * - d_cosim, xtrtol 7, max step 19 ns
+     - 85.33403 us
+     - 181.3411 mV
+     - -0.040 %
+     - 8,241
+     - 129 s
+   * - d_cosim, xtrtol 7, max step 50 ns
+     - 85.33 us (see the note)
+     - 180.6249 mV
+     - -0.43 %
+     - 5,615
+     - 105 s
+   * - XSPICE gates, xtrtol 7, max step 50 ns
+     - 85.33403 us
+     - 181.3383 mV
+     - -0.042 %
+     - 5,508
+     - 95 s
+   * - XSPICE gates, xtrtol 7, max step 100 ns
+     - 85.33403 us
+     - 181.4277 mV
+     - +0.008 %
+     - 5,084
+     - 92 s
+   * - XSPICE gates, xtrtol 3, max step 100 ns (the decks now)
+     - 85.33403 us
+     - 181.4456 mV
+     - +0.018 %
+     - 5,919
+     - 115 s
+
+Note: that d_cosim run was not probed for ``valid``; a 30 us copy of the channel deck with the same settings had its controller one clk cycle ahead from 22 us on, and an 87 us copy of the linearity deck with a digital ring clock in place of ``d_osc`` raised ``valid`` 31 cycles early. The 50 ns and 100 ns runs with the gates raise ``valid`` on the same clk cycle as the earlier decks. Across these runs the output moves by a few hundredths of a percent with the step, which sets the resolution of the figures that are differences of two frames (linearity, display).
+
+Calibration steps
+-----------------
+
+A calibration step integrates through Rint/8 and swings the integrator by up to about 200 mV in a few periods, much faster than a frame. The first runs with xtrtol 7 left code -15 for the -100 fF baseline at tt and 1.98 V (``signoff sim signoff/nisrx.toml calibration --corner tt --samples 2``, which runs the crossed row at tt), a residual of 22 fF. Hand-made copies of that one calibration (118 us, XSPICE gates) at other settings:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settings
+     - Code kept
+     - Integrator at the sign strobe
+     - Time points
+     - Wall time
+   * - trtol 1, max step 10 ns (reference)
+     - -19
+     - -168.2 mV
+     - 21,099
+     - 235 s
+   * - trtol 1, max step 100 ns
+     - -19
+     - -168.3 mV
+     - 13,690
+     - 183 s
+   * - xtrtol 3, max step 100 ns (the decks now)
+     - -19
+     - -168.3 mV
+     - 9,332
+     - 121 s
+   * - xtrtol 7, max step 10 ns
+     - -18
+     - -155.3 mV
+     - 16,439
+     - 178 s
+   * - xtrtol 7, max step 100 ns
+     - -15
+     - -141.2 mV
+     - 7,681
+     - 113 s
+
+At trtol 7 the sign step integrates 8 to 16 % short whatever the max step, and the later decisions go wrong; at 3 every strobe's integrator voltage is within 0.2 mV of the reference. The decks therefore run at xtrtol 3.
+
+Bench figures before and after
+------------------------------
+
+The earlier figure is from the clean-clone CI run of commit b3f0305 (``doc/records/signoff_values.csv``), the new one from ``signoff sim signoff/nisrx.toml BENCH --corner tt`` with these settings (``--samples 2`` for display and calibration), both at tt with rx_frontend extracted and the other leaves as schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Earlier (d_cosim, 10 ns)
+     - Now (gates, xtrtol 3, 100 ns)
+   * - ``channel.out_mv``
+     - 543.491
+     - 543.693
+   * - ``settling.error_pct``
+     - 2.1237
+     - 2.1562
+   * - ``linearity.error_pct``
+     - 0.0032
+     - 0.0050
+   * - ``near_tx.gain_pct``
+     - 102.12
+     - 102.03
+   * - ``model.gain_error_pct``
+     - 1.635
+     - 1.679
+   * - ``display.shift_pct``, samples 1 and 2
+     - 0.0057, 0.0353
+     - 0.0116, 0.0293
+   * - ``calibration.residual_ff``, samples 1 and 2
+     - 1.339, 3.303
+     - 1.573, 3.107
+   * - ``power.analog_mw`` (analog part of ``power``; at xtrtol 7)
+     - 0.94
+     - 0.9408
+
+The display shift is the difference of two 546 mV frames, so at a few hundredths of a percent it reads the simulator's resolution rather than the channel; against the 10 % limit neither reading matters. The calibration residuals move by about 0.2 fF, a twentieth of the 4.7 fF LSB. The crossed calibration row run at tt (1.62 and 1.98 V) reads 1.74 and 1.95 fF. Each bench's time at tt fell to about half (``doc/cpu.rst``).

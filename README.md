@@ -102,11 +102,11 @@ Hold `rst_n` low for at least 2 ms after the supply and `iref` are up. The buffe
 The project needs these on the machine:
 
 - `signoff`, the project's sign-off command. The last line of each run is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
-- ngspice 45 with XSPICE's `d_cosim` and its `vlnggen` script, and Verilator, for the controller inside the transistor simulation.
+- ngspice 45 with XSPICE, which runs the controller's gate netlist inside the transistor simulation, and Verilator for the model and the controller's bench.
 - xschem, which writes each leaf's netlist into `build/xschem/`.
 - Magic, which draws the core from `layout/rx_frontend.tcl` with the PDK's device generators, and Netgen and KLayout, which `signoff` uses for LVS and DRC.
 - Icarus Verilog for the controller's reset test and the model's unit tests.
-- Yosys, which maps the controller onto the kit's sky130_fd_sc_hd cells for the power bench, and OpenROAD-flow-scripts under `FLOW_HOME` with OpenROAD and OpenSTA for the controller's flow.
+- Yosys, which maps the controller onto XSPICE gates for the channel decks and onto the kit's sky130_fd_sc_hd cells for the power bench, and OpenROAD-flow-scripts under `FLOW_HOME` with OpenROAD and OpenSTA for the controller's flow.
 - The SKY130 PDK (sky130A) under `PDK_ROOT`, with its sky130_fd_sc_hd library.
 - Python 3 with NumPy and pytest, and matplotlib for `make plots`, which installs it.
 
@@ -138,11 +138,11 @@ The project needs these on the machine:
 | `xschem/` | one schematic per leaf |
 | `layout/` | the Magic Tcl script that draws rx_frontend |
 | `spice/` | the channel above the leaves (`rx_channel.spice`) |
-| `rtl/` | the controller and its d_cosim wrapper |
+| `rtl/` | the controller |
 | `model/` | the real-number channel model and its parameter files per corner |
 | `flow/` | the controller's OpenROAD flow script, its configuration and constraints |
 | `benches/` | the panel, one ngspice deck per row, the block testbenches in `blocks/`, and the SystemVerilog benches of the controller and the model's records |
-| `tools/` | the scripts of the command benches (model, logic, reset, power), the noise window weighting, the standard-cell netlist writer, the model's records, and the datasheet's table and plots |
+| `tools/` | the scripts of the command benches (model, logic, reset, power), the noise window weighting, the standard-cell and XSPICE netlist writers, the model's records, and the datasheet's table and plots |
 | `tests/` | tests of the measurement code, the model, the kit's resistor noise and the loop-gain method, and the planted faults in `faults/` |
 | `signoff/` | the two configurations with their locked limits, the crossed corners and the pending list |
 | `doc/` | datasheet and its plots, design review, design failures, attempt records, sweep and model records, the model and controller bench notes, and the CPU table |

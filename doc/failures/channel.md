@@ -37,3 +37,9 @@ In the ngspice control language a `>` inside `let` is read as an output redirect
 ## Calibration residual counted the channel's offset twice
 
 The calibration bench took its residual as the output after calibration less the output of a no-touch frame at code 0, both through the gain of the +100 fF frame, so the residual before calibration read exactly 100 fF by construction. Calibration cancels the channel's own offset together with the baseline, because the integrator's residual offset after offset sampling integrates the same way in a calibration step as in a frame, and subtracting the no-touch frame then put that offset back into the figure. With the default lead at fast_hot and three mismatch samples (`calibration` bench, schematic) the channel's offset ranged from -4.4 to +0.6 fF, the old figure reached 6.2 fF, and the output after calibration stayed within 2.8 fF. The bench now takes the gain from the frames at +100 and -100 fF and reads every residual, before and after calibration, as the frame's output at that gain with the offset left in. It also prints the offset alone (`offset_ff`).
+
+## Controller out of step with the analog time
+
+To shorten CI, the channel decks' max step was raised from 10 ns to 50 ns (hand-made copies of the linearity deck at tt, 100 fF, 87 us). The output moved by 0.4 % and `valid` rose 31 clk cycles early. The controller then ran in d_cosim, which runs the Verilator model only on accepted analog steps and cannot step it back. When an output came more than its 1 ns delay behind the analog time, the model cut the step and dropped the clk edges queued after that output, or ran them twice. Even at the 10 ns step every run printed about 100 "XSPICE time is behind vtime" warnings, though `valid` rose on the right clk cycle. A d_cosim delay above the max step made every output direct, but that path lost whole pairs of `tx` and `chop` edges in the near-tx deck, and at 110 ns it kept `int_rst` high in a deck's second transient.
+
+Fix: the channel decks now simulate the controller as its Yosys netlist in XSPICE gates (`make xspice`, `tools/xspice_controller.py`). ngspice steps that event-driven simulation back together with the analog one. With a 100 ns max step, `valid` rises at 85.33403 us, the same clk cycle as under d_cosim at 10 ns, and the 100 fF output is within 0.01 % of a run at a 5 ns max step and reltol 1e-4. The wrapper that sent the reset-high lines inverted (see "Controller lines lost after a simulator reset") is gone with d_cosim, because each `reset` rebuilds the gates.
