@@ -124,3 +124,58 @@ The standard-cell part of ``power`` is the longest single run of the sign-off. I
 The model's records run outside CI. With five workers, ``make model-calibration`` took about 28 minutes (48 runs of the controller with the model in Verilator, 201 calibrations each), and each of the other four records takes under two minutes, most of it the Verilator build.
 
 ``.ci/run``, run once, whole, in a fresh clone of commit b3f0305 with an empty HOME, ended with both configurations at SIGNOFF PASS, but ``make check`` took 4260 s (71 min, 441 min of CPU), against the target of 30 minutes on 8 cores. The nisrx spec check alone took 3601 s and the five planted faults 534 s. This machine ran the same benches 2.5 to 3.5 times slower than the previous one: the channel bench at tt took 4 min 38 s with one other simulation sharing the machine, against 98 s, with the earlier and the present controller alike, and in the CI run the calibration samples took 13 to 15 min each, the display samples 10 min and the power bench 17 min. The target is missed and stands in ``signoff/pending``.
+
+XSPICE controller and step settings
+-----------------------------------
+
+The channel decks now run the controller as XSPICE gates with xtrtol 3 and a 100 ns max step (``doc/sim_accuracy.rst``), which takes about half the time points of the earlier d_cosim decks at a 10 ns step. ``.ci/run``, run once, whole, in a fresh clone of commit 972c724 with an empty HOME folder and otherwise only PATH and PDK_ROOT set, ended with both configurations at SIGNOFF PASS. ``make check`` took 2485 s (41 min 25 s, 245 min of CPU), against 4260 s (71 min, 441 min of CPU) for commit b3f0305 on the same machine. Of that, the nisrx spec check took 1990 s and its four planted faults 384 s; the build, the unit tests and the drawn core's configuration took the other 111 s.
+
+Wall time of each run in that CI run, from its files' times, with up to eight runs sharing the machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Wall time per run
+     - Runs
+   * - calibration
+     - 7 min 56 s to 9 min 36 s
+     - 9 samples and 4 crossed runs
+   * - power
+     - 13 min 52 s (about 2 min of it the analog part)
+     - 1
+   * - flow
+     - 5 min 6 s
+     - 1
+   * - linearity
+     - 4 min 24 s to 5 min 15 s
+     - 3
+   * - display
+     - 4 min 34 s to 4 min 50 s
+     - 9 samples
+   * - model
+     - 3 min 44 s to 3 min 53 s
+     - 3
+   * - logic
+     - 3 min 0 s
+     - 1
+   * - channel
+     - 2 min 37 s to 2 min 48 s
+     - 3
+   * - settling
+     - 2 min 13 s to 2 min 28 s
+     - 3
+   * - near_tx
+     - 1 min 59 s
+     - 1
+   * - cancel_span
+     - 1 min 21 s to 1 min 41 s
+     - 4
+   * - noise
+     - 1 min 25 s to 1 min 33 s
+     - 3 temperatures
+   * - loops and start-up
+     - 3 s to 32 s
+     - 12
+
+The 13 calibration runs hold about 110 of the 245 CPU minutes. signoff started the four crossed calibration runs, which come from the project's own rows, about 26 minutes into the spec check, and they set its end. The target of 30 minutes is still missed and stands in ``signoff/pending`` with its attempt record, ``doc/attempts/ci-time-1.rst``.

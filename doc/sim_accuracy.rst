@@ -112,7 +112,7 @@ At trtol 7 the sign step integrates 8 to 16 % short whatever the max step, and t
 Bench figures before and after
 ------------------------------
 
-The earlier figure is from the clean-clone CI run of commit b3f0305 (``doc/records/signoff_values.csv``), the new one from ``signoff sim signoff/nisrx.toml BENCH --corner tt`` with these settings (``--samples 2`` for display and calibration), both at tt with rx_frontend extracted and the other leaves as schematics.
+The earlier figure is from the clean-clone CI run of commit b3f0305 (``doc/records/signoff_values.csv`` as it stood at commit 7d0cf60), the new one from ``signoff sim signoff/nisrx.toml BENCH --corner tt`` with these settings (``--samples 2`` for display and calibration), both at tt with rx_frontend extracted and the other leaves as schematics.
 
 .. list-table::
    :header-rows: 1

@@ -14,17 +14,17 @@ A fully differential folded-cascode charge amplifier (`rx_frontend`) turns the d
 
 ## Results
 
-Figures from the whole `make signoff` run of `.ci/run` in a fresh clone of commit b3f0305 (both configurations), kept in `doc/records/signoff_values.csv`. rx_frontend is simulated from its extracted layout (capacitance only), the other leaves are schematics with estimated wire loads, and the controller runs in d_cosim with Verilator. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and C). Rows with mismatch use three fixed-seed samples at each corner. Every bench runs the far-end Tx line setting (delay 3, lead 2), except the near line of `near_tx`, which runs with no delay.
+Figures from the whole `make signoff` run of `.ci/run` in a fresh clone of commit 972c724 (both configurations), kept in `doc/records/signoff_values.csv`. rx_frontend is simulated from its extracted layout (capacitance only), the other leaves are schematics with estimated wire loads, and the controller runs as its Yosys netlist in XSPICE gates, with a 100 ns max step at xtrtol 3 (`doc/sim_accuracy.rst`). The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and C). Rows with mismatch use three fixed-seed samples at each corner. Every bench runs the far-end Tx line setting (delay 3, lead 2), except the near line of `near_tx`, which runs with no delay.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| Output for a 300 fF touch, 32 periods at 400 kHz | 400 to 800 mV | 523 mV (543 mV at tt) | fast_hot | extracted core, bench `channel` |
-| Charge at 400 kHz against 100 kHz | at most 5 % | 2.12 % | tt | extracted core, bench `settling` |
-| Linearity, 0 to 300 fF | at most 2 % | 0.008 % | slow_cold | extracted core, bench `linearity` |
+| Output for a 300 fF touch, 32 periods at 400 kHz | 400 to 800 mV | 523 mV (544 mV at tt) | fast_hot | extracted core, bench `channel` |
+| Charge at 400 kHz against 100 kHz | at most 5 % | 2.16 % | tt | extracted core, bench `settling` |
+| Linearity, 0 to 300 fF | at most 2 % | 0.005 % | slow_cold | extracted core, bench `linearity` |
 | Input-referred noise, 32 periods | at most 30 uV rms | 23.6 uV (20.4 at 27 C, 18.0 at -20 C) | tt, 85 C | extracted core, bench `noise`, .noise estimate |
-| Supply power of the channel | at most 1.6 mW | 1.02 mW (analog blocks 0.94, controller 0.083) | tt | extracted core and the other leaves as schematics with the controller in d_cosim, and the controller as kit standard cells at transistor level over one Tx period, bench `power` |
-| Shift by a 1 V display pulse | at most 10 % | 0.30 % | slow_cold, sample 2 | extracted core, bench `display` |
-| Residual after calibration, one vote | at most 6 fF | 4.24 fF | fast_hot, sample 1 | extracted core, bench `calibration` |
+| Supply power of the channel | at most 1.6 mW | 1.02 mW (analog blocks 0.94, controller 0.083) | tt | extracted core and the other leaves as schematics with the controller as XSPICE gates, and the controller as kit standard cells at transistor level over one Tx period, bench `power` |
+| Shift by a 1 V display pulse | at most 10 % | 0.33 % | slow_cold, sample 2 | extracted core, bench `display` |
+| Residual after calibration, one vote | at most 6 fF | 4.43 fF | fast_hot, sample 1 | extracted core, bench `calibration` |
 | Charge amplifier, differential phase margin | at least 60 deg | 109 deg | slow_cold | extracted core, bench `ca_loop` |
 | Charge amplifier, CMFB phase margin | at least 45 deg | 56.7 deg | fast_hot | extracted core, bench `ca_loop` |
 | Buffer, differential phase margin | at least 60 deg | 64.5 deg | fast_hot | extracted core as source, bench `buffer_loop` |
@@ -35,16 +35,16 @@ Figures from the whole `make signoff` run of `.ci/run` in a fresh clone of commi
 | Drawn core alone, CMFB error after a supply ramp | at most 30 mV | 3.6 mV | slow_cold | extracted core, `signoff/rx_frontend.toml`, bench `frontend_startup` |
 | Near Tx line, share of the far-end output | 90 to 110 % | 102 % | tt | extracted core, bench `near_tx` (project row) |
 | Cancellation span | at least 105 fF | 109 fF | fast_hot at 1.62 V | extracted core, bench `cancel_span` (project row) |
-| Residual after calibration, MIM and supply crossed | at most 6 fF | 1.97 fF | fast_hot at 1.98 V | extracted core, bench `calibration` (project row) |
-| Model output per fF against the transistors | at most 3 % | 2.15 % (1.64 % at tt) | slow_cold | model against extracted core, bench `model` |
+| Residual after calibration, MIM and supply crossed | at most 6 fF | 1.94 fF | slow_cold at 1.98 V | extracted core, bench `calibration` (project row) |
+| Model output per fF against the transistors | at most 3 % | 2.20 % (1.68 % at tt) | slow_cold | model against extracted core, bench `model` |
 | Failures of the controller's bench around the model | 0 | 0 of 87,327 checks | | RTL with the model in Verilator, bench `logic` |
 | Unknown controller outputs in reset | 0 | 0 | | RTL in Icarus, bench `reset` |
 | Routing and design rule violations | 0 | 0 | | stock sky130hd flow, bench `flow` |
 | Worst slack, slow and fast library corners, 5 % derate | at least 0 ns | 0.304 ns slow, 0.115 ns fast (both hold) | | OpenSTA on the routed controller, bench `flow` |
 
-The drawn core is clean in DRC (KLayout and Magic) and matches its schematic in LVS with Netgen, on 58,854 um2. The noise stretch goal of 20 uV is missed at 27 C and 85 C. Two Cm positions along the line miss the settling limit with their best setting (see Tx line settings). They are project rows, listed in `signoff/pending` with three recorded attempts. Both configurations end SIGNOFF PASS in the run that the table quotes, and only SIGNOFF PASS is signed off. Five planted faults are caught in the same run: a Miller capacitor of the wrong unit in the integrator, a Cin unit on the wrong side in the layout (in `signoff/rx_frontend.toml`), the integrator's `lead2` pin on the `lead1` line in the channel netlist (seen only by the model row), the warm-up rate select in the controller and a controller register left out of the reset. The datasheet, `doc/datasheet.md`, gives every figure at every corner from the same run. That CI run took 71 minutes on this machine against the 30-minute target, which stands open in `signoff/pending` (see `doc/cpu.rst`).
+The drawn core is clean in DRC (KLayout and Magic) and matches its schematic in LVS with Netgen, on 58,854 um2. The noise stretch goal of 20 uV is missed at 27 C and 85 C. Two Cm positions along the line miss the settling limit with their best setting (see Tx line settings). They are project rows, listed in `signoff/pending` with three recorded attempts. Both configurations end SIGNOFF PASS in the run that the table quotes, and only SIGNOFF PASS is signed off. Five planted faults are caught in the same run: a Miller capacitor of the wrong unit in the integrator, a Cin unit on the wrong side in the layout (in `signoff/rx_frontend.toml`), the integrator's `lead2` pin on the `lead1` line in the channel netlist (seen only by the model row), the warm-up rate select in the controller and a controller register left out of the reset. The datasheet, `doc/datasheet.md`, gives every figure at every corner from the same run. That CI run took 41 minutes on this machine (`make check` 2485 s), against the 30-minute target, which stands open in `signoff/pending` (see `doc/cpu.rst` and `doc/attempts/ci-time-1.rst`).
 
-Before calibration, the output at code 0 reads the baseline plus the channel's own offset, which ranged from -1.2 to +6.5 fF over the nine samples (`offset_ff`), so the +100 fF baseline read 98.8 to 106.5 fF. The residual after calibration is the output at the code found, with that offset left in, because the calibration cancels the offset together with the baseline. The calibration row is judged with one vote per step in a noiseless transient. The noise bench prints the noise of one four-period decision (`decision_ff`): 15.6 fF rms at 27 C (13.9 at -20 C, 17.8 at 85 C). Nearly all of it comes from sources ahead of the chopper, which a calibration step sees as a frame does. The behind and frozen parts are taken from the normal-input spectra and are overstated for a step at Rint/8, but they are small. One vote therefore leaves many parts above 6 fF in silicon. The model's calibration record (`make model-calibration`, with that decision noise and a comparator offset spread) gives the share of calibrations above 6 fF at each vote setting: 58 to 65 % at one vote, 15 to 23 % at 15, 1.7 to 4.0 % at 63 and 0 to 0.5 % at 255, with a worst residual of 6.9 fF at 255 votes. The product therefore runs 255 votes per step, a 23 ms search.
+Before calibration, the output at code 0 reads the baseline plus the channel's own offset, which ranged from -1.4 to +7.1 fF over the nine samples (`offset_ff`), so the +100 fF baseline read 98.7 to 106.8 fF. The residual after calibration is the output at the code found, with that offset left in, because the calibration cancels the offset together with the baseline. The calibration row is judged with one vote per step in a noiseless transient. The noise bench prints the noise of one four-period decision (`decision_ff`): 15.6 fF rms at 27 C (13.9 at -20 C, 17.8 at 85 C). Nearly all of it comes from sources ahead of the chopper, which a calibration step sees as a frame does. The behind and frozen parts are taken from the normal-input spectra and are overstated for a step at Rint/8, but they are small. One vote therefore leaves many parts above 6 fF in silicon. The model's calibration record (`make model-calibration`, with that decision noise and a comparator offset spread) gives the share of calibrations above 6 fF at each vote setting: 58 to 65 % at one vote, 15 to 23 % at 15, 1.7 to 4.0 % at 63 and 0 to 0.5 % at 255, with a worst residual of 6.9 fF at 255 votes. The product therefore runs 255 votes per step, a 23 ms search.
 
 ## Use
 
@@ -59,7 +59,7 @@ make check     # unit tests, then the whole sign-off of both configurations
 
 Longer records are make targets outside CI, and each writes a file whose first line names the target. In `doc/sweeps/`, from transistors: `make sweep-line` (settling against the line's resistance for every lead setting), `make sweep-position` (settling along the line) and `make crossed` (each block's testbench at the crossed corners). In `doc/model/`, from the channel model with the controller in Verilator: `make model-linearity`, `make model-calibration`, `make model-display`, `make model-windows` and `make model-settling` (`make model-records` runs them all). `make model-params` renews the model's parameter files from the model bench at the three corners.
 
-`make layout` draws the core, and `make picture` redraws `doc/rx_frontend_layout.png` from it. `make datasheet` writes the datasheet's figure table from the last whole sign-off run's `build/signoff/nisrx/spec/values.csv` (kept in `doc/records/`) and then runs `make plots`, which installs matplotlib if it is missing and draws `doc/plots/` from the committed records. `make reset` and `make flow` run the controller's reset test and flow by hand.
+`make layout` draws the core, and `make picture` redraws `doc/rx_frontend_layout.png` from it. `make datasheet` writes the datasheet's figure table from the last whole sign-off run's `build/signoff/nisrx/spec/values.csv` (kept in `doc/records/`) and then runs `make plots`, which installs matplotlib if it is missing and draws `doc/plots/` from the committed records. `make reset` and `make flow` run the controller's reset test and flow by hand. `make xspice` (part of `make all`) maps the controller onto the XSPICE gates that the channel decks include, and `make stdcell` onto the kit's cells for the power bench.
 
 ## Tx line settings
 
