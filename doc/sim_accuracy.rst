@@ -7,7 +7,7 @@ The channel decks (``channel``, ``settling``, ``linearity``, ``display``, ``cali
 - ``xtrtol=3`` in ``[spice]`` of ``signoff/nisrx.toml``. ngspice lowers trtol from 7 to 1 whenever a circuit holds XSPICE devices. At 7, its default for every other circuit, frames were still accurate but a calibration step was not (below).
 - Each transient runs as ``tran 10n STOP 0 100n``: a 100 ns max step, where the 10 ns step alone had set it to 10 ns. The edges of tx, chop and the switch lines are breakpoints, and between them the local truncation error sets the step.
 
-The noise, loop, start-up and block benches are unchanged. The transistor records made before this change, ``doc/sweeps/`` (``make sweep-line``, ``make sweep-position``, ``make crossed``), ran the controller in d_cosim at the 10 ns step and were not run again.
+The noise, loop, start-up and block benches are unchanged. The settling sweeps made before this change (``make sweep-line`` and ``make sweep-position``, in ``doc/sweeps/``) ran the controller in d_cosim at the 10 ns step and were not run again; ``make crossed`` runs block testbenches without the controller.
 
 Frames
 ------
