@@ -43,3 +43,7 @@ The calibration bench took its residual as the output after calibration less the
 To shorten CI, the channel decks' max step was raised from 10 ns to 50 ns (hand-made copies of the linearity deck at tt, 100 fF, 87 us). The output moved by 0.4 % and `valid` rose 31 clk cycles early. The controller then ran in d_cosim, which runs the Verilator model only on accepted analog steps and cannot step it back. When an output came more than its 1 ns delay behind the analog time, the model cut the step and dropped the clk edges queued after that output, or ran them twice. Even at the 10 ns step every run printed about 100 "XSPICE time is behind vtime" warnings, though `valid` rose on the right clk cycle. A d_cosim delay above the max step made every output direct, but that path lost whole pairs of `tx` and `chop` edges in the near-tx deck, and at 110 ns it kept `int_rst` high in a deck's second transient.
 
 Fix: the channel decks now simulate the controller as its Yosys netlist in XSPICE gates (`make xspice`, `tools/xspice_controller.py`). ngspice steps that event-driven simulation back together with the analog one. With a 100 ns max step, `valid` rises at 85.33403 us, the same clk cycle as under d_cosim at 10 ns, and the 100 fF output is within 0.01 % of a run at a 5 ns max step and reltol 1e-4. The wrapper that sent the reset-high lines inverted (see "Controller lines lost after a simulator reset") is gone with d_cosim, because each `reset` rebuilds the gates.
+
+## Calibration step misjudged at trtol 7
+
+With the gates, xtrtol 7 (ngspice's default trtol outside XSPICE circuits) kept frames within 0.01 % of a fine reference, but the crossed calibration row run at tt and 1.98 V (`signoff sim signoff/nisrx.toml calibration --corner tt --samples 2`) kept code -15 for a -100 fF baseline and read 22 fF. The sign step, which integrates through Rint/8, came out 8 to 16 % short at any max step, and later decisions went the wrong way. At xtrtol 3 every strobe's integrator voltage lies within 0.2 mV of a run at trtol 1 and a 10 ns step, and the search keeps -19. The decks run at xtrtol 3 (`doc/sim_accuracy.rst`).
