@@ -109,10 +109,7 @@ def convert(data, top):
     # every output port gets a buffer, so that aliased, constant and input-driven outputs all work
     for direction, node, bit in ports:
         if direction == "output":
-            source = net(bit)
-            if source.startswith("const"):
-                used_const.add(source)
-            lines.append(f"a_{node} {source} {node} xc_buffer")
+            lines.append(f"a_{node} {connect([bit])} {node} xc_buffer")
 
     header = [
         f"* {top} as XSPICE gates, made by tools/xspice_controller.py from the Yosys netlist of rtl/rx_controller.sv",
