@@ -4,6 +4,9 @@
 * each deck's transient runs with a 10 ns step and a 100 ns max step: the edges of tx, chop and the switches
 * are breakpoints, and between them the local truncation error sets the step (doc/sim_accuracy.rst).
 
+* klu: the channel bench at tt took 7 % less time than with sparse. the noise deck keeps sparse
+.option klu
+
 .include benches/panel.spice
 .include spice/rx_channel.spice
 
