@@ -1,8 +1,7 @@
 nisrx calibration: baseline residual after a one-vote power-up calibration
-* frames at code 0 with baselines of +100 and -100 fF give the gain per fF. residuals before and after
-* calibration are the output of an 8-period frame at that gain with the channel's own offset left in,
-* because calibration cancels the offset together with the baseline. a frame at code 31 prints the
-* peak of every stage.
+* frames at code 0 with baselines of +100 and -100 fF give the gain per fF, and their midpoint the channel's
+* own offset. residuals before and after calibration are the output of an 8-period frame at that gain with the
+* offset left in, because calibration cancels the offset together with the baseline.
 * the third baseline sits just below the step to code 13 at typical (13 LSB of 4.71 fF), where a truncating search
 * would keep code 12 and leave almost a whole LSB.
 .param dcm=0 code=0 rate=1 len=0 cal_en=0 votes=0 vdisplay=0 tdisplay=0 delay=3 lead=2
@@ -18,18 +17,10 @@ let before = vector(3)
 let after = vector(3)
 let found = vector(3)
 let step_peak = vector(6) * 0
-let ref = vector(3)
+let gain = 0
+let offset = 0
 let index = 0
 let decision = 1
-
-* no touch
-save out_p out_n valid
-tran 10n 27u 0 100n
-meas tran tvalid when v(valid)=0.9 rise=1
-let tread = tvalid + 0.5u
-let vdiff = v(out_p) - v(out_n)
-meas tran zero find vdiff at=$&tread
-let ref[0] = zero
 
 * baselines before calibration
 foreach step 100f -100f 60.8f
@@ -44,36 +35,10 @@ foreach step 100f -100f 60.8f
   let before[index] = vout
   let index = index + 1
 end
-let ref[2] = (before[0] - before[1]) / 200
-
-* full code on line a, no baseline: peak of every stage
-alterparam dcm=0
-alterparam code=31
-reset
-save out_p out_n valid xchannel.ca_a xchannel.ca_b xchannel.buf_a xchannel.buf_b
-tran 10n 27u 0 100n
-meas tran tvalid when v(valid)=0.9 rise=1
-let tread = tvalid + 0.5u
-let vdiff = v(out_p) - v(out_n)
-meas tran full find vdiff at=$&tread
-let ref[1] = full
-let ca = abs(v(xchannel.ca_a) - v(xchannel.ca_b))
-let buf = abs(v(xchannel.buf_a) - v(xchannel.buf_b))
-let integ = abs(vdiff)
-meas tran ca_peak max ca from=5u
-meas tran buf_peak max buf from=5u
-meas tran int_peak max integ from=5u
-let lsb_ff = (ref[0] - ref[1]) / ref[2] / 31
-let ca_peak_mv = 1000 * ca_peak
-let buf_peak_mv = 1000 * buf_peak
-let int_peak_mv = 1000 * int_peak
-echo "lsb_ff = $&lsb_ff"
-echo "full_code_ca_peak_mv = $&ca_peak_mv"
-echo "full_code_buffer_peak_mv = $&buf_peak_mv"
-echo "full_code_integrator_peak_mv = $&int_peak_mv"
+let gain = (before[0] - before[1]) / 200
+let offset = (before[0] + before[1]) / 2
 
 * power-up calibrations
-alterparam code=0
 alterparam cal_en=1
 let index = 0
 foreach step 100f -100f 60.8f
@@ -120,9 +85,9 @@ echo "bit2_step_peak_mv = $&bit2_step_peak_mv"
 echo "bit1_step_peak_mv = $&bit1_step_peak_mv"
 echo "bit0_step_peak_mv = $&bit0_step_peak_mv"
 
-let residual = after / ref[2]
-let before_out = before / ref[2]
-let offset_ff = ref[0] / ref[2]
+let residual = after / gain
+let before_out = before / gain
+let offset_ff = offset / gain
 let before_ff = vecmax(abs(before_out))
 let residual_ff = vecmax(abs(residual))
 let code_plus = found[0]

@@ -19,7 +19,7 @@ Plan review
      - The cancellation array injects at the pin, so its charge reaches Cin at once. An edge that came with Tx would land before the chopper flips and be demodulated with the wrong sign, and at +100 fF every bit would stay set.
      - blocks calibration
      - The rail switches one clk cycle after the chopper (``cph`` follows ``tx`` by four cycles) with edges of about 100 ns. Calibration runs at 400 kHz.
-     - calibration bench at +100 fF, -100 fF and a third baseline; its full-code frame prints the CA, buffer and integrator peaks (built)
+     - calibration bench at +100 fF, -100 fF and a third baseline; the full-code frame of ``cancel_span`` prints the CA, buffer and integrator peaks at the four supply and MIM extremes (built)
    * - 2
      - Keeping a bit while the sign holds truncates, which leaves 0 to 1 LSB instead of half an LSB either way, and a baseline near a code step fails.
      - blocks calibration
