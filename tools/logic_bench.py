@@ -52,7 +52,8 @@ def parse_log(text):
 
 
 def build(work):
-    command = ["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+    # four compile jobs: the planted controller fault rebuilds this after every other row, when the cores are idle
+    command = ["verilator", "--binary", "--timing", "-j", "4", "-Wno-fatal", "-Wno-lint", "-Wno-style",
                "--top-module", "logic_tb", "-Mdir", str(work / "obj"), "-o", "logic_tb"]
     command += [str(ROOT / source) for source in SOURCES]
     with open(work / "build.log", "w") as log:

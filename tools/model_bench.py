@@ -17,6 +17,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -574,12 +575,19 @@ def main(argv=None):
     try:
         runner = Runner(root, folder, header, netlist)
         values = dict(PANEL, vdd=vdd, vtx=vtx, cmp_offset_v=0.0, swing_v=0.5, decision_noise_v=0.0)
-        values.update(measure_blocks(runner, vdd))
-        decision_ff = decision_noise(runner)
-        zero, touched = transistor_frame(runner)
+        # the block runs, the noise run, the transistor frame and the model's build share nothing, so they run
+        # side by side; a planted fault reruns this bench after every other row, when the cores are idle
+        with ThreadPoolExecutor(4) as pool:
+            blocks = pool.submit(measure_blocks, runner, vdd)
+            noise = pool.submit(decision_noise, runner)
+            frame = pool.submit(transistor_frame, runner)
+            model = pool.submit(build_model, runner)
+        values.update(blocks.result())
+        decision_ff = noise.result()
+        zero, touched = frame.result()
         transistor_per_ff = (touched - zero) / FRAME["touch_ff"]
+        binary = model.result()
 
-        binary = build_model(runner)
         params = os.path.join(folder, "model_params.txt")
         with open(params, "w") as handle:
             handle.write(format_parameters(values, "noiseless draft of this run"))
