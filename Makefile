@@ -83,7 +83,18 @@ SIGNOFF_CONFIGS := signoff/rx_frontend.toml $(CONFIG)
 signoff: all
 	status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-check: test signoff
+# CI: the channel's sign-off starts at once, and the unit tests and then the drawn core's sign-off run beside
+# it, their output printed at the end. The drawn core's planted fault copies the project tree, so it comes after
+# the tests and well after the channel's run has made its netlists and extraction.
+check: all
+	python3 -c 'import numpy, pytest' 2>/dev/null || python3 -m pip install --quiet numpy pytest
+	@mkdir -p build
+	status=0; \
+	( side=0; python3 -m pytest -q -p no:cacheprovider tests || side=1; \
+	  signoff run signoff/rx_frontend.toml || side=1; exit $$side ) > build/check_side.log 2>&1 & side_pid=$$!; \
+	signoff run $(CONFIG) || status=1; \
+	wait $$side_pid || status=1; \
+	cat build/check_side.log; exit $$status
 
 # one channel run at typical: output for a 300 fF touch
 channel: all

@@ -52,10 +52,10 @@ Two commands do all the set-up on a fresh machine after a clone:
 
 ```
 make channel   # builds the netlists, the controller library and the layout, runs the channel at typical
-make check     # unit tests, then the whole sign-off of both configurations
+make check     # unit tests and the whole sign-off of both configurations
 ```
 
-`make channel` prints `out_mv`, the output for a 300 fF touch over 32 periods. `make check` is the command that CI runs (`.ci/run`). It runs `signoff run signoff/rx_frontend.toml` (the drawn core: DRC, LVS, extraction, its start-up row and its planted layout fault) and then `signoff run signoff/nisrx.toml` (the whole channel), and each run ends with its own verdict line.
+`make channel` prints `out_mv`, the output for a 300 fF touch over 32 periods. `make check` is the command that CI runs (`.ci/run`). It starts `signoff run signoff/nisrx.toml` (the whole channel) and, beside it, the unit tests and then `signoff run signoff/rx_frontend.toml` (the drawn core: DRC, LVS, extraction, its start-up row and its planted layout fault), whose output it prints when the channel's run has ended. Each run ends with its own verdict line. `make test` and `make signoff` run the same parts one after another.
 
 Longer records are make targets outside CI, and each writes a file whose first line names the target. In `doc/sweeps/`, from transistors: `make sweep-line` (settling against the line's resistance for every lead setting), `make sweep-position` (settling along the line) and `make crossed` (each block's testbench at the crossed corners). In `doc/model/`, from the channel model with the controller in Verilator: `make model-linearity`, `make model-calibration`, `make model-display`, `make model-windows` and `make model-settling` (`make model-records` runs them all). `make model-params` renews the model's parameter files from the model bench at the three corners.
 
