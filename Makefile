@@ -8,9 +8,9 @@ CONFIG := signoff/nisrx.toml
 CORNER ?= tt
 comma := ,
 
-.PHONY: all netlists xspice layout picture test check signoff channel block crossed sweeps sweep-line sweep-position model-params stdcell reset flow datasheet plots clean
+.PHONY: all netlists xspice layout merged picture test check signoff channel block crossed sweeps sweep-line sweep-position model-params stdcell reset flow datasheet plots clean
 
-all: netlists xspice layout stdcell
+all: netlists xspice layout merged stdcell
 
 netlists: $(NETLISTS)
 
@@ -41,6 +41,14 @@ build/layout/rx_frontend.gds: layout/rx_frontend.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 	  $(abspath layout/rx_frontend.tcl) > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	test -f $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+# the drawn core as the channel's rows simulate it: signoff's extraction with its parallel fingers merged
+merged: build/merged/rx_frontend.spice
+
+build/merged/rx_frontend.spice: build/layout/rx_frontend.gds build/xschem/rx_frontend.spice tools/merge_fingers.py
+	@mkdir -p build/merged
+	signoff extract signoff/rx_frontend.toml rx_frontend
+	python3 tools/merge_fingers.py build/extracted/rx_frontend.spice $@
 
 # controller: kit standard cells at transistor level, with the flow's clock tree of a root and 8 leaf
 # clkbuf_16, the reset test and the flow
