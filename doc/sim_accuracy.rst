@@ -146,3 +146,8 @@ The earlier figure is from the clean-clone CI run of commit b3f0305 (``doc/recor
      - 0.9408
 
 The display shift is the difference of two 546 mV frames, so at a few hundredths of a percent it reads the simulator's resolution rather than the channel; against the 10 % limit neither reading matters. The calibration residuals move by about 0.2 fF, a twentieth of the 4.7 fF LSB. The crossed calibration row run at tt (1.62 and 1.98 V) reads 1.74 and 1.95 fF. Each bench's time at tt fell to about half (``doc/cpu.rst``).
+
+Linear solver
+-------------
+
+The channel decks solve their matrix with KLU (``.option klu`` in ``benches/stimulus.spice``) in place of ngspice's sparse solver. The tolerances and the time step control are the same, and the two solvers differ only in rounding, which moves the step sequence slightly. ``signoff sim signoff/nisrx.toml channel --corner tt`` read 543.688 mV with KLU and 543.693 mV with sparse, and took 192 s against 207 s of CPU. ``signoff sim signoff/nisrx.toml calibration --corner tt --samples 2`` read 1.531 and 3.086 fF for the two samples (1.573 and 3.107 before) and 1.743 and 1.953 fF for the crossed row at tt (1.74 and 1.95). In a hand-made copy of one 87 us channel frame with KLU, ``rusage`` gave 84 of the 115 s of the transient to loading the matrix (the evaluation of the devices, about 460 MOSFETs of which 152 are the fingers of the extracted core) and 13 s to factoring and solving it, so a faster solver can save little more. The noise deck keeps the sparse solver, because KLU breaks ``.noise``.
