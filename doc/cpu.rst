@@ -179,3 +179,62 @@ Wall time of each run in that CI run, from its files' times, with up to eight ru
      - 12
 
 The 13 calibration runs hold about 110 of the 245 CPU minutes. signoff started the four crossed calibration runs, which come from the project's own rows, about 26 minutes into the spec check, and they set its end. The target of 30 minutes is still missed and stands in ``signoff/pending`` with its attempt record, ``doc/attempts/ci-time-1.rst``.
+
+Merged fingers and the checks side by side
+------------------------------------------
+
+Two more attempts followed, each run once, whole, as ``.ci/run`` in a fresh clone with an empty HOME folder on the 8-core machine of this issue (``doc/attempts/ci-time-2.rst`` and ``ci-time-3.rst``).
+
+Attempt 2 (commit d21b9f3) solved the channel decks with KLU, dropped the calibration bench's no-touch and full-code frames, ran the model bench's simulations and the model's build side by side, compiled the logic bench with four jobs, and ran the unit tests and the drawn core's configuration beside the channel's. ``make check`` took 2190 s (36.5 min): 1979 s of spec check and 200 s of faults. The machine ran every bench about 15 % slower than for attempt 1, and the runs of the spec check added up to 252 minutes.
+
+Attempt 3 (commit 16b814c) added the merged fingers of the extracted core (``doc/sim_accuracy.rst``). Both configurations ended SIGNOFF PASS, and ``make check`` took 1687 s (28.1 min): 1541 s of spec check, 136 s of faults, and the build before them. The unit tests (73 s) and the drawn core's configuration (about 90 s) ran beside the spec check. The runs of the spec check added up to 190 minutes.
+
+Wall time of each run in the spec check of attempt 3, from its files' times, with up to eight runs sharing the machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Wall time per run
+     - Runs
+   * - power
+     - 18.0 min (about 1 min of it the analog part)
+     - 1
+   * - calibration
+     - 6.3 to 8.1 min
+     - 9 samples and 4 crossed runs
+   * - flow
+     - 6.1 min
+     - 1
+   * - display
+     - 3.3 to 4.3 min
+     - 9 samples
+   * - linearity
+     - 3.5 to 3.8 min
+     - 3
+   * - model
+     - 1.5 to 2.2 min
+     - 3
+   * - channel
+     - 1.9 to 2.0 min
+     - 3
+   * - near_tx
+     - 1.6 min
+     - 1
+   * - settling
+     - 1.4 to 1.6 min
+     - 3
+   * - logic
+     - 1.4 min
+     - 1
+   * - cancel_span
+     - 1.2 to 1.3 min
+     - 4
+   * - noise
+     - 1.2 min
+     - 3 temperatures
+   * - loops and start-up
+     - 2 s to 30 s
+     - 12
+
+The 13 calibration runs hold 92 of the 190 minutes. The crossed calibration runs start last, about 18 minutes into the spec check, and set its end at 25.7 minutes. The CI target of 30 minutes is met with about 2 minutes to spare, so a bench that adds more than a few minutes of CPU needs time found elsewhere.

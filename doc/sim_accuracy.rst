@@ -151,3 +151,29 @@ Linear solver
 -------------
 
 The channel decks solve their matrix with KLU (``.option klu`` in ``benches/stimulus.spice``) in place of ngspice's sparse solver. The tolerances and the time step control are the same, and the two solvers differ only in rounding, which moves the step sequence slightly. ``signoff sim signoff/nisrx.toml channel --corner tt`` read 543.688 mV with KLU and 543.693 mV with sparse, and took 192 s against 207 s of CPU. ``signoff sim signoff/nisrx.toml calibration --corner tt --samples 2`` read 1.531 and 3.086 fF for the two samples (1.573 and 3.107 before) and 1.743 and 1.953 fF for the crossed row at tt (1.74 and 1.95). In a hand-made copy of one 87 us channel frame with KLU, ``rusage`` gave 84 of the 115 s of the transient to loading the matrix (the evaluation of the devices, about 460 MOSFETs of which 152 are the fingers of the extracted core) and 13 s to factoring and solving it, so a faster solver can save little more. The noise deck keeps the sparse solver, because KLU breaks ``.noise``.
+
+Merged fingers of the extracted core
+------------------------------------
+
+signoff's extraction of rx_frontend gives every finger of a multi-finger transistor as a device of its own, 152 in all against the schematic's 26. The channel rows simulate that extraction with each group of fingers that share gate, bulk, the pair of channel nodes, model, width and length written as one instance (``make merged``, ``tools/merge_fingers.py``, set as ``extracted`` of rx_frontend in ``signoff/nisrx.toml``). The instance carries ``m`` for the current and ``mult`` for the kit's mismatch term, which the kit divides by the square root of w l mult, so its one draw has the spread of the mean of the fingers' separate draws. The diffusion areas and perimeters are averaged in the first finger's orientation, which keeps every node's junction total, and every wiring capacitance stays as extracted. signoff still extracts the layout, matches the given netlist against the schematic and compares its capacitance. The drawn core's own configuration, ``signoff/rx_frontend.toml``, keeps signoff's extraction as it is.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run, at tt unless named
+     - Fingers as extracted
+     - Fingers merged
+   * - ``channel.out_mv`` (``signoff sim``, KLU)
+     - 543.688 mV, 192 s
+     - 543.690 mV, 100 s
+   * - ``ca_loop`` at fast_hot, differential and CMFB margin
+     - 111.871, 56.6786 deg
+     - 111.871, 56.6786 deg
+   * - ``startup.cm_error_mv`` at fast_hot
+     - 12.7355 mV
+     - 12.7355 mV
+   * - hand-made 20 us copy of the channel deck: transient time, time points
+     - 22.2 s, 1717
+     - 10.6 s, 1717
+
+In the 20 us copy the two differential outputs differed by at most 0.21 uV. A hand-made deck of one pfet_01v8_lvt of 20 fingers (w 10 um, l 0.35 um, 0.6 V of gate drive, 0.5 V across it at tt) gave the same nominal current to ten digits either way, and over 600 seeds a current spread of 0.625 % as 20 separate fingers and 0.681 % as one merged instance. Mismatch samples draw afresh, because the netlist holds fewer random draws, so the display and calibration samples differ from the earlier runs' samples as one set of parts differs from another.

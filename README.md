@@ -14,17 +14,17 @@ A fully differential folded-cascode charge amplifier (`rx_frontend`) turns the d
 
 ## Results
 
-Figures from the whole `make signoff` run of `.ci/run` in a fresh clone of commit 972c724 (both configurations), kept in `doc/records/signoff_values.csv`. rx_frontend is simulated from its extracted layout (capacitance only), the other leaves are schematics with estimated wire loads, and the controller runs as its Yosys netlist in XSPICE gates, with a 100 ns max step at xtrtol 3 (`doc/sim_accuracy.rst`). The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and C). Rows with mismatch use three fixed-seed samples at each corner. Every bench runs the far-end Tx line setting (delay 3, lead 2), except the near line of `near_tx`, which runs with no delay.
+Figures from the whole `make check` run of `.ci/run` in a fresh clone of commit 16b814c (both configurations), kept in `doc/records/signoff_values.csv`. rx_frontend is simulated from signoff's extraction of its layout (capacitance only) with each group of parallel fingers merged into one instance (`make merged`), the other leaves are schematics with estimated wire loads, and the controller runs as its Yosys netlist in XSPICE gates, with a 100 ns max step at xtrtol 3 (`doc/sim_accuracy.rst`). The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and C). Rows with mismatch use three fixed-seed samples at each corner. Every bench runs the far-end Tx line setting (delay 3, lead 2), except the near line of `near_tx`, which runs with no delay.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
 | Output for a 300 fF touch, 32 periods at 400 kHz | 400 to 800 mV | 523 mV (544 mV at tt) | fast_hot | extracted core, bench `channel` |
 | Charge at 400 kHz against 100 kHz | at most 5 % | 2.16 % | tt | extracted core, bench `settling` |
-| Linearity, 0 to 300 fF | at most 2 % | 0.005 % | slow_cold | extracted core, bench `linearity` |
+| Linearity, 0 to 300 fF | at most 2 % | 0.006 % | fast_hot | extracted core, bench `linearity` |
 | Input-referred noise, 32 periods | at most 30 uV rms | 23.6 uV (20.4 at 27 C, 18.0 at -20 C) | tt, 85 C | extracted core, bench `noise`, .noise estimate |
 | Supply power of the channel | at most 1.6 mW | 1.02 mW (analog blocks 0.94, controller 0.083) | tt | extracted core and the other leaves as schematics with the controller as XSPICE gates, and the controller as kit standard cells at transistor level over one Tx period, bench `power` |
-| Shift by a 1 V display pulse | at most 10 % | 0.33 % | slow_cold, sample 2 | extracted core, bench `display` |
-| Residual after calibration, one vote | at most 6 fF | 4.43 fF | fast_hot, sample 1 | extracted core, bench `calibration` |
+| Shift by a 1 V display pulse | at most 10 % | 0.21 % | slow_cold, sample 1 | extracted core, bench `display` |
+| Residual after calibration, one vote | at most 6 fF | 3.90 fF | fast_hot, sample 2 | extracted core, bench `calibration` |
 | Charge amplifier, differential phase margin | at least 60 deg | 109 deg | slow_cold | extracted core, bench `ca_loop` |
 | Charge amplifier, CMFB phase margin | at least 45 deg | 56.7 deg | fast_hot | extracted core, bench `ca_loop` |
 | Buffer, differential phase margin | at least 60 deg | 64.5 deg | fast_hot | extracted core as source, bench `buffer_loop` |
@@ -42,9 +42,9 @@ Figures from the whole `make signoff` run of `.ci/run` in a fresh clone of commi
 | Routing and design rule violations | 0 | 0 | | stock sky130hd flow, bench `flow` |
 | Worst slack, slow and fast library corners, 5 % derate | at least 0 ns | 0.304 ns slow, 0.115 ns fast (both hold) | | OpenSTA on the routed controller, bench `flow` |
 
-The drawn core is clean in DRC (KLayout and Magic) and matches its schematic in LVS with Netgen, on 58,854 um2. The noise stretch goal of 20 uV is missed at 27 C and 85 C. Two Cm positions along the line miss the settling limit with their best setting (see Tx line settings). They are project rows, listed in `signoff/pending` with three recorded attempts. Both configurations end SIGNOFF PASS in the run that the table quotes, and only SIGNOFF PASS is signed off. Five planted faults are caught in the same run: a Miller capacitor of the wrong unit in the integrator, a Cin unit on the wrong side in the layout (in `signoff/rx_frontend.toml`), the integrator's `lead2` pin on the `lead1` line in the channel netlist (seen only by the model row), the warm-up rate select in the controller and a controller register left out of the reset. The datasheet, `doc/datasheet.md`, gives every figure at every corner from the same run. That CI run took 41 minutes on this machine (`make check` 2485 s), against the 30-minute target, which stands open in `signoff/pending` (see `doc/cpu.rst` and `doc/attempts/ci-time-1.rst`).
+The drawn core is clean in DRC (KLayout and Magic) and matches its schematic in LVS with Netgen, on 58,854 um2. The noise stretch goal of 20 uV is missed at 27 C and 85 C. Two Cm positions along the line miss the settling limit with their best setting (see Tx line settings). They are project rows, listed in `signoff/pending` with three recorded attempts. The same list holds the specification's d_cosim path for the controller, which no row runs now, and a 'tool:' row for the extraction's double count of each MIM capacitor's plates. Both configurations end SIGNOFF PASS in the run that the table quotes, and only SIGNOFF PASS is signed off. Five planted faults are caught in the same run: a Miller capacitor of the wrong unit in the integrator, a Cin unit on the wrong side in the layout (in `signoff/rx_frontend.toml`), the integrator's `lead2` pin on the `lead1` line in the channel netlist (seen only by the model row), the warm-up rate select in the controller and a controller register left out of the reset. The datasheet, `doc/datasheet.md`, gives every figure at every corner from the same run. That CI run took 28 minutes on this machine (`make check` 1687 s), within the 30-minute target (see `doc/cpu.rst` and the three attempts in `doc/attempts/ci-time-*.rst`).
 
-Before calibration, the output at code 0 reads the baseline plus the channel's own offset, which ranged from -1.4 to +7.1 fF over the nine samples (`offset_ff`), so the +100 fF baseline read 98.7 to 106.8 fF. The residual after calibration is the output at the code found, with that offset left in, because the calibration cancels the offset together with the baseline. The calibration row is judged with one vote per step in a noiseless transient. The noise bench prints the noise of one four-period decision (`decision_ff`): 15.6 fF rms at 27 C (13.9 at -20 C, 17.8 at 85 C). Nearly all of it comes from sources ahead of the chopper, which a calibration step sees as a frame does. The behind and frozen parts are taken from the normal-input spectra and are overstated for a step at Rint/8, but they are small. One vote therefore leaves many parts above 6 fF in silicon. The model's calibration record (`make model-calibration`, with that decision noise and a comparator offset spread) gives the share of calibrations above 6 fF at each vote setting: 58 to 65 % at one vote, 15 to 23 % at 15, 1.7 to 4.0 % at 63 and 0 to 0.5 % at 255, with a worst residual of 6.9 fF at 255 votes. The product therefore runs 255 votes per step, a 23 ms search.
+Before calibration, the output at code 0 reads the baseline plus the channel's own offset, which ranged from -5.3 to +10.4 fF over the nine samples (`offset_ff`, the midpoint of the frames at +100 and -100 fF), so the +100 fF baseline read 94.7 to 110.4 fF. The residual after calibration is the output at the code found, with that offset left in, because the calibration cancels the offset together with the baseline. The calibration row is judged with one vote per step in a noiseless transient. The noise bench prints the noise of one four-period decision (`decision_ff`): 15.6 fF rms at 27 C (13.9 at -20 C, 17.8 at 85 C). Nearly all of it comes from sources ahead of the chopper, which a calibration step sees as a frame does. The behind and frozen parts are taken from the normal-input spectra and are overstated for a step at Rint/8, but they are small. One vote therefore leaves many parts above 6 fF in silicon. The model's calibration record (`make model-calibration`, with that decision noise and a comparator offset spread) gives the share of calibrations above 6 fF at each vote setting: 58 to 65 % at one vote, 15 to 23 % at 15, 1.7 to 4.0 % at 63 and 0 to 0.5 % at 255, with a worst residual of 6.9 fF at 255 votes. The product therefore runs 255 votes per step, a 23 ms search.
 
 ## Use
 
@@ -59,7 +59,7 @@ make check     # unit tests and the whole sign-off of both configurations
 
 Longer records are make targets outside CI, and each writes a file whose first line names the target. In `doc/sweeps/`, from transistors: `make sweep-line` (settling against the line's resistance for every lead setting), `make sweep-position` (settling along the line) and `make crossed` (each block's testbench at the crossed corners). In `doc/model/`, from the channel model with the controller in Verilator: `make model-linearity`, `make model-calibration`, `make model-display`, `make model-windows` and `make model-settling` (`make model-records` runs them all). `make model-params` renews the model's parameter files from the model bench at the three corners.
 
-`make layout` draws the core, and `make picture` redraws `doc/rx_frontend_layout.png` from it. `make datasheet` writes the datasheet's figure table from the last whole sign-off run's `build/signoff/nisrx/spec/values.csv` (kept in `doc/records/`) and then runs `make plots`, which installs matplotlib if it is missing and draws `doc/plots/` from the committed records. `make reset` and `make flow` run the controller's reset test and flow by hand. `make xspice` (part of `make all`) maps the controller onto the XSPICE gates that the channel decks include, and `make stdcell` onto the kit's cells for the power bench.
+`make layout` draws the core, and `make picture` redraws `doc/rx_frontend_layout.png` from it. `make merged` (part of `make all`) runs `signoff extract` on the drawn core and merges its parallel fingers into the netlist that the channel's rows simulate. `make datasheet` writes the datasheet's figure table from the last whole sign-off run's `build/signoff/nisrx/spec/values.csv` (kept in `doc/records/`) and then runs `make plots`, which installs matplotlib if it is missing and draws `doc/plots/` from the committed records. `make reset` and `make flow` run the controller's reset test and flow by hand. `make xspice` (part of `make all`) maps the controller onto the XSPICE gates that the channel decks include, and `make stdcell` onto the kit's cells for the power bench.
 
 ## Tx line settings
 
@@ -142,7 +142,7 @@ The project needs these on the machine:
 | `model/` | the real-number channel model and its parameter files per corner |
 | `flow/` | the controller's OpenROAD flow script, its configuration and constraints |
 | `benches/` | the panel, one ngspice deck per row, the block testbenches in `blocks/`, and the SystemVerilog benches of the controller and the model's records |
-| `tools/` | the scripts of the command benches (model, logic, reset, power), the noise window weighting, the standard-cell and XSPICE netlist writers, the model's records, and the datasheet's table and plots |
+| `tools/` | the scripts of the command benches (model, logic, reset, power), the noise window weighting, the finger merge of the extracted core, the standard-cell and XSPICE netlist writers, the model's records, and the datasheet's table and plots |
 | `tests/` | tests of the measurement code, the model, the kit's resistor noise and the loop-gain method, and the planted faults in `faults/` |
 | `signoff/` | the two configurations with their locked limits, the crossed corners and the pending list |
 | `doc/` | datasheet and its plots, design review, design failures, attempt records, sweep and model records, the model and controller bench notes, and the CPU table |
