@@ -84,3 +84,13 @@ def test_main_writes_the_merged_netlist(tmp_path):
     text = target.read_text()
     assert text.startswith("* ") and "generated" in text.splitlines()[0]
     assert "mult=2 m=2" in text
+
+
+def test_fingers_of_two_subcircuits_stay_apart():
+    finger = "X{0} d g s b sky130_fd_pr__nfet_01v8 ad=0.3 pd=2.6 as=0.3 ps=2.6 w=1 l=0.15"
+    text = "\n".join([".subckt one d g s b", finger.format(1), ".ends one",
+                      ".subckt two d g s b", finger.format(2), finger.format(3), ".ends two"])
+    merged, fingers, devices = merge_fingers.merge(text)
+    assert (fingers, devices) == (3, 2)
+    lines = device_lines(merged)
+    assert "mult" not in lines["X1"] and "mult=2 m=2" in lines["X2"]

@@ -55,14 +55,16 @@ def merge(text):
     lines = logical_lines(text)
     if not any(line.lower().startswith(".subckt") for line in lines):
         raise MergeError("no .subckt")
-    groups, order = {}, []
-    for index, line in enumerate(lines):
+    groups, order, subcircuit = {}, [], None
+    for line in lines:
         fet = parse_fet(line)
         if fet is None:
+            if line.lower().startswith(".subckt"):
+                subcircuit = line.split()[1]
             order.append(line)
             continue
         name, (drain, gate, source, bulk), model, params = fet
-        key = (model.lower(), gate, bulk, frozenset((drain, source)), params["w"], params["l"])
+        key = (subcircuit, model.lower(), gate, bulk, frozenset((drain, source)), params["w"], params["l"])
         if key not in groups:
             groups[key] = []
             order.append(key)
