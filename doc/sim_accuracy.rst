@@ -176,4 +176,4 @@ signoff's extraction of rx_frontend gives every finger of a multi-finger transis
      - 22.2 s, 1717
      - 10.6 s, 1717
 
-In the 20 us copy the two differential outputs differed by at most 0.21 uV. A hand-made deck of one pfet_01v8_lvt of 20 fingers (w 10 um, l 0.35 um, 0.6 V of gate drive, 0.5 V across it at tt) gave the same nominal current to ten digits either way, and over 600 seeds a current spread of 0.625 % as 20 separate fingers and 0.681 % as one merged instance. Mismatch samples draw afresh, because the netlist holds fewer random draws, so the display and calibration samples differ from the earlier runs' samples as one set of parts differs from another.
+In the 20 us copy the two differential outputs differed by at most 0.21 uV. A hand-made deck of one pfet_01v8_lvt of 20 fingers (w 10 um, l 0.35 um, 0.6 V of gate drive, 0.5 V across it at tt) gave the same nominal current to ten digits either way, and over 600 seeds a current spread of 0.625 % as 20 separate fingers and 0.681 % as one merged instance. The difference is about twice the statistical error of 600 seeds; if it is real, the merged core overstates the CA's mismatch slightly. Mismatch samples draw afresh, because the netlist holds fewer random draws, so the display and calibration samples differ from the earlier runs' samples as one set of parts differs from another.
