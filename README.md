@@ -142,7 +142,7 @@ The project needs these on the machine:
 | `model/` | the real-number channel model and its parameter files per corner |
 | `flow/` | the controller's OpenROAD flow script, its configuration and constraints |
 | `benches/` | the panel, one ngspice deck per row, the block testbenches in `blocks/`, and the SystemVerilog benches of the controller and the model's records |
-| `tools/` | the scripts of the command benches (model, logic, reset, power), the noise window weighting, the finger merge of the extracted core, the standard-cell and XSPICE netlist writers, the model's records, and the datasheet's table and plots |
+| `tools/` | the scripts of the command benches (model, calibration, logic, reset, power), the noise window weighting, the finger merge of the extracted core, the standard-cell and XSPICE netlist writers, the model's records, and the datasheet's table and plots |
 | `tests/` | tests of the measurement code, the model, the kit's resistor noise and the loop-gain method, and the planted faults in `faults/` |
 | `signoff/` | the two configurations with their locked limits, the crossed corners and the pending list |
 | `doc/` | datasheet and its plots, design review, design failures, attempt records, sweep and model records, the model and controller bench notes, and the CPU table |
