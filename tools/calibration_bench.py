@@ -6,7 +6,7 @@ import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from model_bench import BenchError, Runner, expand, figures
+from model_bench import SIDE_NICENESS, BenchError, Runner, expand, figures
 
 DECK = "benches/calibration.spice"
 
@@ -69,7 +69,9 @@ def main(argv=None):
 
         # one run per baseline; each draws the same mismatch, because the seed and the circuit are the same
         def search(name):
-            text = runner.spice(name, f"nisrx calibration at {BASELINES[name]:g} fF", deck_body(root, BASELINES[name]))
+            niceness = 0 if name == "plus" else SIDE_NICENESS
+            text = runner.spice(name, f"nisrx calibration at {BASELINES[name]:g} fF", deck_body(root, BASELINES[name]),
+                                niceness)
             return figures(text, PRINTED)
 
         with ThreadPoolExecutor(len(BASELINES)) as pool:

@@ -44,6 +44,10 @@ PANEL = {
 FRAME = {"len": 0, "delay": 3, "lead": 2, "touch_ff": 300.0}
 CAL_TOUCH_FF = 100.0
 
+# signoff gives a command bench one core; the simulations that such a bench runs beside its first one yield
+# to every other run, so that they fill idle cores and never slow the sign-off's longest serial run (power)
+SIDE_NICENESS = 10
+
 # integrator steps: (name, cal, lead, differential step in V, window in s)
 INTEGRATOR_RUNS = [
     ("lead0", 0, 0, 0.1, 1.5e-6),
@@ -310,12 +314,13 @@ class Runner:
         with open(os.path.join(folder, ".spiceinit"), "w") as handle:
             handle.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
 
-    def spice(self, name, title, body):
+    def spice(self, name, title, body, niceness=0):
         deck = os.path.join(self.folder, f"{name}.sp")
         with open(deck, "w") as handle:
             handle.write(f"{title}\n.include {self.header}\n.include {self.netlist}\n{body}\n.end\n")
         log = os.path.join(self.folder, f"{name}.log")
-        result = subprocess.run(["ngspice", "-b", deck], cwd=self.folder, capture_output=True, text=True)
+        result = subprocess.run(["nice", "-n", str(niceness), "ngspice", "-b", deck], cwd=self.folder,
+                                capture_output=True, text=True)
         with open(log, "w") as handle:
             handle.write(result.stdout + result.stderr)
         text = result.stdout + result.stderr
@@ -327,9 +332,9 @@ class Runner:
             raise BenchError(f"{name}: ngspice failed, see {log}: {' | '.join(bad[:3])}")
         return text
 
-    def command(self, name, args):
+    def command(self, name, args, niceness=0):
         log = os.path.join(self.folder, f"{name}.log")
-        result = subprocess.run(args, cwd=self.folder, capture_output=True, text=True)
+        result = subprocess.run(["nice", "-n", str(niceness)] + args, cwd=self.folder, capture_output=True, text=True)
         with open(log, "w") as handle:
             handle.write(" ".join(args) + "\n" + result.stdout + result.stderr)
         if result.returncode != 0:
@@ -444,7 +449,7 @@ def measure_blocks(runner, vdd):
     values = {}
 
     # charge amplifier and buffer
-    text = runner.spice("chain", "model bench: charge amplifier and buffer", CHAIN_DECK)
+    text = runner.spice("chain", "model bench: charge amplifier and buffer", CHAIN_DECK, SIDE_NICENESS)
     offset_raw = figures(text, ["chain_offset"])["chain_offset"]
     chain = read_columns(os.path.join(runner.folder, "chain.txt"),
                          ["freq", "ca_re", "ca_im", "buf_re", "buf_im", "pin_re", "pin_im"])
@@ -463,7 +468,7 @@ def measure_blocks(runner, vdd):
                     f"wrdata integrator_{name}.txt out_diff i_a i_b x_diff")
     deck = INTEGRATOR_DECK.replace("RUNS", "\n".join(runs)).replace("{tstep}", f"{INTEGRATOR_STEP_AT:.4g}") \
         .replace("{tstep+1n}", f"{INTEGRATOR_STEP_AT + 1e-9:.6g}")
-    runner.spice("integrator", "model bench: integrator input network and cint", deck)
+    runner.spice("integrator", "model bench: integrator input network and cint", deck, SIDE_NICENESS)
     steps = {}
     for name, cal, lead, step, window in INTEGRATOR_RUNS:
         data = read_columns(os.path.join(runner.folder, f"integrator_{name}.txt"), ["time", "out_diff", "i_a", "i_b", "x_diff"])
@@ -496,7 +501,7 @@ def measure_blocks(runner, vdd):
         deck = deck.replace("{" + key + "+2n}", f"{number + 2e-9:.6g}").replace("{" + key + "+10n}", f"{number + 10e-9:.6g}")
         deck = deck.replace("{" + key + "}", f"{number:.6g}")
     deck = deck.replace("{vpinstep}", f"{CANCEL_PIN_STEP:g}")
-    runner.spice("cancel", "model bench: cancellation charge per rail edge", deck)
+    runner.spice("cancel", "model bench: cancellation charge per rail edge", deck, SIDE_NICENESS)
     charge = {}
     for name, bits, half in CANCEL_RUNS:
         data = read_columns(os.path.join(runner.folder, f"cancel_{name}.txt"), ["time", "i_pin", "rail"])
@@ -525,7 +530,7 @@ def decision_noise(runner):
     body = body.replace("wrdata frozen.txt", "wrdata noise/frozen.txt").replace("wrdata gain.txt", "wrdata noise/gain.txt")
     body = body.replace("> gain400.txt", "> noise/gain400.txt")
     body = re.sub(r"^\.end\s*$", "", body, flags=re.M)
-    runner.spice("noise", "model bench: decision noise (.noise estimate)", body)
+    runner.spice("noise", "model bench: decision noise (.noise estimate)", body, SIDE_NICENESS)
     out = runner.command("noise_window", [sys.executable, os.path.join(runner.root, "tools/noise_window.py"),
                                           "--dir", folder])
     return figures(out, ["decision_ff"])["decision_ff"]
@@ -549,7 +554,7 @@ def build_model(runner):
                ("rtl/rx_controller.sv", "model/rx_channel_model.sv", "model/rx_channel_model_tb.sv")]
     runner.command("verilator", ["verilator", "--binary", "-Wno-fatal", "-Wno-lint", "-Wno-style", "--unroll-count", "4",
                                  "-CFLAGS", "-O1", "--top-module", "rx_channel_model_tb", "-Mdir", "model_obj",
-                                 "-o", "frame"] + sources)
+                                 "-o", "frame"] + sources, SIDE_NICENESS)
     return os.path.join(runner.folder, "model_obj", "frame")
 
 
