@@ -238,3 +238,38 @@ Wall time of each run in the spec check of attempt 3, from its files' times, wit
      - 12
 
 The 13 calibration runs hold 92 of the 190 minutes. The crossed calibration runs start last, about 18 minutes into the spec check, and set its end at 25.7 minutes. The CI target of 30 minutes is met with about 2 minutes to spare, so a bench that adds more than a few minutes of CPU needs time found elsewhere.
+
+Runs after attempt 3
+--------------------
+
+The same ``.ci/run`` in fresh clones of the later commits, on the same machine, all with both configurations at SIGNOFF PASS:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Change
+     - ``make check``
+     - Spec check, faults
+   * - 16b814c
+     - attempt 3
+     - 1687 s
+     - 1541 s, 136 s
+   * - a505475
+     - documents only
+     - 1583 s
+     - 1398 s, 170 s
+   * - 0a48a2d
+     - finger merge within each subcircuit, output unchanged
+     - 1846 s
+     - 1620 s, 212 s
+   * - 4c33bd1
+     - calibration baselines in three runs side by side
+     - 1696 s
+     - 1539 s, 140 s
+   * - b45eae0
+     - side runs at nice 10
+     - 1685 s
+     - 1472 s, 197 s
+
+The same benches take from 1583 to 1846 s on this machine from one run to the next, so the 30-minute target holds with about 2 minutes to spare and was missed once, by 46 s. In the run of 0a48a2d the four crossed calibration runs started 19.4 minutes into the spec check and took 6 minutes each. The calibration bench now runs its three baselines side by side (``tools/calibration_bench.py``). In the run of 4c33bd1 those extra runs starved the standard-cell part of ``power``, which took 23.4 minutes and set the end of the spec check. The extra runs of the calibration and model benches therefore run at nice 10, and in the run of b45eae0 ``power`` took 15.9 minutes and the crossed calibration runs, 5.2 to 5.7 minutes each, set the end at 24.5 minutes.

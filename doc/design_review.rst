@@ -69,7 +69,7 @@ Plan review
      - Whole-channel runs that each begin with a power-up search would not fit the CI time.
      - risks CI time
      - ``code_in`` preload for every bench but calibration, gains against one no-touch run, display off and on in one simulation, the master clock as a digital clock.
-     - CPU table in ``doc/cpu.rst``; ``.ci/run`` took 28 min on 8 cores in a fresh clone of commit 16b814c (``doc/attempts/ci-time-3.rst``) (built)
+     - CPU table in ``doc/cpu.rst``; ``.ci/run`` took 26 to 31 min on 8 cores in five fresh-clone runs, 28 min for commit b45eae0 (``doc/attempts/ci-time-3.rst``, ``doc/cpu.rst``) (built)
    * - 12
      - The line's first mode leaves 5.8 % of the charge behind at 400 kHz with an ideal chain, and about 6.3 % with the planned poles.
      - settling row unmet

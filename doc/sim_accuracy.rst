@@ -177,3 +177,8 @@ signoff's extraction of rx_frontend gives every finger of a multi-finger transis
      - 10.6 s, 1717
 
 In the 20 us copy the two differential outputs differed by at most 0.21 uV. A hand-made deck of one pfet_01v8_lvt of 20 fingers (w 10 um, l 0.35 um, 0.6 V of gate drive, 0.5 V across it at tt) gave the same nominal current to ten digits either way, and over 600 seeds a current spread of 0.625 % as 20 separate fingers and 0.681 % as one merged instance. The difference is about twice the statistical error of 600 seeds; if it is real, the merged core overstates the CA's mismatch slightly. Mismatch samples draw afresh, because the netlist holds fewer random draws, so the display and calibration samples differ from the earlier runs' samples as one set of parts differs from another.
+
+Calibration baselines in runs of their own
+------------------------------------------
+
+The calibration bench runs each of its three baselines as an ngspice run of its own, side by side (``tools/calibration_bench.py`` with the one-baseline deck ``benches/calibration.spice``), and takes the gain per fF from the runs at +100 and -100 fF. The three runs of one sample hold the same circuit and seed and so draw the same mismatch: ``signoff sim signoff/nisrx.toml calibration --corner tt --samples 2`` read offsets of 0.00609 and 7.6965 fF and residuals of 1.3605 and 3.289 fF, where the single deck of the clean-clone CI run of commit a505475 had read 0.00605 and 7.6965 fF and 1.36049 and 3.28897 fF for the same samples, and the crossed row at tt read 1.7437 and 1.9535 fF (1.743 and 1.953 before).

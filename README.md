@@ -14,7 +14,7 @@ A fully differential folded-cascode charge amplifier (`rx_frontend`) turns the d
 
 ## Results
 
-Figures from the whole `make check` run of `.ci/run` in a fresh clone of commit 16b814c (both configurations), kept in `doc/records/signoff_values.csv`. rx_frontend is simulated from signoff's extraction of its layout (capacitance only) with each group of parallel fingers merged into one instance (`make merged`), the other leaves are schematics with estimated wire loads, and the controller runs as its Yosys netlist in XSPICE gates, with a 100 ns max step at xtrtol 3 (`doc/sim_accuracy.rst`). The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and C). Rows with mismatch use three fixed-seed samples at each corner. Every bench runs the far-end Tx line setting (delay 3, lead 2), except the near line of `near_tx`, which runs with no delay.
+Figures from the whole `make check` run of `.ci/run` in a fresh clone of commit b45eae0 (both configurations), kept in `doc/records/signoff_values.csv`. rx_frontend is simulated from signoff's extraction of its layout (capacitance only) with each group of parallel fingers merged into one instance (`make merged`), the other leaves are schematics with estimated wire loads, and the controller runs as its Yosys netlist in XSPICE gates, with a 100 ns max step at xtrtol 3 (`doc/sim_accuracy.rst`). The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and C). Rows with mismatch use three fixed-seed samples at each corner. Every bench runs the far-end Tx line setting (delay 3, lead 2), except the near line of `near_tx`, which runs with no delay.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
@@ -42,7 +42,7 @@ Figures from the whole `make check` run of `.ci/run` in a fresh clone of commit 
 | Routing and design rule violations | 0 | 0 | | stock sky130hd flow, bench `flow` |
 | Worst slack, slow and fast library corners, 5 % derate | at least 0 ns | 0.304 ns slow, 0.115 ns fast (both hold) | | OpenSTA on the routed controller, bench `flow` |
 
-The drawn core is clean in DRC (KLayout and Magic) and matches its schematic in LVS with Netgen, on 58,854 um2. The noise stretch goal of 20 uV is missed at 27 C and 85 C. Two Cm positions along the line miss the settling limit with their best setting (see Tx line settings). They are project rows, listed in `signoff/pending` with three recorded attempts. The same list holds the specification's d_cosim path for the controller, which no row runs now, and a 'tool:' row for the extraction's double count of each MIM capacitor's plates. Both configurations end SIGNOFF PASS in the run that the table quotes, and only SIGNOFF PASS is signed off. Five planted faults are caught in the same run: a Miller capacitor of the wrong unit in the integrator, a Cin unit on the wrong side in the layout (in `signoff/rx_frontend.toml`), the integrator's `lead2` pin on the `lead1` line in the channel netlist (seen only by the model row), the warm-up rate select in the controller and a controller register left out of the reset. The datasheet, `doc/datasheet.md`, gives every figure at every corner from the same run. That CI run took 28 minutes on this machine (`make check` 1687 s), within the 30-minute target (see `doc/cpu.rst` and the three attempts in `doc/attempts/ci-time-*.rst`).
+The drawn core is clean in DRC (KLayout and Magic) and matches its schematic in LVS with Netgen, on 58,854 um2. The noise stretch goal of 20 uV is missed at 27 C and 85 C. Two Cm positions along the line miss the settling limit with their best setting (see Tx line settings). They are project rows, listed in `signoff/pending` with three recorded attempts. The same list holds the specification's d_cosim path for the controller, which no row runs now, and a 'tool:' row for the extraction's double count of each MIM capacitor's plates. Both configurations end SIGNOFF PASS in the run that the table quotes, and only SIGNOFF PASS is signed off. Five planted faults are caught in the same run: a Miller capacitor of the wrong unit in the integrator, a Cin unit on the wrong side in the layout (in `signoff/rx_frontend.toml`), the integrator's `lead2` pin on the `lead1` line in the channel netlist (seen only by the model row), the warm-up rate select in the controller and a controller register left out of the reset. The datasheet, `doc/datasheet.md`, gives every figure at every corner from the same run. That CI run took 28 minutes on this machine (`make check` 1685 s), within the 30-minute target. Five whole CI runs of the last commits took 26.4 to 30.8 minutes on the same machine, so the margin is about 2 minutes (see `doc/cpu.rst` and the three attempts in `doc/attempts/ci-time-*.rst`).
 
 Before calibration, the output at code 0 reads the baseline plus the channel's own offset, which ranged from -5.3 to +10.4 fF over the nine samples (`offset_ff`, the midpoint of the frames at +100 and -100 fF), so the +100 fF baseline read 94.7 to 110.4 fF. The residual after calibration is the output at the code found, with that offset left in, because the calibration cancels the offset together with the baseline. The calibration row is judged with one vote per step in a noiseless transient. The noise bench prints the noise of one four-period decision (`decision_ff`): 15.6 fF rms at 27 C (13.9 at -20 C, 17.8 at 85 C). Nearly all of it comes from sources ahead of the chopper, which a calibration step sees as a frame does. The behind and frozen parts are taken from the normal-input spectra and are overstated for a step at Rint/8, but they are small. One vote therefore leaves many parts above 6 fF in silicon. The model's calibration record (`make model-calibration`, with that decision noise and a comparator offset spread) gives the share of calibrations above 6 fF at each vote setting: 58 to 65 % at one vote, 15 to 23 % at 15, 1.7 to 4.0 % at 63 and 0 to 0.5 % at 255, with a worst residual of 6.9 fF at 255 votes. The product therefore runs 255 votes per step, a 23 ms search.
 
