@@ -10,7 +10,7 @@ xpanel txl vcom rx_a rx_b panel cma=2p cmb={2p-dcm}
 let before_v = 0
 let after_v = 0
 let code_kept = 0
-let step_peak = vector(6) * 0
+let step_peak = vector(8) * 0
 
 * before calibration
 save out_p out_n valid
@@ -25,7 +25,7 @@ let before_v = vout
 alterparam cal_en=1
 reset
 save out_p out_n valid vdd cal_done xchannel.cmp_clk code5 code4 code3 code2 code1 code0
-tran 10n 118u 0 100n
+tran 10n 152u 0 100n
 meas tran tdone when v(cal_done)=0.9 rise=1
 meas tran tvalid when v(valid)=0.9 rise=1
 let tread = tvalid + 0.5u
@@ -38,11 +38,11 @@ let code_now = side * bits
 meas tran kept find code_now at=$&tread
 let code_kept = kept
 
-* integrator peak in each step, up to its comparator strobe
+* integrator peak in each step of the search and of the refinement, up to its comparator strobe
 let integ = abs(vdiff)
 let tstart = 5u
 let decision = 1
-repeat 6
+repeat 8
   meas tran tstrobe when v(xchannel.cmp_clk)=0.9 rise=$&decision
   meas tran peak max integ from=$&tstart to=$&tstrobe
   let step_peak[decision - 1] = peak
@@ -56,6 +56,8 @@ let peak3_v = step_peak[2]
 let peak4_v = step_peak[3]
 let peak5_v = step_peak[4]
 let peak6_v = step_peak[5]
+let peak7_v = step_peak[6]
+let peak8_v = step_peak[7]
 echo "before_v = $&before_v"
 echo "after_v = $&after_v"
 echo "code_kept = $&code_kept"
@@ -66,5 +68,7 @@ echo "peak3_v = $&peak3_v"
 echo "peak4_v = $&peak4_v"
 echo "peak5_v = $&peak5_v"
 echo "peak6_v = $&peak6_v"
+echo "peak7_v = $&peak7_v"
+echo "peak8_v = $&peak8_v"
 .endc
 .end

@@ -119,13 +119,14 @@ module logic_tb;
   longint edges = 0;
   always @(posedge clk) edges <= edges + 1;
 
-  int    vote_count;
+  // decisions of each search step, and the refinement's uncounted warm-up and averaged run
+  int    vote_count, track_warm, track_length;
   always_comb
     case (votes)
-      2'd0:    vote_count = 1;
-      2'd1:    vote_count = 15;
-      2'd2:    vote_count = 63;
-      default: vote_count = 255;
+      2'd0:    begin vote_count = 1;  track_warm = 0;   track_length = 2;    end
+      2'd1:    begin vote_count = 15; track_warm = 8;   track_length = 64;   end
+      2'd2:    begin vote_count = 15; track_warm = 32;  track_length = 256;  end
+      default: begin vote_count = 15; track_warm = 128; track_length = 1024; end
     endcase
 
   // monitor state
@@ -161,6 +162,7 @@ module logic_tb;
   logic       side;
   logic [4:0] magnitude, trial_bit;
   logic [5:0] tracked_code;
+  int         level, level_sum, track_count;
   bit         trial_mismatch;
   int         trial_errors;
   int         mixed_steps;
@@ -185,11 +187,40 @@ module logic_tb;
     magnitude = '0;
     trial_bit = '0;
     tracked_code = '0;
+    level = 0;
+    level_sum = 0;
+    track_count = 0;
     trial_mismatch = 1'b0;
   endtask
 
+  function automatic logic [5:0] code_of(input int value);
+    return {value < 0, 5'(value < 0 ? -value : value)};
+  endfunction
+
+  // the refinement's mean code, rounded down
+  function automatic int floor_mean(input int sum, input int count);
+    return (sum >= 0) ? sum / count : -((-sum + count - 1) / count);
+  endfunction
+
   task automatic take_vote(input logic decision);
     logic majority;
+
+    // refinement: one decision moves the signed code by one
+    if (step == STEPS) begin
+      if (track_count >= track_warm)
+        level_sum += level;
+      track_count++;
+      if (track_count == track_warm + track_length) begin
+        done = 1'b1;
+        tracked_code = (floor_mean(level_sum, track_length) == 0) ? {side, 5'd0}
+                                                                  : code_of(floor_mean(level_sum, track_length));
+      end else if (decision)
+        level = (level == 31) ? level : level + 1;
+      else
+        level = (level == -31) ? level : level - 1;
+      return;
+    end
+
     step_votes++;
     step_ones += int'(decision);
     if (step_votes < vote_count)
@@ -211,10 +242,8 @@ module logic_tb;
     step++;
     step_votes = 0;
     step_ones = 0;
-    if (step == STEPS) begin
-      done = 1'b1;
-      tracked_code = {side, magnitude};
-    end
+    if (step == STEPS)
+      level = side ? -int'(magnitude) : int'(magnitude);
   endtask
 
   always @(negedge clk) begin
@@ -346,10 +375,17 @@ module logic_tb;
 
       // search tracker: code presented in each step, votes taken as the comparator decided them
       if (tracking && int_cal && !int_hold && !done) begin
-        want_a = (step == 0 || side) ? 5'd0 : magnitude;
-        want_b = (step == 0 || !side) ? 5'd0 : magnitude;
-        want_half_a = step > 0 && side;
-        want_half_b = step > 0 && !side;
+        if (step == STEPS) begin
+          want_a = (level > 0) ? 5'(level) : 5'd0;
+          want_b = (level < 0) ? 5'(-level) : 5'd0;
+          want_half_a = 1'b0;
+          want_half_b = 1'b1;
+        end else begin
+          want_a = (step == 0 || side) ? 5'd0 : magnitude;
+          want_b = (step == 0 || !side) ? 5'd0 : magnitude;
+          want_half_a = step > 0 && side;
+          want_half_b = step > 0 && !side;
+        end
         if (bits_a !== want_a || bits_b !== want_b || half_a !== want_half_a || half_b !== want_half_b)
           trial_mismatch = 1'b1;
       end
@@ -367,8 +403,8 @@ module logic_tb;
         check(done && code === tracked_code && !int_cal,
               $sformatf("search ended with code %0d, the decisions give %0d (%0d steps taken)",
                         code, tracked_code, step));
-        check(strobes == STEPS * vote_count,
-              $sformatf("%0d comparator strobes, expected %0d", strobes, STEPS * vote_count));
+        check(strobes == STEPS * vote_count + track_warm + track_length,
+              $sformatf("%0d comparator strobes, expected %0d", strobes, STEPS * vote_count + track_warm + track_length));
       end
       if (tracking && done && cal_done)
         if (bits_a !== (code[5] ? 5'd0 : code[4:0]) || bits_b !== (code[5] ? code[4:0] : 5'd0) || half_a || half_b)
@@ -485,7 +521,7 @@ module logic_tb;
   endtask
 
   function automatic int search_periods(input int count);
-    return 2 + STEPS * count * 6 + 4;
+    return 2 + (STEPS * count + track_warm + track_length) * 6 + 4;
   endfunction
 
   function automatic string code_name(input logic [5:0] value);
@@ -515,14 +551,15 @@ module logic_tb;
     best_signed = best[5] ? -int'(best[4:0]) : int'(best[4:0]);
     if (spread == 0)
       check(code === best || (tie && code === other),
-            $sformatf("baseline %0.2f fF, %0d votes: code %s, the rounded baseline gives %s%s", baseline_ff, vote_count,
+            $sformatf("baseline %0.2f fF, %0d votes a step: code %s, the rounded baseline gives %s%s", baseline_ff, vote_count,
                       code_name(code), code_name(best), tie ? {" or ", code_name(other)} : ""));
     else if (spread > 0)
       check(found_signed - best_signed <= spread && best_signed - found_signed <= spread,
             $sformatf("baseline %0.2f fF, %0d votes with noise: code %s, rounded baseline %s, %0d steps allowed",
                       baseline_ff, vote_count, code_name(code), code_name(best), spread));
-    $display("calibration %s: baseline %0.2f fF, %0d votes, code %s, rounded baseline %s%s", test, baseline_ff,
-             vote_count, code_name(code), code_name(best), tie ? {" or ", code_name(other)} : "");
+    $display("calibration %s: baseline %0.2f fF, %0d votes a step and %0d decisions averaged, code %s, rounded baseline %s%s",
+             test, baseline_ff, vote_count, track_length, code_name(code), code_name(best),
+             tie ? {" or ", code_name(other)} : "");
 
     // the array holds the code in the frames that follow
     idle(3 * FAST_PERIOD);
@@ -756,8 +793,8 @@ module logic_tb;
     logic [5:0] undisturbed, best, other;
     bit         tie;
     real        baseline_ff;
-    int         cut_strobes[] = '{3, 28, 75};
-    int         cut_clk[] = '{5, 0, 300};
+    int         cut_strobes[] = '{3, 28, 75, 110};
+    int         cut_clk[] = '{5, 0, 300, 100};
 
     // halfway between the thresholds of codes b9 and b10, so the memory of earlier steps cannot decide it
     baseline_ff = -(array_ff(1'b1, 9) + array_ff(1'b1, 10)) / 2.0 + half_a_ff - offset_ff;
@@ -767,7 +804,7 @@ module logic_tb;
     calibrate(baseline_ff, 2'd1, 0, undisturbed);
 
     // a reset inside the sign step, on a strobe late in the first trial with most of its votes
-    // for dropping the bit, and inside a later trial's window
+    // for dropping the bit, inside a later trial's window and inside the refinement
     foreach (cut_strobes[i]) begin
       enter_reset();
       set_baseline(baseline_ff);

@@ -26,7 +26,7 @@ module rx_controller (
 );
 
   typedef enum logic [1:0] {RESET, INTEGRATE, HOLD} frame_t;
-  typedef enum logic [1:0] {IDLE, SIGN, TRIAL, DONE} search_t;
+  typedef enum logic [2:0] {IDLE, SIGN, TRIAL, TRACK, DONE} search_t;
 
   localparam int CAL_PERIODS = 4;
 
@@ -36,6 +36,11 @@ module rx_controller (
   logic       sign_decision;
   logic [4:0] magnitude;
   logic [4:0] trial_bit;
+
+  // refinement: signed code, positive when line A is cancelled
+  logic signed [6:0]  level;
+  logic signed [16:0] level_sum;
+  logic [10:0]        track_count;
 
   // reset release synchronised to clk
   logic [1:0] rst_sync;
@@ -93,7 +98,7 @@ module rx_controller (
   logic [1:0] warm_up;
   logic       calibrating;
 
-  assign calibrating = (search == SIGN) || (search == TRIAL);
+  assign calibrating = (search == SIGN) || (search == TRIAL) || (search == TRACK);
 
   always_comb
     unique case (len)
@@ -163,22 +168,26 @@ module rx_controller (
     else if (strobe_on)  cmp_clk <= 1'b1;
     else if (strobe_off) cmp_clk <= 1'b0;
 
-  // majority over the decisions of one step
-  logic [7:0] vote_target, vote_count, ones;
-  logic [8:0] total;
-  logic       step_done, majority;
+  // majority over the decisions of one search step; the refinement takes single decisions, a warm-up
+  // that it does not count and then a power-of-two run whose mean code is kept
+  logic [7:0]  vote_target, vote_count, ones;
+  logic [8:0]  total;
+  logic        step_done, majority;
+  logic [10:0] track_warm, track_last;
+  logic [3:0]  track_shift;
 
   always_comb
     unique case (votes)
-      2'd0:    vote_target = 8'd1;
-      2'd1:    vote_target = 8'd15;
-      2'd2:    vote_target = 8'd63;
-      default: vote_target = 8'd255;
+      2'd0:    begin vote_target = 8'd1;  track_warm = 11'd0;   track_shift = 4'd1;  end
+      2'd1:    begin vote_target = 8'd15; track_warm = 11'd8;   track_shift = 4'd6;  end
+      2'd2:    begin vote_target = 8'd15; track_warm = 11'd32;  track_shift = 4'd8;  end
+      default: begin vote_target = 8'd15; track_warm = 11'd128; track_shift = 4'd10; end
     endcase
+  assign track_last = track_warm + (11'd1 << track_shift) - 11'd1;
 
-  assign step_done = sample && (vote_count == vote_target - 8'd1);
+  assign step_done = sample && (search == TRACK || vote_count == vote_target - 8'd1);
   assign total     = {1'b0, ones} + {8'd0, cmp};
-  assign majority  = {total, 1'b0} > {2'b00, vote_target};
+  assign majority  = (search == TRACK) ? cmp : ({total, 1'b0} > {2'b00, vote_target});
 
   always_ff @(posedge clk or posedge rst_q)
     if (rst_q) begin
@@ -194,7 +203,25 @@ module rx_controller (
       end
     end
 
-  // successive approximation of the cancellation code
+  // successive approximation of the cancellation code, then a refinement that steps the signed code by one
+  // for each single decision and keeps the floor of its mean: with the half unit on line B the code dithers
+  // around the baseline plus half a step, so the floor is the baseline rounded
+  logic [4:0]         magnitude_found;
+  logic signed [6:0]  level_next;
+  logic signed [16:0] sum_next, level_mean;
+
+  always_comb begin
+    if (majority != sign_decision)
+      magnitude_found = (magnitude & ~trial_bit) | (trial_bit >> 1);
+    else
+      magnitude_found = magnitude | (trial_bit >> 1);
+    if (majority)
+      level_next = (level == 7'sd31) ? level : level + 7'sd1;
+    else
+      level_next = (level == -7'sd31) ? level : level - 7'sd1;
+    sum_next   = (track_count >= track_warm) ? level_sum + 17'(level) : level_sum;
+    level_mean = sum_next >>> track_shift;
+  end
 
   always_ff @(posedge clk or posedge rst_q)
     if (rst_q) begin
@@ -203,6 +230,9 @@ module rx_controller (
       sign_decision <= 1'b0;
       magnitude     <= '0;
       trial_bit     <= '0;
+      level         <= '0;
+      level_sum     <= '0;
+      track_count   <= '0;
     end else begin
       unique case (search)
         IDLE: begin
@@ -222,13 +252,29 @@ module rx_controller (
           end
         TRIAL:
           if (step_done) begin
-            if (majority != sign_decision)
-              magnitude <= (magnitude & ~trial_bit) | (trial_bit >> 1);
-            else
-              magnitude <= magnitude | (trial_bit >> 1);
+            magnitude <= magnitude_found;
             trial_bit <= trial_bit >> 1;
-            if (trial_bit[0])
-              search <= DONE;
+            if (trial_bit[0]) begin
+              level       <= side ? -7'(magnitude_found) : 7'(magnitude_found);
+              level_sum   <= '0;
+              track_count <= '0;
+              search      <= TRACK;
+            end
+          end
+        TRACK:
+          if (step_done) begin
+            level_sum   <= sum_next;
+            track_count <= track_count + 11'd1;
+            if (track_count == track_last) begin
+              // a zero code keeps the side of the sign step
+              side      <= (level_mean == 0) ? ~sign_decision : (level_mean < 0);
+              magnitude <= (level_mean < 0) ? 5'(-level_mean) : 5'(level_mean);
+              search    <= DONE;
+            end else begin
+              level     <= level_next;
+              side      <= level_next < 0;
+              magnitude <= (level_next < 0) ? 5'(-level_next) : 5'(level_next);
+            end
           end
         default:
           if (!cal_en && frame == RESET && period_tick) begin
@@ -242,10 +288,11 @@ module rx_controller (
   assign cal_done = (search == DONE);
   assign code     = {side, magnitude};
 
-  // the half unit on the other line rounds the search to the nearest step
+  // the half unit on the other line rounds the search to the nearest step; in the refinement it stays on
+  // line B whichever line is cancelled
   assign bits_a = side ? 5'd0 : magnitude;
   assign bits_b = side ? magnitude : 5'd0;
   assign half_a = (search == TRIAL) && side;
-  assign half_b = (search == TRIAL) && !side;
+  assign half_b = ((search == TRIAL) && !side) || (search == TRACK);
 
 endmodule

@@ -13,7 +13,7 @@ GAIN = 0.5e-3
 OFFSET = 2e-3
 
 
-def run(baseline_ff, after_v, code, peaks=(0.1, 0.2, 0.15, 0.12, 0.13, 0.11)):
+def run(baseline_ff, after_v, code, peaks=(0.1, 0.2, 0.15, 0.12, 0.13, 0.11, 0.09, 0.08)):
     values = {"before_v": OFFSET + baseline_ff * GAIN, "after_v": after_v, "code_kept": code, "done_s": 91e-6}
     values.update({f"peak{step}_v": peak for step, peak in enumerate(peaks, 1)})
     return values
@@ -44,8 +44,8 @@ def test_worst_residual_in_both_orders():
 
 
 def test_step_peaks_are_the_largest_of_the_runs_in_both_orders():
-    high = calibration_bench.combine(runs(peaks=(0.3, 0.2, 0.15, 0.12, 0.13, 0.11)))
-    low = calibration_bench.combine(runs(peaks=(0.05, 0.2, 0.15, 0.12, 0.13, 0.11)))
+    high = calibration_bench.combine(runs(peaks=(0.3, 0.2, 0.15, 0.12, 0.13, 0.11, 0.09, 0.08)))
+    low = calibration_bench.combine(runs(peaks=(0.05, 0.2, 0.15, 0.12, 0.13, 0.11, 0.09, 0.08)))
     assert high["sign_step_peak_mv"] == pytest.approx(300.0)
     assert low["sign_step_peak_mv"] == pytest.approx(100.0)
     assert low["bit4_step_peak_mv"] == pytest.approx(200.0)

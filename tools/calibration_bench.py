@@ -13,8 +13,9 @@ DECK = "benches/calibration.spice"
 # +100 and -100 fF give the gain per fF; the third baseline sits just below the step to code 13 at typical
 # (13 LSB of 4.71 fF), where a truncating search would keep code 12 and leave almost a whole LSB
 BASELINES = {"plus": 100.0, "minus": -100.0, "step": 60.8}
-PRINTED = ["before_v", "after_v", "code_kept", "done_s"] + [f"peak{step}_v" for step in range(1, 7)]
-STEPS = ["sign", "bit4", "bit3", "bit2", "bit1", "bit0"]
+PRINTED = ["before_v", "after_v", "code_kept", "done_s"] + [f"peak{step}_v" for step in range(1, 9)]
+# one vote a step: the sign, five trials and the two single decisions of the refinement
+STEPS = ["sign", "bit4", "bit3", "bit2", "bit1", "bit0", "refine1", "refine2"]
 
 
 def deck_body(root, baseline_ff):
@@ -78,7 +79,7 @@ def main(argv=None):
             futures = {name: pool.submit(search, name) for name in BASELINES}
         runs = {name: future.result() for name, future in futures.items()}
         for name, run in runs.items():
-            if not 0 < run["done_s"] < 118e-6:
+            if not 0 < run["done_s"] < 140e-6:
                 raise BenchError(f"{name}: cal_done at {run['done_s']:g} s")
         out = combine(runs)
     except BenchError as error:
