@@ -24,7 +24,7 @@ Monitor
    * - reset values
      - one clk after ``rst_n`` falls, every output is at its reset value
    * - search
-     - the bench follows the search from the comparator's own decisions: majority of ``votes`` decisions per step, the sign step at code 0, then bits 4 to 0 on the chosen side with the half unit on the other line. The array presented while each step integrates, the number of strobes, the strobe inside a calibration hold and the final ``code`` must all agree, and the array must follow ``code`` with no half unit afterwards
+     - the bench follows the search from the comparator's own decisions: the majority of 1 or 15 decisions per step (``votes`` 0 or above), the sign step at code 0, then bits 4 to 0 on the chosen side with the half unit on the other line, then the refinement, in which every single decision moves the signed code by one with the half unit on line B, and whose last 2, 64, 256 or 1024 codes (``votes`` 0 to 3, after 0, 8, 32 or 128 that are not counted) give the final code as the floor of their mean. The array presented while each step integrates, the number of strobes, the strobe inside a calibration hold and the final ``code`` must all agree, and the array must follow ``code`` with no half unit afterwards
    * - preload
      - with ``cal_en`` low, ``code``, ``bits_a``, ``bits_b`` follow ``code_in`` with no half unit and no strobe, and a new ``code_in`` is taken at the end of the next reset period, never inside a window
 
@@ -39,10 +39,10 @@ Groups
      - Runs
    * - sweep
      - noiseless, no comparator offset
-     - one vote at -100, -60, -7, 0, 7, 60 and 100 fF and at every fF from -100 to 100 fF; 15, 63 and 255 votes at one or two baselines each; the code must be the rounded baseline
+     - ``votes`` 0 at -100, -60, -7, 0, 7, 60 and 100 fF and at every fF from -100 to 100 fF; ``votes`` 1, 2 and 3 at one or two baselines each; the code must be the rounded baseline
    * - noise
      - decision noise of the parameter file, 2 mV comparator offset, seed 3
-     - every vote setting 1 fF above the threshold of code a9, where some step must see both decisions for 15 votes and more; codes within 2 steps of the rounded baseline at 15 votes and within 1 step at 63 and 255
+     - every ``votes`` setting 1 fF above the threshold of code a9, where some search step must see both decisions at 15 votes; codes within 2 steps of the rounded baseline at ``votes`` 1 and within 1 step at 2 and 3
    * - preload
      - noiseless
      - eight codes through ``code_in``, each changed in the middle of a window
@@ -54,11 +54,11 @@ Groups
      - every ``delay`` and ``rate``, with ``cal_en`` low and high
    * - reset
      - noiseless, 2 mV comparator offset
-     - a 15-vote search halfway between two code thresholds, reset during the sign step, on a strobe late in the first trial and inside a later trial's window; each must end with the undisturbed code
+     - a search at ``votes`` 1 halfway between two code thresholds, reset during the sign step, on a strobe late in the first trial, inside a later trial's window and inside the refinement; each must end with the undisturbed code
 
 Rounded baseline
 ----------------
 
-The sweep, noise and reset groups first read the model's weights at the comparator. The controller runs a calibration while the bench holds the array at settings of its own, two steps each, and reads the model's output at each strobe. The gain per fF comes from +100 and -100 fF at code 0, each bit's weight and each half unit from its own setting, and the offset from code 0 at no baseline plus the comparator offset. The expected code keeps magnitude m while the baseline plus offset exceeds W(m) minus the half unit on the other line, which rounds the baseline to the nearest step, and its side is that of the baseline plus offset.
+The sweep, noise and reset groups first read the model's weights at the comparator. The controller runs a calibration while the bench holds the array at settings of its own, two steps each, and reads the model's output at each strobe. The gain per fF comes from +100 and -100 fF at code 0, each bit's weight and each half unit from its own setting, and the offset from code 0 at no baseline plus the comparator offset. The expected code keeps magnitude m while the baseline plus offset exceeds W(m) minus the half unit on the other line, which rounds the baseline to the nearest step, and its side is that of the baseline plus offset. Without noise the refinement then alternates between that code and the next one up, so the floor of the mean keeps it. A code of magnitude zero keeps the side of the sign step.
 
 The model keeps its lead branch from one step to the next, so the first step after a change of code reads slightly off the settled value (0.31 fF for the search's largest step at tt, about 0.3 % of the change). A baseline within that margin of a threshold accepts either neighbouring code, and the log marks each such case with "or".
