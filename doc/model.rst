@@ -1,16 +1,16 @@
 Channel model
 =============
 
-``model/rx_channel_model.sv`` is a real-number SystemVerilog model of the whole receive channel, panel lines included, driven by the controller's outputs. It compiles in Verilator 5 (``--binary``) and in Icarus (``iverilog -g2012``) and advances on every rising edge of the 25.6 MHz clock, in four backward-Euler sub-steps per clock cycle. The inputs sampled at an edge are those that held over the cycle that ends there, so they must be driven with nonblocking assignments, as the controller drives them.
+``model/rx_channel_model.sv`` is a real-number SystemVerilog model of the whole receive channel, panel lines included, driven by the controller's outputs. It compiles in Verilator 5 (``--binary``) and in Icarus (``iverilog -g2012``) and advances on every rising edge of the 25.6 MHz clock, in four trapezoidal sub-steps per clock cycle. The inputs sampled at an edge are those that held over the cycle that ends there, so they must be driven with nonblocking assignments, as the controller drives them.
 
 Equations
 ---------
 
-Each Rx line is the ten-section ladder of the testbenches (``line_r``, ``line_c`` per section, ``display_c`` to the display electrode per section with line b larger by ``display_mismatch``). The pin node holds the pad, Cin and the cancellation array's own capacitance, and drains through the pin bias. Each sub-step solves ``(C + hG) v' = C v + dq`` for both lines with the tridiagonal factors, which are formed again whenever ``cm_a_ff`` or ``cm_b_ff`` moves. The injected charge ``dq`` is Cm times the step of the Tx line at section ``cm_section``, the display capacitance times the step of ``vcom``, and at the pin the cancellation code's charge times the step of the rail.
+Each Rx line is the ten-section ladder of the testbenches (``line_r``, ``line_c`` per section, ``display_c`` to the display electrode per section with line b larger by ``display_mismatch``). The pin node holds the pad, Cin and the cancellation array's own capacitance, and drains through the pin bias. Each sub-step solves ``(C + hG/2) v' = (C - hG/2) v + dq`` for both lines with the tridiagonal factors, which are formed again whenever ``cm_a_ff`` or ``cm_b_ff`` moves. The injected charge ``dq`` is Cm times the step of the Tx line at section ``cm_section``, the display capacitance times the step of ``vcom``, and at the pin the cancellation code's charge times the step of the rail.
 
 The Tx source ramps to ``vtx`` in ``tx_edge`` and reaches the lines through ``tx_r``, a lag of ``tx_r`` (Cm_a + Cm_b). The cancellation rail follows ``cph`` as a linear ramp of ``cancel_edge``. Each set bit adds ``cancel_unit_q`` times its weight, and the half unit ``cancel_half_q``, per full rail swing.
 
-The charge ``Cin (dv_pin_a - dv_pin_b)`` enters the charge amplifier, which is ``Rfb || Cfb`` followed by a pole ``ca_tau``. The buffer has the gain ``buffer_gain`` over ``1 + s buffer_tau + (s buffer_tau2)^2``. While the integrator runs (``int_rst``, ``int_os`` and ``int_hold`` low), the buffer output plus ``offset_v`` drives ``rint`` beside the lead branch (``lead_c + lead * lead_step_c`` in series with ``lead_r``), and the chopper adds the charge to ``out_p - out_n`` over ``cint`` with the sign of ``chop``. With ``int_cal`` the input resistance is ``rint_cal`` and the lead branch's admittance grows by ``lead_cal_ratio``. The amplifier's finite DC gain ``int_gain`` leaves the output over that gain on its virtual ground, so Cint leaks through the input resistance with the time constant ``int_gain rint cint``. Reset and offset sampling clear the output, and hold freezes it. Whenever the integrator is not running, the lead branch discharges through ``rint``, a loop that moves no charge into Cint. The outputs are ``vdd/2`` plus and minus half the difference.
+The charge ``Cin (dv_pin_a - dv_pin_b)`` enters the charge amplifier, which is ``Rfb || Cfb`` followed by a pole ``ca_tau``. The buffer has the gain ``buffer_gain`` over ``1 + s buffer_tau + (s buffer_tau2)^2``. The amplifier stages take the same trapezoidal sub-steps as the lines, and the integrator takes backward-Euler ones. While the integrator runs (``int_rst``, ``int_os`` and ``int_hold`` low), the buffer output plus ``offset_v`` drives ``rint`` beside the lead branch (``lead_c + lead * lead_step_c`` in series with ``lead_r``), and the chopper adds the charge to ``out_p - out_n`` over ``cint`` with the sign of ``chop``. With ``int_cal`` the input resistance is ``rint_cal`` and the lead branch's admittance grows by ``lead_cal_ratio``. The amplifier's finite DC gain ``int_gain`` leaves the output over that gain on its virtual ground, so Cint leaks through the input resistance with the time constant ``int_gain rint cint``. Reset and offset sampling clear the output, and hold freezes it. Whenever the integrator is not running, the lead branch discharges through ``rint``, a loop that moves no charge into Cint. The outputs are ``vdd/2`` plus and minus half the difference.
 
 At each rising edge of ``cmp_clk`` the comparator decides on ``out_p - out_n + cmp_offset_v`` plus one Gaussian draw of rms ``decision_noise_v`` (xorshift and Box-Muller, seeded by ``+model_seed=N``). A frame in which ``|out_p - out_n|`` passes twice ``swing_v`` is counted in ``swing_flags``, printed at the end of the run.
 
@@ -31,13 +31,13 @@ The parameters are read from the file named by ``+model_params=FILE``, one ``nam
    * - ``cin``
      - rx_frontend .ac, pin admittance at 100 kHz with the pins driven (bottom-plate capacitance included)
    * - ``rfb``, ``cfb``, ``ca_tau``
-     - rx_frontend .ac with rx_buffer as load: ``Cin Rfb`` from the output at 10 kHz, the two poles from a least-squares fit from 300 kHz to 20 MHz, the slower one as ``Rfb Cfb``
+     - rx_frontend .ac with rx_buffer as load: ``Cin Rfb`` from the output at 10 kHz, the two poles from a least-squares fit from 300 kHz to 3 MHz, the slower one as ``Rfb Cfb``
    * - ``buffer_gain``, ``buffer_tau``, ``buffer_tau2``
-     - rx_buffer .ac in the same run, gain at 100 kHz and a second-order fit from 300 kHz to 10 MHz
+     - rx_buffer .ac in the same run, gain and second-order denominator fitted together from 300 kHz to 3 MHz
    * - ``offset_v``
      - buffer output difference at the operating point of that run
    * - ``rint``, ``cint``, ``lead_c``, ``lead_step_c``, ``lead_r``
-     - rx_integrator transients, a 100 mV differential step with the chopper held, at lead 0 and lead 4: steady input current, output step against the input charge, and the charge and first moment of the excess current
+     - rx_integrator transients, a 100 mV differential step with the chopper held, at lead 0 and lead 4: steady input current, Cint as that current over the ramp of the voltage across the two Cint capacitors, and the charge on Cint beyond that ramp with its first moment
    * - ``int_gain``
      - the lead 0 step: output ramp over the movement of the node between ``rint`` and the chopper, fitted over the second half of the window
    * - ``rint_cal``, ``lead_cal_ratio``
@@ -49,7 +49,7 @@ The parameters are read from the file named by ``+model_params=FILE``, one ``nam
    * - ``cmp_offset_v``, ``swing_v``
      - 0 (no mismatch in the nominal runs) and the specified 0.5 V swing per side
 
-The parts that the model leaves out are the buffer's offset servo (a corner near 400 Hz), the integrator amplifier's bandwidth (its DC gain is modelled), the switches' edges and charge injection, and the display's effect on the amplifiers' operating points.
+The parts that the model leaves out are the buffer's offset servo (a corner near 460 Hz), the integrator amplifier's bandwidth (its DC gain is modelled), the switches' edges and charge injection, and the display's effect on the amplifiers' operating points.
 
 Model bench
 -----------
@@ -57,6 +57,40 @@ Model bench
 The ``model`` bench (``tools/model_bench.py``) runs the block runs above at one corner through the corner's device models and the leaves that signoff provides (rx_frontend extracted, the other leaves as schematics), writes ``model_params.txt`` in its run folder, builds the model with the controller in Verilator, and runs an 8-period frame at 0 and 300 fF (delay 3, lead 2, Cm at the far end) in the model and in transistors (benches/stimulus.spice and spice/rx_channel.spice, the controller as XSPICE gates). It prints the two gains per fF and ``gain_error_pct``, which the specification limits to 3 %. Any failed simulation, missing file or unparsed figure ends the bench with an error.
 
 The planted fault ``tests/faults/integrator_lead_pin.patch`` wires the integrator's ``lead2`` pin to the ``lead1`` line in spice/rx_channel.spice. The block runs drive the lead pins directly and do not see it, so the transistor frame runs lead setting 6 while the model runs setting 2.
+
+Before the changes below, the model's gain per fF lay 1.5 to 2.2 % below the transistors at every corner. A copy of the transistor frame at tt that saved the pins, the amplifier outputs and the integrator's nodes, set beside the model stage by stage, showed three errors:
+
+- Backward-Euler sub-steps of 9.8 ns on a ladder whose fast modes lie between 2 and 60 ns put the far end's charge on the pin too early, so more of each pulse fell before the chopper edge three clk cycles after the Tx edge. The lines and the amplifier stages now take trapezoidal sub-steps. At 64 sub-steps per cycle the gain moves by a further 0.04 % at tt.
+- Cint and the lead branch were read from the integrator's input current. About 36 fF times the step stays on the input network's capacitance to ground (the poly resistors' substrate capacitance and the switches' junctions) and never reaches Cint, so Cint read 1.2 % high, and the lead branch at lead 2 read 224 fF and 108 ns where the charge on Cint gives 188 fF and 136 ns. Both are now read from the voltage across Cint.
+- The charge amplifier's two poles and the buffer's denominator were fitted up to 20 and 10 MHz with weights that let the top points, where a third pole and the buffer's peak near 4 MHz lie, set them, and the buffer's gain was read at 100 kHz, 0.1 % above its level at 400 kHz. The model's amplifier chain led the transistors by about 10 ns. Both fits now cover 300 kHz to 3 MHz, the band that holds 99.9 % of the energy of the charge amplifier's output in the tt frame, and a top anywhere from 2 to 5 MHz moves the gain at tt by less than 0.06 %.
+
+The table gives the model's gain over the transistors' minus one at each step. The first column is ``gain_error_pct`` of ``signoff sim signoff/nisrx.toml model --corner CORNER`` at commit 6dc8d00, and the last column the same bench with all three changes (rx_frontend extracted, the other leaves as schematics). The middle columns come from the model alone on the parameter file of the first run, with the new model and then also the new Cint and lead values given as overrides.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before
+     - Trapezoidal sub-steps
+     - Cint and lead from Cint
+     - Fits from 300 kHz to 3 MHz (now)
+   * - tt
+     - -1.68 %
+     - -0.64 %
+     - +0.51 %
+     - +0.19 %
+   * - slow_cold
+     - -2.20 %
+     - -1.25 %
+     - +0.19 %
+     - -0.07 %
+   * - fast_hot
+     - -1.47 %
+     - -0.33 %
+     - +0.65 %
+     - +0.26 %
+
+Of what remains at tt, about 0.07 % is the buffer's offset servo, which the model leaves out (the transistor frame's charge amplifier output through the model's buffer with and without a 461 Hz high-pass), and 0.03 % the lead branch at lead 2 taken between the runs at lead 0 and lead 4. With the planted fault above the transistor frame at tt gives 494.4 uV/fF, and the row would read 6.4 %.
 
 Records
 -------

@@ -176,7 +176,7 @@ module rx_channel_model #(
   real c_node [0:1][0:SECTIONS];     // capacitance of each node
   real c_cm [0:1];
   real c_display [0:1];
-  real lower [0:1][0:SECTIONS];      // factored tridiagonal of (C + hG)
+  real lower [0:1][0:SECTIONS];      // factored tridiagonal of (C + hG/2)
   real pivot [0:1][0:SECTIONS];
   real cm_now [0:1];
   real tx_source, tx_line, rail;
@@ -253,7 +253,7 @@ module rx_channel_model #(
 
   final $display("swing_flags = %0d", swing_flags);
 
-  // ladder matrix (C + hG), factored again whenever cm moves
+  // ladder matrix (C + hG/2), factored again whenever cm moves
   task automatic factor(int line);
     real g;
     for (int k = 0; k <= SECTIONS; k++) begin
@@ -265,19 +265,24 @@ module rx_channel_model #(
       g = (k == 0) ? 1.0 / pin_bias_r : 0.0;
       if (k > 0) g += 1.0 / line_r;
       if (k < SECTIONS) g += 1.0 / line_r;
-      if (k == 0) pivot[line][k] = c_node[line][k] + H * g;
+      if (k == 0) pivot[line][k] = c_node[line][k] + H / 2.0 * g;
       else begin
-        lower[line][k] = (-H / line_r) / pivot[line][k - 1];
-        pivot[line][k] = c_node[line][k] + H * g - lower[line][k] * (-H / line_r);
+        lower[line][k] = (-H / 2.0 / line_r) / pivot[line][k - 1];
+        pivot[line][k] = c_node[line][k] + H / 2.0 * g - lower[line][k] * (-H / 2.0 / line_r);
       end
     end
   endtask
 
-  // backward Euler step of one line: (C + hG) v' = C v + injected charge
+  // trapezoidal step of one line: (C + hG/2) v' = (C - hG/2) v + injected charge.
+  // backward Euler at this step brought the far end's charge to the pin too early, because the
+  // ladder's fast modes lie between 2 and 60 ns
   task automatic step_line(int line, real dq_tx, real dq_display, real dq_cancel);
     real rhs [0:SECTIONS];
+    real current;
     for (int k = 0; k <= SECTIONS; k++) begin
-      rhs[k] = c_node[line][k] * v[line][k] + c_display[line] * dq_display * (k > 0);
+      current = (k == 0) ? v[line][k] / pin_bias_r : (v[line][k] - v[line][k - 1]) / line_r;
+      if (k < SECTIONS) current += (v[line][k] - v[line][k + 1]) / line_r;
+      rhs[k] = c_node[line][k] * v[line][k] - H / 2.0 * current + c_display[line] * dq_display * (k > 0);
       if (k == cm_section) rhs[k] += dq_tx;
     end
     rhs[0] += dq_cancel;
@@ -285,7 +290,7 @@ module rx_channel_model #(
       rhs[k] -= lower[line][k] * rhs[k - 1];
     v[line][SECTIONS] = rhs[SECTIONS] / pivot[line][SECTIONS];
     for (int k = SECTIONS - 1; k >= 0; k--)
-      v[line][k] = (rhs[k] + (H / line_r) * v[line][k + 1]) / pivot[line][k];
+      v[line][k] = (rhs[k] + (H / 2.0 / line_r) * v[line][k + 1]) / pivot[line][k];
   endtask
 
   function automatic real slew(real level, real target, real rate);
@@ -299,6 +304,7 @@ module rx_channel_model #(
   always @(posedge clk) if (ready) begin
     real pin_a, pin_b, dq_pin, line_old, rail_old, tx_tau, vcom_step;
     real q_a, q_b, c_lead, r_lead, r_in, lead_new, dq_in;
+    real ca_ideal_old, ca_out_old, slope_new;
     bit run;
 
     if (cm_a_ff * 1e-15 != cm_now[0] || cm_b_ff * 1e-15 != cm_now[1]) begin
@@ -338,14 +344,18 @@ module rx_channel_model #(
       // charge through cin into the charge amplifier's virtual ground
       dq_pin = cin * ((v[0][0] - pin_a) - (v[1][0] - pin_b));
 
-      // charge amplifier rfb || cfb, then its closed-loop pole
-      ca_ideal = (cfb * ca_ideal + dq_pin) / (cfb + H / rfb);
-      ca_out = (ca_tau * ca_out + H * ca_ideal) / (ca_tau + H);
+      // charge amplifier rfb || cfb, then its closed-loop pole, trapezoidal like the lines
+      ca_ideal_old = ca_ideal;
+      ca_out_old = ca_out;
+      ca_ideal = ((cfb - H / 2.0 / rfb) * ca_ideal + dq_pin) / (cfb + H / 2.0 / rfb);
+      ca_out = ((ca_tau - H / 2.0) * ca_out + H / 2.0 * (ca_ideal_old + ca_ideal)) / (ca_tau + H / 2.0);
 
       // buffer: gain over 1 + s tau + (s tau2)^2
-      buffer_slope = (buffer_gain * ca_out - buffer_out + buffer_tau2 * buffer_tau2 * buffer_slope / H)
-                     / (buffer_tau2 * buffer_tau2 / H + H + buffer_tau);
-      buffer_out += H * buffer_slope;
+      slope_new = ((buffer_tau2 * buffer_tau2 - H / 2.0 * (H / 2.0 + buffer_tau)) * buffer_slope
+                   + H / 2.0 * (buffer_gain * (ca_out_old + ca_out) - 2.0 * buffer_out))
+                  / (buffer_tau2 * buffer_tau2 + H / 2.0 * (H / 2.0 + buffer_tau));
+      buffer_out += H / 2.0 * (buffer_slope + slope_new);
+      buffer_slope = slope_new;
 
       // integrator: rint beside the lead branch, chopped into cint
       r_in = int_cal ? rint_cal : rint;

@@ -32,6 +32,12 @@ def test_charge_amplifier_known_answer():
     assert out["ca_tau"] == pytest.approx(8e-9, rel=0.05)
 
 
+def test_charge_amplifier_keeps_the_group_delay():
+    # the 10 kHz point is 0.3 degrees late; taking its whole phase as the sign would shorten the fitted poles
+    out = mb.charge_amplifier(FREQ, charge_amplifier_response(8e-7, 70e-9, 6e-9), pin_current(4e-12), 0.5)
+    assert out["rfb"] * out["cfb"] + out["ca_tau"] == pytest.approx(76e-9, rel=2e-3)
+
+
 def test_charge_amplifier_twice_the_feedback():
     out = mb.charge_amplifier(FREQ, charge_amplifier_response(4e-12 * 400e3, 40e-9, 8e-9), pin_current(4e-12), 0.5)
     assert out["rfb"] == pytest.approx(400e3, rel=0.01)
@@ -73,6 +79,12 @@ def test_buffer_known_answer():
     assert out["buffer_tau2"] == pytest.approx(10e-9, rel=0.02)
 
 
+def test_buffer_wide_band():
+    out = mb.buffer(FREQ, buffer_response(10, 15e-9, 10e-9), band=(300e3, 20e6))
+    assert out["buffer_gain"] == pytest.approx(10, rel=1e-3)
+    assert out["buffer_tau2"] == pytest.approx(10e-9, rel=0.02)
+
+
 def test_buffer_twice_the_gain():
     assert mb.buffer(FREQ, buffer_response(20, 15e-9, 0))["buffer_gain"] == pytest.approx(20, rel=1e-3)
 
@@ -83,6 +95,15 @@ def test_buffer_plain_pole():
     assert out["buffer_tau2"] < 1e-9
 
 
+def test_buffer_gain_from_the_band():
+    # a 0.5 % sag below the band, as a zero and pole near 100 kHz, is left out of the gain
+    s = 2j * math.pi * FREQ
+    sag = (1 + s / (2 * math.pi * 100e3)) / (1 + s / (2 * math.pi * 100e3 * 1.005))
+    out = mb.buffer(FREQ, buffer_response(10, 15e-9, 10e-9) / sag)
+    assert out["buffer_gain"] == pytest.approx(10 / 1.005, rel=2e-3)
+    assert out["buffer_tau"] == pytest.approx(15e-9, rel=0.05)
+
+
 def test_buffer_swapped_phase_fails():
     with pytest.raises(mb.BenchError):
         mb.buffer(FREQ, np.conj(buffer_response(10, 15e-9, 0)))
@@ -90,22 +111,34 @@ def test_buffer_swapped_phase_fails():
 
 # integrator step
 
-def integrator_waves(rint=410e3, cint=2e-12, lead_c=200e-15, lead_r=600e3, step=0.1, t_step=1e-6, window=1.5e-6):
+def integrator_waves(rint=410e3, cint=2e-12, lead_c=200e-15, lead_r=600e3, parked_c=40e-15, parked_tau=3e-9,
+                     step=0.1, t_step=1e-6, window=1.5e-6):
+    """Input current, output and the voltage across Cint; parked_c charges to ground and never reaches Cint."""
     time = np.linspace(0, t_step + window, 20001)
     t = np.clip(time - t_step, 0, None)
     on = time >= t_step
-    current = on * (step / rint + step / lead_r * np.exp(-t / (lead_r * lead_c)))
-    charge = on * (step * t / rint + step * lead_c * (1 - np.exp(-t / (lead_r * lead_c))))
-    return time, current / 2, -current / 2, charge / cint
+    lead_tau = lead_r * lead_c
+    reaching = on * (step / rint + step / lead_r * np.exp(-t / lead_tau))
+    parked = on * step * parked_c / parked_tau * np.exp(-t / parked_tau)
+    charge = on * (step * t / rint + step * lead_c * (1 - np.exp(-t / lead_tau)))
+    current = reaching + parked
+    return time, current / 2, -current / 2, charge / cint, charge / cint
 
 
 def test_integrator_known_answer():
     out = mb.integrator_step(*integrator_waves(), 0.1, 1e-6)
     assert out["rint"] == pytest.approx(410e3, rel=1e-3)
-    assert out["cint"] == pytest.approx(2e-12, rel=0.01)
+    assert out["cint"] == pytest.approx(2e-12, rel=1e-3)
     assert out["lead_c"] == pytest.approx(200e-15, rel=0.02)
     assert out["lead_r"] == pytest.approx(600e3, rel=0.03)
     assert out["sign"] == 1.0
+
+
+def test_integrator_parked_charge_left_out():
+    parked = mb.integrator_step(*integrator_waves(parked_c=100e-15), 0.1, 1e-6)
+    clean = mb.integrator_step(*integrator_waves(parked_c=0), 0.1, 1e-6)
+    for name in ("cint", "lead_c", "lead_r"):
+        assert parked[name] == pytest.approx(clean[name], rel=1e-3)
 
 
 def test_integrator_twice_cint():
@@ -113,20 +146,28 @@ def test_integrator_twice_cint():
 
 
 def test_integrator_inverted_output():
-    time, i_a, i_b, out = integrator_waves()
-    assert mb.integrator_step(time, i_a, i_b, -out, 0.1, 1e-6)["sign"] == -1.0
+    time, i_a, i_b, out, across = integrator_waves()
+    inverted = mb.integrator_step(time, i_a, i_b, -out, -across, 0.1, 1e-6)
+    assert inverted["sign"] == -1.0
+    assert inverted["lead_c"] == pytest.approx(200e-15, rel=0.02)
 
 
 def test_integrator_swapped_current_fails():
-    time, i_a, i_b, out = integrator_waves()
+    time, i_a, i_b, out, across = integrator_waves()
     with pytest.raises(mb.BenchError):
-        mb.integrator_step(time, i_b, i_a, out, 0.1, 1e-6)
+        mb.integrator_step(time, i_b, i_a, out, across, 0.1, 1e-6)
+
+
+def test_integrator_still_cint_fails():
+    time, i_a, i_b, out, across = integrator_waves()
+    with pytest.raises(mb.BenchError):
+        mb.integrator_step(time, i_a, i_b, out, 0 * across, 0.1, 1e-6)
 
 
 def test_integrator_no_step_fails():
-    time, i_a, i_b, out = integrator_waves()
+    time, i_a, i_b, out, across = integrator_waves()
     with pytest.raises(mb.BenchError):
-        mb.integrator_step(time, i_a, i_b, out, 0.1, 5e-6)
+        mb.integrator_step(time, i_a, i_b, out, across, 0.1, 5e-6)
 
 
 def virtual_ground(out, gain, step=0.1, offset=3e-4):
@@ -135,34 +176,34 @@ def virtual_ground(out, gain, step=0.1, offset=3e-4):
 
 
 def test_amplifier_gain_known_answer():
-    time, _, _, out = integrator_waves()
+    time, _, _, out, _ = integrator_waves()
     assert mb.amplifier_gain(time, out, virtual_ground(out, 2000), 0.1, 1e-6) == pytest.approx(2000, rel=1e-3)
 
 
 def test_amplifier_gain_half_the_gain():
-    time, _, _, out = integrator_waves()
+    time, _, _, out, _ = integrator_waves()
     assert mb.amplifier_gain(time, out, virtual_ground(out, 1000), 0.1, 1e-6) == pytest.approx(1000, rel=1e-3)
 
 
 def test_amplifier_gain_inverted_output():
-    time, _, _, out = integrator_waves()
+    time, _, _, out, _ = integrator_waves()
     assert mb.amplifier_gain(time, -out, virtual_ground(out, 2000), 0.1, 1e-6) == pytest.approx(2000, rel=1e-3)
 
 
 def test_amplifier_gain_against_the_step_fails():
-    time, _, _, out = integrator_waves()
+    time, _, _, out, _ = integrator_waves()
     with pytest.raises(mb.BenchError):
         mb.amplifier_gain(time, out, virtual_ground(out, 2000, step=-0.1), 0.1, 1e-6)
 
 
 def test_amplifier_gain_still_output_fails():
-    time, _, _, out = integrator_waves()
+    time, _, _, out, _ = integrator_waves()
     with pytest.raises(mb.BenchError):
         mb.amplifier_gain(time, 0 * out, virtual_ground(out, 2000), 0.1, 1e-6)
 
 
 def test_amplifier_gain_no_step_fails():
-    time, _, _, out = integrator_waves()
+    time, _, _, out, _ = integrator_waves()
     with pytest.raises(mb.BenchError):
         mb.amplifier_gain(time, out, virtual_ground(out, 2000), 0.1, 5e-6)
 

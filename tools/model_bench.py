@@ -120,12 +120,14 @@ def two_pole_fit(freq, ratio):
     return (total + root) / 2, (total - root) / 2
 
 
-def charge_amplifier(freq, h_ca, i_pin, v_pin, band=(300e3, 20e6), f_low=10e3, f_cin=100e3):
+def charge_amplifier(freq, h_ca, i_pin, v_pin, band=(300e3, 3e6), f_low=10e3, f_cin=100e3):
     """Cin, Rfb, Cfb and the closed-loop pole from the .ac of rx_frontend.
 
     h_ca is the differential output over the differential pin voltage, i_pin the
     current that one pin source of amplitude v_pin delivers. The response is
-    K s / ((1 + s Rfb Cfb)(1 + s tau)) with K = Cin Rfb; the sign is dropped."""
+    K s / ((1 + s Rfb Cfb)(1 + s tau)) with K = Cin Rfb; the sign is dropped. The band ends at 3 MHz,
+    where the frame's charge pulses end: above 5 MHz a third pole bends the response away from two poles,
+    and the fit's weights would let those few points set both time constants."""
     freq = np.asarray(freq, dtype=float)
     h_ca = np.asarray(h_ca, dtype=complex)
     gain_low, f_low = at_frequency(freq, h_ca, f_low)
@@ -134,7 +136,8 @@ def charge_amplifier(freq, h_ca, i_pin, v_pin, band=(300e3, 20e6), f_low=10e3, f
     cin = abs(current.imag) / (2 * math.pi * f_cin * v_pin)
     if not (charge_gain > 0 and cin > 0):
         raise BenchError("charge amplifier: no gain or no input capacitance")
-    sign = gain_low / abs(gain_low) / 1j
+    # the sign alone: the phase at f_low is the group delay, which the fit must keep
+    sign = 1.0 if gain_low.imag > 0 else -1.0
     inside = (freq >= band[0]) & (freq <= band[1])
     if np.count_nonzero(inside) < 4:
         raise BenchError("charge amplifier: fewer than four points in the fit band")
@@ -144,51 +147,65 @@ def charge_amplifier(freq, h_ca, i_pin, v_pin, band=(300e3, 20e6), f_low=10e3, f
     return {"cin": cin, "rfb": rfb, "cfb": feedback_tau / rfb, "ca_tau": ca_tau}
 
 
-def buffer(freq, h_buffer, f_gain=100e3, band=(300e3, 10e6)):
-    """Gain magnitude and the denominator 1 + s tau + (s tau2)^2 of rx_buffer from its .ac ratio out/in."""
+def buffer(freq, h_buffer, f_sign=100e3, band=(300e3, 3e6)):
+    """Gain and the denominator 1 + s tau + (s tau2)^2 of rx_buffer from its .ac ratio out/in, all three
+    fitted over the band of the charge amplifier's fit. The gain sags by about 0.1 % from 100 to 400 kHz,
+    so one low-frequency point would read it high for the frame, whose fundamental is the Tx rate."""
     freq = np.asarray(freq, dtype=float)
     h_buffer = np.asarray(h_buffer, dtype=complex)
-    reference, _ = at_frequency(freq, h_buffer, f_gain)
-    gain = abs(reference)
-    if not gain > 0:
-        raise BenchError("buffer: no gain")
+    reference, _ = at_frequency(freq, h_buffer, f_sign)
+    sign = 1.0 if reference.real > 0 else -1.0
     inside = (freq >= band[0]) & (freq <= band[1])
     if np.count_nonzero(inside) < 4:
         raise BenchError("buffer: fewer than four points in the fit band")
     omega = 2 * math.pi * freq[inside]
-    inverse = reference / h_buffer[inside]
-    tau = float(np.sum(omega * inverse.imag) / np.sum(omega ** 2))
-    square = float(np.sum(omega ** 2 * (1 - inverse.real)) / np.sum(omega ** 4))
+    # sign / H = (1 - (w tau2)^2 + j w tau) / gain
+    inverse = sign / h_buffer[inside]
+    # the omega^2 column is scaled to the band's top so that both columns count in the least squares
+    top = float(omega[-1])
+    design = np.vstack([np.ones_like(omega), -(omega / top) ** 2]).T
+    inverse_gain, scaled = np.linalg.lstsq(design, inverse.real, rcond=None)[0]
+    square = scaled / top ** 2
+    if not inverse_gain > 0:
+        raise BenchError("buffer: no gain")
+    gain = 1.0 / float(inverse_gain)
+    tau = gain * float(np.sum(omega * inverse.imag) / np.sum(omega ** 2))
     if not tau > 0:
         raise BenchError(f"buffer: pole time constant {tau:g} s")
     # a slightly negative square term is a fit of a plain pole: keep the pole alone
-    return {"buffer_gain": gain, "buffer_tau": tau, "buffer_tau2": math.sqrt(max(square, 0.0))}
+    return {"buffer_gain": gain, "buffer_tau": tau, "buffer_tau2": math.sqrt(max(gain * float(square), 0.0))}
 
 
-def integrator_step(time, i_a, i_b, out_diff, step, t_step, settle=0.5):
+def integrator_step(time, i_a, i_b, out_diff, cint_diff, step, t_step, settle=0.5):
     """Rint, Cint, lead capacitance and lead resistance from one input step.
 
-    The differential input rises by `step` at t_step. The input current is
-    step/Rint plus the lead branch's step/Rlead*exp(-t/(Rlead*Clead)); the
-    output moves by the charge over Cint. The last `settle` share of the window
-    gives the steady current."""
+    The differential input rises by `step` at t_step. The last `settle` share of the window gives the
+    steady current, step/Rint, and Cint as that current over the ramp of the voltage across the two Cint
+    capacitors (cint_diff). The lead branch is read from the charge on Cint beyond the steady ramp: its
+    final value and its first moment. The input current is not used for these, because part of the
+    charge that enters the block stays on the input network's capacitance to ground (the poly resistors'
+    substrate capacitance and the switches' junctions) and never reaches Cint."""
     time = np.asarray(time, dtype=float)
     current = np.asarray(i_a, dtype=float) - np.asarray(i_b, dtype=float)
     out_diff = np.asarray(out_diff, dtype=float)
+    cint_diff = np.asarray(cint_diff, dtype=float)
     after = time >= t_step
     if np.count_nonzero(after) < 20 or time[-1] <= t_step:
         raise BenchError("integrator: no samples after the step")
     t = time[after] - t_step
-    current = current[after]
     late = t >= (1 - settle) * t[-1]
-    steady = float(np.mean(current[late]))
+    steady = float(np.mean(current[after][late]))
     if steady == 0 or step == 0:
         raise BenchError("integrator: no steady input current")
     rint = step / steady
-    excess = current - steady
-    charge = np.concatenate([[0.0], np.cumsum(np.diff(t) * (current[1:] + current[:-1]) / 2)])
-    lead_charge = float(np.trapezoid(excess, t))
-    lead_moment = float(np.trapezoid(excess * t, t))
+    voltage = cint_diff[after] - cint_diff[after][0]
+    ramp = float(np.polyfit(t[late], voltage[late], 1)[0])
+    if ramp == 0:
+        raise BenchError("integrator: the voltage across Cint does not move")
+    cint = abs(steady / ramp)
+    excess = cint * voltage * math.copysign(1.0, ramp * steady) - steady * t
+    lead_charge = float(np.mean(excess[late]))
+    lead_moment = float(np.trapezoid(lead_charge - excess, t))
     lead_c = lead_charge / step
     if not (rint > 0 and lead_c > 0 and lead_moment > 0):
         raise BenchError(f"integrator: rint {rint:g}, lead {lead_c:g}")
@@ -196,7 +213,6 @@ def integrator_step(time, i_a, i_b, out_diff, step, t_step, settle=0.5):
     swing = out_diff[after][-1] - out_diff[after][0]
     if swing == 0:
         raise BenchError("integrator: the output does not move")
-    cint = abs(charge[-1] / swing)
     return {"rint": rint, "cint": cint, "lead_c": lead_c, "lead_r": lead_tau / lead_c,
             "sign": 1.0 if swing * step > 0 else -1.0}
 
@@ -397,7 +413,7 @@ xcomparator vdd 0 out_p out_n 0 cmp rx_comparator
 .control
 set wr_singlescale
 set wr_vecnames
-save out_p out_n vina#branch vinb#branch xintegrator.xa xintegrator.xb
+save out_p out_n vina#branch vinb#branch xintegrator.xa xintegrator.xb xintegrator.sa xintegrator.sb xintegrator.ca xintegrator.cb
 RUNS
 .endc
 """
@@ -465,16 +481,18 @@ def measure_blocks(runner, vdd):
                     f"tran 0.5n {INTEGRATOR_STEP_AT + window:.4g}\n"
                     f"let out_diff = v(out_p) - v(out_n)\nlet i_a = vina#branch\nlet i_b = vinb#branch\n"
                     f"let x_diff = v(xintegrator.xa) - v(xintegrator.xb)\n"
-                    f"wrdata integrator_{name}.txt out_diff i_a i_b x_diff")
+                    f"let cint_diff = v(xintegrator.ca) - v(xintegrator.sa) - v(xintegrator.cb) + v(xintegrator.sb)\n"
+                    f"wrdata integrator_{name}.txt out_diff i_a i_b x_diff cint_diff")
     deck = INTEGRATOR_DECK.replace("RUNS", "\n".join(runs)).replace("{tstep}", f"{INTEGRATOR_STEP_AT:.4g}") \
         .replace("{tstep+1n}", f"{INTEGRATOR_STEP_AT + 1e-9:.6g}")
     runner.spice("integrator", "model bench: integrator input network and cint", deck, SIDE_NICENESS)
     steps = {}
     for name, cal, lead, step, window in INTEGRATOR_RUNS:
-        data = read_columns(os.path.join(runner.folder, f"integrator_{name}.txt"), ["time", "out_diff", "i_a", "i_b", "x_diff"])
+        data = read_columns(os.path.join(runner.folder, f"integrator_{name}.txt"),
+                            ["time", "out_diff", "i_a", "i_b", "x_diff", "cint_diff"])
         # current into the block is minus the source's branch current
-        steps[name] = integrator_step(data["time"], -data["i_a"], -data["i_b"], data["out_diff"], step,
-                                      INTEGRATOR_STEP_AT + 0.5e-9)
+        steps[name] = integrator_step(data["time"], -data["i_a"], -data["i_b"], data["out_diff"], data["cint_diff"],
+                                      step, INTEGRATOR_STEP_AT + 0.5e-9)
         if name == "lead0":
             values["int_gain"] = amplifier_gain(data["time"], data["out_diff"], data["x_diff"], step,
                                                 INTEGRATOR_STEP_AT + 0.5e-9)

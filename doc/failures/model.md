@@ -23,3 +23,7 @@ A copy of the settling deck that saved the buffer output and the integrator's in
 The model now carries `int_gain`, read by the model bench from the lead 0 step of the integrator as the output ramp over the movement of that node (2107 at tt, 2294 at slow_cold, 1501 at fast_hot). The same probe showed that the lead branch discharges through rint whenever the input switches are open, while the model had held its voltage, so the model discharges it as well. The remaining 0.3 points lie in the buffer output's shape around the chopper edges and were not followed further. The lead branch's extraction includes about 30 fF of parasitic capacitance to ground at lead 0 (133 fF measured against about 100 fF drawn), which moves the model's figure the wrong way and is not the cause.
 
 With both changes `make model-settling` gives 2.4 % at tt (2.0 % at slow_cold, 1.7 % at fast_hot) against the 2.1 % of the tt settling bench. The model bench's `gain_error_pct` rose from 1.1 to 1.6 % at tt (1.7 to 2.2 % at slow_cold, 0.4 to 1.4 % at fast_hot), because at either rate the transistor integrator delivers about 1 % more than the model's equations on the same buffer output, which the leak no longer hides. That common part is still open.
+
+## Gain below the transistors at every corner
+
+The model bench put the model 1.68 % below the transistors at tt, 2.20 % at slow_cold and 1.47 % at fast_hot, so a slip that lowered the transistor gain by up to 5 % passed the 3 % row while one that raised it by 0.9 % failed. A copy of the tt frame that saved the pins, the amplifier outputs and the integrator's nodes, set beside the model stage by stage, showed three causes, the integrator's part left open above among them. The backward-Euler sub-steps moved the line's charge onto the pin too early. Cint and the lead branch were read from the integrator's input current, which includes charge that stays on the input network's capacitance to ground. The amplifier fits were set by their top points, 5 to 20 MHz, above the frame's band. The model now takes trapezoidal sub-steps, reads Cint and the lead branch from the voltage across Cint and fits the amplifiers from 300 kHz to 3 MHz. The bench gives +0.19 % at tt, -0.07 % at slow_cold and +0.26 % at fast_hot (model over transistors), with each step in the Channel model document, section Model bench.
