@@ -125,8 +125,8 @@ module logic_tb;
     case (votes)
       2'd0:    begin vote_count = 1;  track_warm = 0;   track_length = 2;    end
       2'd1:    begin vote_count = 15; track_warm = 8;   track_length = 64;   end
-      2'd2:    begin vote_count = 15; track_warm = 32;  track_length = 256;  end
-      default: begin vote_count = 15; track_warm = 128; track_length = 1024; end
+      2'd2:    begin vote_count = 15; track_warm = 16;  track_length = 256;  end
+      default: begin vote_count = 15; track_warm = 32;  track_length = 1024; end
     endcase
 
   // monitor state

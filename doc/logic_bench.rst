@@ -24,7 +24,7 @@ Monitor
    * - reset values
      - one clk after ``rst_n`` falls, every output is at its reset value
    * - search
-     - the bench follows the search from the comparator's own decisions: the majority of 1 or 15 decisions per step (``votes`` 0 or above), the sign step at code 0, then bits 4 to 0 on the chosen side with the half unit on the other line, then the refinement, in which every single decision moves the signed code by one with the half unit on line B, and whose last 2, 64, 256 or 1024 codes (``votes`` 0 to 3, after 0, 8, 32 or 128 that are not counted) give the final code as the floor of their mean. The array presented while each step integrates, the number of strobes, the strobe inside a calibration hold and the final ``code`` must all agree, and the array must follow ``code`` with no half unit afterwards
+     - the bench follows the search from the comparator's own decisions: the majority of 1 or 15 decisions per step (``votes`` 0 or above), the sign step at code 0, then bits 4 to 0 on the chosen side with the half unit on the other line, then the refinement, in which every single decision moves the signed code by one with the half unit on line B, and whose last 2, 64, 256 or 1024 codes (``votes`` 0 to 3, after 0, 8, 16 or 32 that are not counted) give the final code as the floor of their mean. The array presented while each step integrates, the number of strobes, the strobe inside a calibration hold and the final ``code`` must all agree, and the array must follow ``code`` with no half unit afterwards
    * - preload
      - with ``cal_en`` low, ``code``, ``bits_a``, ``bits_b`` follow ``code_in`` with no half unit and no strobe, and a new ``code_in`` is taken at the end of the next reset period, never inside a window
 

@@ -180,8 +180,8 @@ module rx_controller (
     unique case (votes)
       2'd0:    begin vote_target = 8'd1;  track_warm = 11'd0;   track_shift = 4'd1;  end
       2'd1:    begin vote_target = 8'd15; track_warm = 11'd8;   track_shift = 4'd6;  end
-      2'd2:    begin vote_target = 8'd15; track_warm = 11'd32;  track_shift = 4'd8;  end
-      default: begin vote_target = 8'd15; track_warm = 11'd128; track_shift = 4'd10; end
+      2'd2:    begin vote_target = 8'd15; track_warm = 11'd16;  track_shift = 4'd8;  end
+      default: begin vote_target = 8'd15; track_warm = 11'd32;  track_shift = 4'd10; end
     endcase
   assign track_last = track_warm + (11'd1 << track_shift) - 11'd1;
 
