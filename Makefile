@@ -177,10 +177,14 @@ model-params: all
 	    tail -n +2 $$file; } > model/params/$$corner.txt; \
 	done
 
-# model records, too long for CI; each writes doc/model/NAME.txt from the parameter files in model/params
+# model records, too long for CI; each writes doc/model/NAME.txt from the parameter files in model/params. The
+# calibration record takes its parts from the parts bench: signoff's mismatch samples 1 to RECORD_PARTS at each
+# corner, each a parameter file over model/params/CORNER.txt
 RECORDS := linearity calibration display windows settling
-RECORD_PARTS ?= 4
+RECORD_PARTS ?= 32
 RECORD_JOBS ?= 4
+PARTS_JOBS ?= 2
+PARTS_OUT := build/parts
 
 .PHONY: model-records $(RECORDS:%=model-%)
 
@@ -191,9 +195,12 @@ model-linearity model-display model-windows model-settling:
 	rm -rf build/records/$(@:model-%=%)
 	python3 tools/model_records.py $(@:model-%=%) --out build/records/$(@:model-%=%)
 
-model-calibration:
-	rm -rf build/records/calibration
-	python3 tools/model_records.py calibration --parts $(RECORD_PARTS) --jobs $(RECORD_JOBS) --out build/records/calibration
+model-calibration: all
+	rm -rf build/records/calibration $(PARTS_OUT) $(PARTS_OUT).log
+	signoff sim $(CONFIG) parts --corner $(subst $(eval) ,$(comma),$(MODEL_CORNERS)) --samples $(RECORD_PARTS) \
+	  -j $(PARTS_JOBS) --out $(PARTS_OUT) 2>&1 | tee $(PARTS_OUT).log
+	python3 tools/model_records.py calibration --parts-dir $(PARTS_OUT)/spec/parts --parts $(RECORD_PARTS) \
+	  --jobs $(RECORD_JOBS) --out build/records/calibration
 
 # datasheet: the figure table from a whole sign-off run's values, then the plots from the committed records
 DATASHEET_VALUES ?= build/signoff/nisrx/spec/values.csv

@@ -266,15 +266,20 @@ module model_records_tb;
     own = 1'b0;
   endtask
 
-  // power-up calibrations over the baselines, each read from the second 8-period frame after it
+  // power-up calibrations over the baselines, each read from the second 8-period frame after it; the baselines
+  // are a +baselines list or every whole fF from +low_ff to +high_ff
   task automatic record_calibration();
-    real value, gain_zero, plus_v, minus_v, baseline;
+    real value, gain_zero, plus_v, minus_v;
     int  flags, low_ff, high_ff;
-    string vote_list;
-    real vote_settings[$];
+    string vote_list, baseline_list;
+    real vote_settings[$], baselines[$];
 
-    if (!$value$plusargs("low_ff=%d", low_ff) || !$value$plusargs("high_ff=%d", high_ff))
-      $fatal(1, "no +low_ff or +high_ff");
+    if ($value$plusargs("baselines=%s", baseline_list))
+      split_list(baseline_list, baselines);
+    else if ($value$plusargs("low_ff=%d", low_ff) && $value$plusargs("high_ff=%d", high_ff))
+      for (int step = low_ff; step <= high_ff; step++) baselines.push_back(real'(step));
+    else
+      $fatal(1, "no +baselines, and no +low_ff or +high_ff");
     if (!$value$plusargs("votes=%s", vote_list)) $fatal(1, "no +votes");
     split_list(vote_list, vote_settings);
 
@@ -287,11 +292,10 @@ module model_records_tb;
     $display("point gain plus_v=%.9g minus_v=%.9g", plus_v, minus_v);
 
     foreach (vote_settings[v])
-      for (int step = low_ff; step <= high_ff; step++) begin
-        baseline = real'(step);
+      foreach (baselines[b]) begin
         drive_point();
         rst_n = 1'b0;
-        set_touch(baseline);
+        set_touch(baselines[b]);
         cal_en = 1'b1;
         rate = 1'b1;
         len = 2'd0;
@@ -309,8 +313,8 @@ module model_records_tb;
         disable fork;
         @(negedge clk);
         settled_frame(value, flags);
-        $display("point votes=%0d baseline_ff=%0d code=%0d out_v=%.9g swing=%0d", votes == 2'd0 ? 1 : votes == 2'd1 ? 15 :
-                 votes == 2'd2 ? 63 : 255, step, code[5] ? -int'(code[4:0]) : int'(code[4:0]), value, flags);
+        $display("point votes=%0d baseline_ff=%.6g code=%0d out_v=%.9g swing=%0d", votes == 2'd0 ? 1 : votes == 2'd1 ? 15 :
+                 votes == 2'd2 ? 63 : 255, baselines[b], code[5] ? -int'(code[4:0]) : int'(code[4:0]), value, flags);
       end
   endtask
 

@@ -8,7 +8,7 @@ Equations
 
 Each Rx line is the ten-section ladder of the testbenches (``line_r``, ``line_c`` per section, ``display_c`` to the display electrode per section with line b larger by ``display_mismatch``). The pin node holds the pad, Cin and the cancellation array's own capacitance, and drains through the pin bias. Each sub-step solves ``(C + hG) v' = C v + dq`` for both lines with the tridiagonal factors, which are formed again whenever ``cm_a_ff`` or ``cm_b_ff`` moves. The injected charge ``dq`` is Cm times the step of the Tx line at section ``cm_section``, the display capacitance times the step of ``vcom``, and at the pin the cancellation code's charge times the step of the rail.
 
-The Tx source ramps to ``vtx`` in ``tx_edge`` and reaches the lines through ``tx_r``, a lag of ``tx_r`` (Cm_a + Cm_b). The cancellation rail follows ``cph`` as a linear ramp of ``cancel_edge``. Each set bit adds ``cancel_unit_q`` times its weight, and the half unit ``cancel_half_q``, per full rail swing.
+The Tx source ramps to ``vtx`` in ``tx_edge`` and reaches the lines through ``tx_r``, a lag of ``tx_r`` (Cm_a + Cm_b). The cancellation rail follows ``cph`` as a linear ramp of ``cancel_edge``. Each array has its own charge per full rail swing for every bit and for the half unit, so the code's charge on line a is the sum of ``cancel_a_bitK_q`` over the set bits K of ``bits_a`` plus ``cancel_a_half_q`` when ``half_a`` is set. Line b has its own six charges (``cancel_b_bit0_q`` to ``cancel_b_bit4_q``, ``cancel_b_half_q``).
 
 The charge ``Cin (dv_pin_a - dv_pin_b)`` enters the charge amplifier, which is ``Rfb || Cfb`` followed by a pole ``ca_tau``. The buffer has the gain ``buffer_gain`` over ``1 + s buffer_tau + (s buffer_tau2)^2``. While the integrator runs (``int_rst``, ``int_os`` and ``int_hold`` low), the buffer output plus ``offset_v`` drives ``rint`` beside the lead branch (``lead_c + lead * lead_step_c`` in series with ``lead_r``), and the chopper adds the charge to ``out_p - out_n`` over ``cint`` with the sign of ``chop``. With ``int_cal`` the input resistance is ``rint_cal`` and the lead branch's admittance grows by ``lead_cal_ratio``. The amplifier's finite DC gain ``int_gain`` leaves the output over that gain on its virtual ground, so Cint leaks through the input resistance with the time constant ``int_gain rint cint``. Reset and offset sampling clear the output, and hold freezes it. Whenever the integrator is not running, the lead branch discharges through ``rint``, a loop that moves no charge into Cint. The outputs are ``vdd/2`` plus and minus half the difference.
 
@@ -42,19 +42,30 @@ The parameters are read from the file named by ``+model_params=FILE``, one ``nam
      - the lead 0 step: output ramp over the movement of the node between ``rint`` and the chopper, fitted over the second half of the window
    * - ``rint_cal``, ``lead_cal_ratio``
      - the same step of 20 mV with ``cal`` high at lead 2
-   * - ``cancel_unit_q``, ``cancel_half_q``, ``cancel_edge``, ``cancel_array_c``
-     - rx_cancel transients with the pin held at 0 V: charge per rail edge at code 0, all five bits and the half unit alone, the rail's 10 to 90 % time, and the charge of a 100 mV pin step
+   * - ``cancel_a_bit0_q`` to ``cancel_a_bit4_q``, ``cancel_a_half_q``, ``cancel_b_bit0_q`` to ``cancel_b_bit4_q``, ``cancel_b_half_q``
+     - rx_cancel transients with the pin held at 0 V: charge per rail edge of each bit and of the half unit alone, less that of code 0, the same values for both lines
+   * - ``cancel_edge``, ``cancel_array_c``
+     - the run at code 0: the rail's 10 to 90 % time, and the charge of a 100 mV pin step
    * - ``decision_noise_v``
      - ``decision_ff`` of benches/noise.spice and tools/noise_window.py (.noise estimate) times the model's own output per fF in the first calibration step
    * - ``cmp_offset_v``, ``swing_v``
-     - 0 (no mismatch in the nominal runs) and the specified 0.5 V swing per side
+     - 0 (no mismatch in the nominal runs) and the specified 0.5 V swing per side; a part's file has its own offset
 
 The parts that the model leaves out are the buffer's offset servo (a corner near 400 Hz), the integrator amplifier's bandwidth (its DC gain is modelled), the switches' edges and charge injection, and the display's effect on the amplifiers' operating points.
+
+Parts
+-----
+
+A part is a parameter file in which the twelve cancellation charges and ``cmp_offset_v`` come from one mismatch sample of the blocks at the file's corner, and every other value is the nominal file's. ``tools/part_params.py`` writes one ngspice deck that holds rx_bias, both cancellation arrays at the pins on their own bias currents (``ib_cana``, ``ib_canb``) and rx_comparator, and runs it once, so the arrays and the comparator belong to the same sample. The arrays see the nominal runs above, each bit and the half unit alone against code 0, on both lines at once. The comparator's inputs sit on ``vmid``, the integrator's output common mode, and it is strobed as in a calibration hold (16 clk high between 2 ns edges, each decision read 12 clk after the rise, a strobe every 1.25 us). Its trip point is found by 12 steps of bisection of ``out_p - out_n`` within +-10 mV, each step a transient of three decisions (2 ns largest time step) of which the majority counts. The transistors decide high above the trip point, so ``cmp_offset_v`` is minus the trip point. With a 5 mV source in series with the comparator's ``out_p`` input, a run of the deck at tt without mismatch (schematic) gave ``cmp_offset_v`` = +5.002 mV, as the model's decision ``out_p - out_n + cmp_offset_v > 0`` requires.
+
+The ``parts`` command bench runs the deck once for each corner and sample with signoff's header and writes ``part_params.txt`` over ``model/params/CORNER.txt``, its first line naming the sample's mismatch seed. It prints each line's largest bit error against the bit's binary share of the five bits' charge (``cancel_a_bit_error_pct``, ``cancel_b_bit_error_pct``), the half unit's error against half an LSB (``cancel_a_half_error_pct``, ``cancel_b_half_error_pct``), all in % of that line's LSB, and ``cmp_offset_mv``. No row reads them. ``signoff sim signoff/nisrx.toml parts --corner tt --samples 32 -j 2 --out DIR`` gives 32 parts at tt in ``DIR/spec/parts/tt_sample_K``. The model bench draws parts of its own seeds with ``draw_parts``, which turns on ``MC_MM_SWITCH`` and sets the seed in the corner's header and stops if the header lacks either line.
 
 Model bench
 -----------
 
-The ``model`` bench (``tools/model_bench.py``) runs the block runs above at one corner through the corner's device models and the leaves that signoff provides (rx_frontend extracted, the other leaves as schematics), writes ``model_params.txt`` in its run folder, builds the model with the controller in Verilator, and runs an 8-period frame at 0 and 300 fF (delay 3, lead 2, Cm at the far end) in the model and in transistors (benches/stimulus.spice and spice/rx_channel.spice, the controller as XSPICE gates). It prints the two gains per fF and ``gain_error_pct``, which the specification limits to 3 %. Any failed simulation, missing file or unparsed figure ends the bench with an error.
+The ``model`` bench (``tools/model_bench.py``) runs the block runs above at one corner through the corner's device models and the leaves that signoff provides (rx_frontend extracted, the other leaves as schematics), writes ``model_params.txt`` in its run folder, builds the model with the controller in Verilator, and runs an 8-period frame at 0 and 300 fF (delay 3, lead 2, Cm at the far end) in the model and in transistors (benches/stimulus.spice and spice/rx_channel.spice, the controller as XSPICE gates). It prints the two gains per fF and ``gain_error_pct``, which the specification limits to 3 %.
+
+After its block runs the bench draws four parts (mismatch seeds 101 to 104) at its corner over its own parameters, decision noise included, and calibrates each in the model with ``benches/model_records_tb.sv`` at votes setting 3 at nine baselines (-96.7, -73.4, -48.9, -26.2, 3.7, 24.6, 51.3, 72.8 and 97.1 fF), with the part's seed as its decision-noise seed. The residual is measured as the calibration record measures it. The bench prints the largest magnitude as ``calibration_worst_ff`` and the count of parts as ``calibration_parts``, and writes each part's offset and residuals to ``calibration_parts.txt`` in its run folder. The parts' ngspice runs and the calibrations run side by side at nice 10. Any failed simulation, missing file or unparsed figure ends the bench with an error.
 
 The planted fault ``tests/faults/integrator_lead_pin.patch`` wires the integrator's ``lead2`` pin to the ``lead1`` line in spice/rx_channel.spice. The block runs drive the lead pins directly and do not see it, so the transistor frame runs lead setting 6 while the model runs setting 2.
 

@@ -19,7 +19,7 @@ module rx_channel_model #(
   localparam int SECTIONS = 10;
 
   // parameter names, in file order
-  localparam int COUNT = 34;
+  localparam int COUNT = 44;
   function automatic string name_of(int i);
     case (i)
       0:  return "vdd";
@@ -48,14 +48,24 @@ module rx_channel_model #(
       23: return "lead_step_c";
       24: return "lead_r";
       25: return "lead_cal_ratio";
-      26: return "cancel_unit_q";
-      27: return "cancel_half_q";
-      28: return "cancel_array_c";
-      29: return "cancel_edge";
-      30: return "offset_v";
-      31: return "cmp_offset_v";
-      32: return "decision_noise_v";
-      33: return "swing_v";
+      26: return "cancel_a_bit0_q";
+      27: return "cancel_a_bit1_q";
+      28: return "cancel_a_bit2_q";
+      29: return "cancel_a_bit3_q";
+      30: return "cancel_a_bit4_q";
+      31: return "cancel_a_half_q";
+      32: return "cancel_b_bit0_q";
+      33: return "cancel_b_bit1_q";
+      34: return "cancel_b_bit2_q";
+      35: return "cancel_b_bit3_q";
+      36: return "cancel_b_bit4_q";
+      37: return "cancel_b_half_q";
+      38: return "cancel_array_c";
+      39: return "cancel_edge";
+      40: return "offset_v";
+      41: return "cmp_offset_v";
+      42: return "decision_noise_v";
+      43: return "swing_v";
       default: return "";
     endcase
   endfunction
@@ -72,7 +82,8 @@ module rx_channel_model #(
   real vdd, vtx, tx_r, tx_edge, line_r, line_c, display_c, display_mismatch, pad_c, pin_bias_r;
   real cin, rfb, cfb, ca_tau, buffer_gain, buffer_tau, buffer_tau2, rint, rint_cal, cint, int_gain;
   real lead_c, lead_step_c, lead_r, lead_cal_ratio;
-  real cancel_unit_q, cancel_half_q, cancel_array_c, cancel_edge;
+  real cancel_a_bit_q [0:4], cancel_b_bit_q [0:4];
+  real cancel_a_half_q, cancel_b_half_q, cancel_array_c, cancel_edge;
   real offset_v, cmp_offset_v, decision_noise_v, swing_v;
   int  cm_section;
   bit  ready = 0;
@@ -212,8 +223,12 @@ module rx_channel_model #(
     lead_step_c = p("lead_step_c");
     lead_r = p("lead_r");
     lead_cal_ratio = p("lead_cal_ratio");
-    cancel_unit_q = p("cancel_unit_q");
-    cancel_half_q = p("cancel_half_q");
+    for (int k = 0; k < 5; k++) begin
+      cancel_a_bit_q[k] = p($sformatf("cancel_a_bit%0d_q", k));
+      cancel_b_bit_q[k] = p($sformatf("cancel_b_bit%0d_q", k));
+    end
+    cancel_a_half_q = p("cancel_a_half_q");
+    cancel_b_half_q = p("cancel_b_half_q");
     cancel_array_c = p("cancel_array_c");
     cancel_edge = p("cancel_edge");
     offset_v = p("offset_v");
@@ -310,9 +325,13 @@ module rx_channel_model #(
       factor(1);
     end
 
-    // cancellation charge per unit rail swing on each pin
-    q_a = cancel_unit_q * bits_a + cancel_half_q * half_a;
-    q_b = cancel_unit_q * bits_b + cancel_half_q * half_b;
+    // cancellation charge per unit rail swing on each pin, each set bit with its own charge
+    q_a = cancel_a_half_q * half_a;
+    q_b = cancel_b_half_q * half_b;
+    for (int k = 0; k < 5; k++) begin
+      q_a += cancel_a_bit_q[k] * bits_a[k];
+      q_b += cancel_b_bit_q[k] * bits_b[k];
+    end
 
     run = !int_rst && !int_os && !int_hold;
     tx_tau = tx_r * (cm_now[0] + cm_now[1]);

@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -188,6 +189,67 @@ def test_edge_charge_known_answer():
     assert mb.edge_charge(time, current, 0, 1e-6) == pytest.approx(1e-14, rel=0.02)
     with pytest.raises(mb.BenchError):
         mb.edge_charge(time, current, 2e-6, 3e-6)
+
+
+def cancel_current(charge, rise_at=mb.CANCEL_RISE_AT, fall_at=mb.CANCEL_FALL_AT):
+    """Pin current of one cancellation run: `charge` out of the pin on the rising rail edge and back on the falling one,
+    each over 100 ns, with a leak that both windows see alike."""
+    time = np.linspace(0, mb.CANCEL_PIN_STEP_AT + 1e-6, 44001)
+    current = np.full_like(time, 1e-9)
+    current[(time >= rise_at) & (time < rise_at + 100e-9)] -= charge / 100e-9
+    current[(time >= fall_at) & (time < fall_at + 100e-9)] += charge / 100e-9
+    return time, current
+
+
+def test_run_charge_known_answer():
+    time, current = cancel_current(20e-15)
+    # the leak adds 1 nA over each 1.2 us window, the same on both edges
+    assert mb.run_charge(time, current) == pytest.approx(20e-15, rel=0.01)
+    time, current = cancel_current(-5e-15)
+    assert mb.run_charge(time, current) == pytest.approx(-5e-15, rel=0.01)
+
+
+def test_piece_charges_against_code_zero():
+    charge = {"none": 1e-16, "half": 7e-15 + 1e-16}
+    charge.update({f"bit{k}": 14e-15 * (1 << k) + 1e-16 for k in range(5)})
+    pieces = mb.piece_charges(charge)
+    assert list(pieces) == mb.CANCEL_PIECES
+    assert pieces["bit3"] == pytest.approx(112e-15)
+    assert pieces["half"] == pytest.approx(7e-15)
+
+
+def test_piece_charges_need_every_run_and_a_positive_charge():
+    charge = {"none": 0.0, "half": 7e-15}
+    charge.update({f"bit{k}": 14e-15 * (1 << k) for k in range(5)})
+    with pytest.raises(mb.BenchError, match="bit2"):
+        mb.piece_charges({name: value for name, value in charge.items() if name != "bit2"})
+    charge["bit0"] = -1e-17
+    with pytest.raises(mb.BenchError, match="bit0"):
+        mb.piece_charges(charge)
+
+
+def test_cancel_runs_set_one_piece_each():
+    assert mb.CANCEL_RUNS[0] == ("none", 0, 0)
+    assert [bits for _, bits, _ in mb.CANCEL_RUNS[1:6]] == [1, 2, 4, 8, 16]
+    assert mb.CANCEL_RUNS[6] == ("half", 0, 1)
+
+
+def test_cancel_deck_text():
+    sources = mb.cancel_sources(["rx_a", "rx_b"])
+    assert "vrx_a rx_a 0 pwl(0 0 3.4e-06 0 3.41e-06 0.1)" in sources
+    assert "vcph cph 0 pwl(0 0 1e-06 0 1.002e-06 {vdd} 2.2e-06 {vdd} 2.202e-06 0)" in sources
+    control = mb.cancel_control({"i_a": "-vrx_a#branch"}, "part").splitlines()
+    assert control.count("reset") == len(mb.CANCEL_RUNS)
+    assert "alterparam bits=16" in control
+    assert "wrdata part_bit4.txt i_a" in control
+
+
+def test_parameter_order_is_the_models():
+    text = (ROOT / "model" / "rx_channel_model.sv").read_text()
+    names = re.findall(r'^\s*\d+:\s+return "(\w+)";', text, re.M)
+    count = int(re.search(r"localparam int COUNT = (\d+);", text).group(1))
+    assert names == mb.ORDER
+    assert count == len(mb.ORDER)
 
 
 # figures and files

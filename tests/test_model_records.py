@@ -153,22 +153,108 @@ def test_points_of_a_broken_run_fail():
         mr.parse_points("done\n")
 
 
+def calibration_run(residuals, gain=0.002):
+    return [{"gain": 1.0, "plus_v": 100 * gain, "minus_v": -100 * gain}] + [
+        {"votes": 255.0, "baseline_ff": float(k), "code": 0.0, "out_v": gain * value, "swing": 0.0}
+        for k, value in enumerate(residuals)]
+
+
+def test_calibration_points_known_answer():
+    per_ff, steps = mr.calibration_points(calibration_run([1.0, -2.0, 0.5]), 3)
+    assert per_ff == pytest.approx(0.002)
+    assert [step["out_v"] / per_ff for step in steps] == pytest.approx([1.0, -2.0, 0.5])
+
+
+def test_calibration_points_need_the_gain_and_every_calibration():
+    with pytest.raises(mr.RecordError):
+        mr.calibration_points(calibration_run([1.0, -2.0]), 3)
+    with pytest.raises(mr.RecordError):
+        mr.calibration_points(calibration_run([1.0])[1:], 1)
+    with pytest.raises(mr.RecordError):
+        mr.calibration_points(calibration_run([1.0], gain=-0.002), 1)
+
+
+# parts
+
+def test_part_of_the_parts_bench():
+    part = mr.read_part(CASES / "parts" / "tt_sample_1" / "part_params.txt")
+    assert part["seed"] == 1
+    assert part["offset_v"] == pytest.approx(-0.00122802)
+    assert part["bit_error_pct"] == pytest.approx(1.245, abs=0.001)
+    assert part["half_error_pct"] == pytest.approx(0.1363, abs=0.0001)
+
+
+def test_part_without_a_seed_or_a_value_fails(tmp_path):
+    text = (CASES / "parts" / "tt_sample_1" / "part_params.txt").read_text()
+    path = tmp_path / "part_params.txt"
+    path.write_text(text.replace("mismatch seed 1", "no mismatch"))
+    with pytest.raises(mr.RecordError, match="seed"):
+        mr.read_part(path)
+    path.write_text(text.replace("cmp_offset_v -0.00122802", "cmp_offset_v x"))
+    with pytest.raises(mr.RecordError):
+        mr.read_part(path)
+    path.write_text("\n".join(line for line in text.splitlines() if not line.startswith("cancel_b_bit3_q")))
+    with pytest.raises(mr.RecordError, match="cancel_b_bit3_q"):
+        mr.read_part(path)
+    with pytest.raises(mr.RecordError):
+        mr.read_part(tmp_path / "missing.txt")
+
+
+def test_parts_in_sample_order(tmp_path):
+    for sample in (2, 10, 1):
+        folder = tmp_path / f"tt_sample_{sample}"
+        folder.mkdir()
+        source = CASES / "parts" / f"tt_sample_{2 if sample == 2 else 1}" / "part_params.txt"
+        folder.joinpath("part_params.txt").write_text(
+            source.read_text().replace("mismatch seed 1", f"mismatch seed {sample}"))
+    (tmp_path / "tt_vdd_1.62").mkdir()
+    parts = mr.find_parts(tmp_path, ["tt"], 3)
+    assert [part["seed"] for part in parts["tt"]] == [1, 2, 10]
+
+
+def test_parts_too_few_or_missing_fail(tmp_path):
+    with pytest.raises(mr.RecordError, match="at least 3"):
+        mr.find_parts(CASES / "parts", ["tt"], 3)
+    with pytest.raises(mr.RecordError, match="slow_cold"):
+        mr.find_parts(CASES / "parts", ["tt", "slow_cold"], 2)
+    (tmp_path / "tt_sample_1").mkdir()
+    with pytest.raises(mr.RecordError):
+        mr.find_parts(tmp_path, ["tt"], 1)
+    with pytest.raises(mr.RecordError):
+        mr.find_parts(tmp_path / "missing", ["tt"], 1)
+
+
+def test_parts_of_one_seed_fail(tmp_path):
+    for sample in (1, 2):
+        folder = tmp_path / f"tt_sample_{sample}"
+        folder.mkdir()
+        folder.joinpath("part_params.txt").write_text((CASES / "parts" / "tt_sample_1" / "part_params.txt").read_text())
+    with pytest.raises(mr.RecordError, match="one seed"):
+        mr.find_parts(tmp_path, ["tt"], 2)
+
+
 def test_calibration_table_from_parts():
     gain = 0.002
+    parts = {corner: [{"seed": 5, "offset_v": 0.001, "bit_error_pct": 1.2, "half_error_pct": -0.1},
+                      {"seed": 6, "offset_v": -0.0005, "bit_error_pct": -0.4, "half_error_pct": 0.05}]
+             for corner in mr.CORNERS}
     results = {}
     for corner in mr.CORNERS:
         for votes in mr.VOTES:
-            for part in range(2):
-                residuals = [1.0, -2.0] if votes > 1 else [7.0 * (1 - 2 * part), 0.5]
+            for index in range(2):
+                residuals = [1.0, -2.0] if votes > 1 else [7.0 * (1 - 2 * index), 0.5]
                 steps = [{"out_v": gain * value, "swing": 0.0, "baseline_ff": 0.0, "code": 0.0} for value in residuals]
-                results[(corner, part, votes)] = (gain, steps)
+                results[(corner, index, votes)] = (gain, steps)
     del results[("fast_hot", 1, 255)]
-    lines = mr.calibration_lines(results, [0.001, -0.0005], 2, ["fast_hot part 1 at 255 votes: FAILED, crash"])
-    assert "fast_hot part 1 at 255 votes: FAILED, crash" in lines
+    lines = mr.calibration_lines(results, parts, ["fast_hot seed 6 at 255 votes: FAILED, crash"])
+    assert lines[0].startswith("parts: 2 at each corner")
+    assert "fast_hot seed 6 at 255 votes: FAILED, crash" in lines
     assert "tt 1 4 50.00 2/2 3.750 +7.000 0" in lines
     assert "slow_cold 15 4 0.00 0/2 1.500 -2.000 0" in lines
     assert "fast_hot 255 2 0.00 0/1 1.500 -2.000 0" in lines
-    assert "tt 1 1 -0.500 1 -7.000" in lines
+    assert "slow_cold 5 +1.000 +1.200 -0.100" in lines
+    assert "fast_hot 6 -0.500 -0.400 +0.050" in lines
+    assert "tt 1 6 -0.500 1 -7.000" in lines
     assert "tt 1 2 0 0 0 0 0 0 2 0 0 0" in lines
     assert "tt 1 0 -7.000 +7.000" in lines
     assert "fast_hot 255 0 -2.000 +1.000" in lines

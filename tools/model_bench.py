@@ -8,7 +8,9 @@ amplifier and buffer (.op and .ac), the integrator's input network and Cint
 (transients), the cancellation charge (transients) and the decision noise
 (benches/noise.spice weighted by tools/noise_window.py). The model then runs an
 8-period frame at 0 and 300 fF beside the whole channel in transistors at the
-same settings, and the gain error between the two is printed.
+same settings, and the gain error between the two is printed. Four parts with
+mismatch (tools/part_params.py) are then calibrated in the model at nine
+baselines, and their largest residual is printed.
 """
 
 import argparse
@@ -44,6 +46,12 @@ PANEL = {
 FRAME = {"len": 0, "delay": 3, "lead": 2, "touch_ff": 300.0}
 CAL_TOUCH_FF = 100.0
 
+# parts with mismatch, each calibrated at nine baselines off the round numbers at votes setting 3 with its own
+# decision-noise seed
+PART_SEEDS = (101, 102, 103, 104)
+CALIBRATION_BASELINES_FF = (-96.7, -73.4, -48.9, -26.2, 3.7, 24.6, 51.3, 72.8, 97.1)
+CALIBRATION_VOTES = 3
+
 # signoff gives a command bench one core; the simulations that such a bench runs beside its first one yield
 # to every other run, so that they fill idle cores and never slow the sign-off's longest serial run (power)
 SIDE_NICENESS = 10
@@ -56,8 +64,9 @@ INTEGRATOR_RUNS = [
 ]
 INTEGRATOR_STEP_AT = 1.5e-6
 
-# cancellation runs: (name, bits, half)
-CANCEL_RUNS = [("none", 0, 0), ("all", 31, 0), ("half", 0, 1)]
+# cancellation runs: (name, bits, half), code 0 and then each bit and the half unit alone
+CANCEL_PIECES = [f"bit{k}" for k in range(5)] + ["half"]
+CANCEL_RUNS = [("none", 0, 0)] + [(f"bit{k}", 1 << k, 0) for k in range(5)] + [("half", 0, 1)]
 CANCEL_RISE_AT = 1.0e-6
 CANCEL_FALL_AT = 2.2e-6
 CANCEL_PIN_STEP_AT = 3.4e-6
@@ -66,9 +75,9 @@ CANCEL_PIN_STEP = 0.1
 ORDER = [
     "vdd", "vtx", "tx_r", "tx_edge", "line_r", "line_c", "display_c", "display_mismatch", "pad_c",
     "pin_bias_r", "cm_section", "cin", "rfb", "cfb", "ca_tau", "buffer_gain", "buffer_tau", "buffer_tau2",
-    "rint", "rint_cal", "cint", "int_gain", "lead_c", "lead_step_c", "lead_r", "lead_cal_ratio", "cancel_unit_q",
-    "cancel_half_q", "cancel_array_c", "cancel_edge", "offset_v", "cmp_offset_v", "decision_noise_v",
-    "swing_v",
+    "rint", "rint_cal", "cint", "int_gain", "lead_c", "lead_step_c", "lead_r", "lead_cal_ratio",
+    *[f"cancel_{line}_{piece}_q" for line in "ab" for piece in CANCEL_PIECES],
+    "cancel_array_c", "cancel_edge", "offset_v", "cmp_offset_v", "decision_noise_v", "swing_v",
 ]
 
 
@@ -229,6 +238,26 @@ def edge_charge(time, current, start, stop):
     return float(np.trapezoid(np.asarray(current, dtype=float)[inside], time[inside]))
 
 
+def run_charge(time, current):
+    """Charge per full rail swing of one cancellation run: half the falling edge's charge less the rising edge's."""
+    rise = edge_charge(time, current, CANCEL_RISE_AT - 0.1e-6, CANCEL_FALL_AT - 0.1e-6)
+    fall = edge_charge(time, current, CANCEL_FALL_AT - 0.1e-6, CANCEL_PIN_STEP_AT - 0.1e-6)
+    return (fall - rise) / 2
+
+
+def piece_charges(charge):
+    """Each bit's and the half unit's own charge from {run name: charge}, against the run at code 0."""
+    missing = [name for name, _, _ in CANCEL_RUNS if name not in charge]
+    if missing:
+        raise BenchError(f"cancel: no run {', '.join(missing)}")
+    out = {}
+    for piece in CANCEL_PIECES:
+        out[piece] = charge[piece] - charge["none"]
+        if not out[piece] > 0:
+            raise BenchError(f"cancel: {piece} moves {out[piece]:g} C")
+    return out
+
+
 def ramp_time(time, level, start, stop):
     """Full-swing time of a linear ramp between start and stop, from its 10 % and 90 % points."""
     time = np.asarray(time, dtype=float)
@@ -314,10 +343,10 @@ class Runner:
         with open(os.path.join(folder, ".spiceinit"), "w") as handle:
             handle.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
 
-    def spice(self, name, title, body, niceness=0):
+    def spice(self, name, title, body, niceness=0, header=None):
         deck = os.path.join(self.folder, f"{name}.sp")
         with open(deck, "w") as handle:
-            handle.write(f"{title}\n.include {self.header}\n.include {self.netlist}\n{body}\n.end\n")
+            handle.write(f"{title}\n.include {header or self.header}\n.include {self.netlist}\n{body}\n.end\n")
         log = os.path.join(self.folder, f"{name}.log")
         result = subprocess.run(["nice", "-n", str(niceness), "ngspice", "-b", deck], cwd=self.folder,
                                 capture_output=True, text=True)
@@ -402,8 +431,7 @@ RUNS
 .endc
 """
 
-CANCEL_DECK = BIAS + """.param bits=0 half=0
-vpin pin 0 pwl(0 0 {tpin} 0 {tpin+10n} {vpinstep})
+CANCEL_CODE = """.param bits=0 half=0
 vcph cph 0 pwl(0 0 {trise} 0 {trise+2n} {vdd} {tfall} {vdd} {tfall+2n} 0)
 vb4 b4 0 {vdd*(floor(bits/16)-2*floor(bits/32))}
 vb3 b3 0 {vdd*(floor(bits/8)-2*floor(bits/16))}
@@ -411,6 +439,9 @@ vb2 b2 0 {vdd*(floor(bits/4)-2*floor(bits/8))}
 vb1 b1 0 {vdd*(floor(bits/2)-2*floor(bits/4))}
 vb0 b0 0 {vdd*(bits-2*floor(bits/2))}
 vbh bh 0 {vdd*half}
+"""
+
+CANCEL_DECK = BIAS + """SOURCES
 xcancel vdd 0 pin cph b4 b3 b2 b1 b0 bh ib_cana rx_cancel
 
 .control
@@ -443,6 +474,28 @@ foreach touch 0 {touch}f
 end
 .endc
 """
+
+
+def cancel_sources(pins):
+    """The code and rail sources of the cancellation runs, and a source at each pin that holds it at 0 V through
+    both rail edges and then steps it for the array's capacitance."""
+    text = CANCEL_CODE
+    for pin in pins:
+        text += f"v{pin} {pin} 0 pwl(0 0 {{tpin}} 0 {{tpin+10n}} {{vpinstep}})\n"
+    for key, number in (("tpin", CANCEL_PIN_STEP_AT), ("trise", CANCEL_RISE_AT), ("tfall", CANCEL_FALL_AT)):
+        text = text.replace("{" + key + "+2n}", f"{number + 2e-9:.6g}").replace("{" + key + "+10n}", f"{number + 10e-9:.6g}")
+        text = text.replace("{" + key + "}", f"{number:.6g}")
+    return text.replace("{vpinstep}", f"{CANCEL_PIN_STEP:g}")
+
+
+def cancel_control(vectors, prefix):
+    """A transient for each cancellation run, writing the vectors {name: expression} to PREFIX_RUN.txt."""
+    lets = "".join(f"let {name} = {expression}\n" for name, expression in vectors.items())
+    runs = []
+    for name, bits, half in CANCEL_RUNS:
+        runs.append(f"alterparam bits={bits}\nalterparam half={half}\nreset\ntran 1n {CANCEL_PIN_STEP_AT + 1e-6:.4g}\n"
+                    f"{lets}wrdata {prefix}_{name}.txt {' '.join(vectors)}")
+    return "\n".join(runs)
 
 
 def measure_blocks(runner, vdd):
@@ -491,33 +544,24 @@ def measure_blocks(runner, vdd):
     # the model's chop = 1 integrates its input upwards; map the transistor's input onto that
     values["offset_v"] = normal["sign"] * offset_raw
 
-    # cancellation array
-    runs = []
-    for name, bits, half in CANCEL_RUNS:
-        runs.append(f"alterparam bits={bits}\nalterparam half={half}\nreset\ntran 1n {CANCEL_PIN_STEP_AT + 1e-6:.4g}\n"
-                    f"let i_pin = -vpin#branch\nlet rail = v(xcancel.rail)\nwrdata cancel_{name}.txt i_pin rail")
-    deck = CANCEL_DECK.replace("RUNS", "\n".join(runs))
-    for key, number in (("tpin", CANCEL_PIN_STEP_AT), ("trise", CANCEL_RISE_AT), ("tfall", CANCEL_FALL_AT)):
-        deck = deck.replace("{" + key + "+2n}", f"{number + 2e-9:.6g}").replace("{" + key + "+10n}", f"{number + 10e-9:.6g}")
-        deck = deck.replace("{" + key + "}", f"{number:.6g}")
-    deck = deck.replace("{vpinstep}", f"{CANCEL_PIN_STEP:g}")
+    # cancellation array: each bit and the half unit alone, the same charges for both lines
+    deck = CANCEL_DECK.replace("SOURCES", cancel_sources(["pin"]))
+    deck = deck.replace("RUNS", cancel_control({"i_pin": "-vpin#branch", "rail": "v(xcancel.rail)"}, "cancel"))
     runner.spice("cancel", "model bench: cancellation charge per rail edge", deck, SIDE_NICENESS)
     charge = {}
     for name, bits, half in CANCEL_RUNS:
         data = read_columns(os.path.join(runner.folder, f"cancel_{name}.txt"), ["time", "i_pin", "rail"])
-        rise = edge_charge(data["time"], data["i_pin"], CANCEL_RISE_AT - 0.1e-6, CANCEL_FALL_AT - 0.1e-6)
-        fall = edge_charge(data["time"], data["i_pin"], CANCEL_FALL_AT - 0.1e-6, CANCEL_PIN_STEP_AT - 0.1e-6)
-        charge[name] = (fall - rise) / 2
+        charge[name] = run_charge(data["time"], data["i_pin"])
         if name == "none":
             values["cancel_edge"] = ramp_time(data["time"], data["rail"], CANCEL_RISE_AT - 0.05e-6,
                                               CANCEL_FALL_AT - 0.1e-6)
             values["cancel_array_c"] = edge_charge(data["time"], data["i_pin"], CANCEL_PIN_STEP_AT - 0.05e-6,
                                                    CANCEL_PIN_STEP_AT + 0.9e-6) / CANCEL_PIN_STEP
-    values["cancel_unit_q"] = (charge["all"] - charge["none"]) / 31
-    values["cancel_half_q"] = charge["half"] - charge["none"]
-    if not (values["cancel_unit_q"] > 0 and values["cancel_half_q"] > 0 and values["cancel_array_c"] > 0):
-        raise BenchError(f"cancel: unit {values['cancel_unit_q']:g} C, half {values['cancel_half_q']:g} C, "
-                         f"array {values['cancel_array_c']:g} F")
+    for piece, value in piece_charges(charge).items():
+        for line in "ab":
+            values[f"cancel_{line}_{piece}_q"] = value
+    if not values["cancel_array_c"] > 0:
+        raise BenchError(f"cancel: array {values['cancel_array_c']:g} F")
     return values
 
 
@@ -558,6 +602,58 @@ def build_model(runner):
     return os.path.join(runner.folder, "model_obj", "frame")
 
 
+def build_records(runner):
+    sources = [os.path.join(runner.root, path) for path in
+               ("benches/model_records_tb.sv", "rtl/rx_controller.sv", "model/rx_channel_model.sv")]
+    runner.command("records_verilator", ["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+                                         "--unroll-count", "4", "--top-module", "model_records_tb", "-Mdir",
+                                         "records_obj", "-o", "model_records_tb"] + sources, SIDE_NICENESS)
+    return os.path.join(runner.folder, "records_obj", "model_records_tb")
+
+
+def blocks_and_parts(runner, vdd):
+    # both import this module
+    import part_params
+
+    values = measure_blocks(runner, vdd)
+    return values, part_params.draw_parts(runner, PART_SEEDS, SIDE_NICENESS)
+
+
+def calibrate_parts(runner, binary, params, parts):
+    """{seed: residuals in fF} of each part's power-up calibrations, measured as the calibration record does."""
+    import model_records
+    import part_params
+
+    with open(params) as handle:
+        nominal = handle.read()
+    baselines = ",".join(f"{baseline:g}" for baseline in CALIBRATION_BASELINES_FF)
+
+    def one(seed):
+        path = os.path.join(runner.folder, f"part{seed}_params.txt")
+        with open(path, "w") as handle:
+            handle.write(part_params.part_file(nominal, parts[seed], f"part of mismatch seed {seed} over this run's "
+                                                                     "parameters"))
+        out = runner.command(f"calibration_part{seed}", [binary, "+record=calibration", f"+model_params={path}",
+                                                          f"+model_seed={seed}", f"+baselines={baselines}",
+                                                          f"+votes={CALIBRATION_VOTES}"], SIDE_NICENESS)
+        try:
+            per_ff, steps = model_records.calibration_points(model_records.parse_points(out),
+                                                             len(CALIBRATION_BASELINES_FF))
+        except model_records.RecordError as error:
+            raise BenchError(f"calibration of part {seed}: {error}") from None
+        return [step["out_v"] / per_ff for step in steps]
+
+    with ThreadPoolExecutor(len(parts)) as pool:
+        futures = {seed: pool.submit(one, seed) for seed in parts}
+    residuals = {seed: future.result() for seed, future in futures.items()}
+    with open(os.path.join(runner.folder, "calibration_parts.txt"), "w") as handle:
+        handle.write(f"seed cmp_offset_mv residual_ff at {baselines} fF\n")
+        for seed, values_ff in residuals.items():
+            handle.write(f"{seed} {parts[seed]['cmp_offset_v'] * 1e3:+.4f} "
+                         + " ".join(f"{value:+.3f}" for value in values_ff) + "\n")
+    return residuals
+
+
 def run_model(runner, binary, params, name, args, figure):
     out = runner.command(name, [binary, f"+model_params={params}"] + args)
     return figures(out, [figure])[figure]
@@ -580,18 +676,21 @@ def main(argv=None):
     try:
         runner = Runner(root, folder, header, netlist)
         values = dict(PANEL, vdd=vdd, vtx=vtx, cmp_offset_v=0.0, swing_v=0.5, decision_noise_v=0.0)
-        # the block runs, the noise run, the transistor frame and the model's build share nothing, so they run
-        # side by side; a planted fault reruns this bench after every other row, when the cores are idle
-        with ThreadPoolExecutor(4) as pool:
-            blocks = pool.submit(measure_blocks, runner, vdd)
+        # the block runs and then the parts, the noise run, the transistor frame and the two builds share nothing,
+        # so they run side by side; a planted fault reruns this bench after every other row, when the cores are idle
+        with ThreadPoolExecutor(5) as pool:
+            blocks = pool.submit(blocks_and_parts, runner, vdd)
             noise = pool.submit(decision_noise, runner)
             frame = pool.submit(transistor_frame, runner)
             model = pool.submit(build_model, runner)
-        values.update(blocks.result())
+            records = pool.submit(build_records, runner)
+        measured, parts = blocks.result()
+        values.update(measured)
         decision_ff = noise.result()
         zero, touched = frame.result()
         transistor_per_ff = (touched - zero) / FRAME["touch_ff"]
         binary = model.result()
+        records_binary = records.result()
 
         params = os.path.join(folder, "model_params.txt")
         with open(params, "w") as handle:
@@ -615,6 +714,8 @@ def main(argv=None):
         with open(params, "w") as handle:
             handle.write(format_parameters(values, source))
         error = gain_error_pct(model_per_ff, transistor_per_ff)
+        residuals = calibrate_parts(runner, records_binary, params, parts)
+        worst_ff = max(abs(value) for values_ff in residuals.values() for value in values_ff)
     except BenchError as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
@@ -630,9 +731,11 @@ def main(argv=None):
     print(f"buffer_tau_ns = {values['buffer_tau'] * 1e9:.4g}")
     print(f"rint_kohm = {values['rint'] * 1e-3:.4g}")
     print(f"cint_pf = {values['cint'] * 1e12:.4g}")
-    print(f"cancel_unit_fc = {values['cancel_unit_q'] * 1e15:.4g}")
+    print(f"cancel_unit_fc = {sum(values[f'cancel_a_bit{k}_q'] for k in range(5)) / 31 * 1e15:.4g}")
     print(f"decision_ff = {decision_ff:.4g}")
     print(f"decision_noise_mv = {values['decision_noise_v'] * 1e3:.4g}")
+    print(f"calibration_worst_ff = {worst_ff:.4g}")
+    print(f"calibration_parts = {len(residuals)}")
     return 0
 
 

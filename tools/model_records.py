@@ -2,6 +2,7 @@
 """Records of the channel model that are too long for CI, written to doc/model/."""
 import argparse
 import math
+import re
 import subprocess
 import sys
 import tempfile
@@ -10,14 +11,14 @@ from pathlib import Path
 
 import numpy as np
 
+import part_params
+
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = ["benches/model_records_tb.sv", "rtl/rx_controller.sv", "model/rx_channel_model.sv"]
 CORNERS = ["tt", "slow_cold", "fast_hot"]
 VOTES = [1, 15, 63, 255]
 VOTE_SETTING = {1: 0, 15: 1, 63: 2, 255: 3}
 
-# the comparator offset is below 2.5 mV at 3 sigma (design review of the plan)
-CMP_OFFSET_SIGMA_V = 2.5e-3 / 3
 RESIDUAL_LIMIT_FF = 6.0
 LINEARITY_LIMIT_PCT = 2.0
 SETTLING_LIMIT_PCT = 5.0
@@ -116,6 +117,73 @@ def residual_summary(residuals_by_part, limit=RESIDUAL_LIMIT_FF):
     }
 
 
+def calibration_points(points, count):
+    """Gain per fF of the frames at code 0 (+100 and -100 fF) and the `count` calibrations of one run."""
+    gain = [point for point in points if "gain" in point]
+    steps = [point for point in points if "votes" in point]
+    if len(gain) != 1 or len(steps) != count:
+        raise RecordError(f"{len(gain)} gain points and {len(steps)} calibrations instead of 1 and {count}")
+    per_ff = (gain[0]["plus_v"] - gain[0]["minus_v"]) / 200.0
+    if not per_ff > 0:
+        raise RecordError(f"gain {per_ff:g} V per fF")
+    return per_ff, steps
+
+
+def read_part(path):
+    """Seed, comparator offset and worst bit and half-unit errors of a part's parameter file."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise RecordError(str(error)) from None
+    lines = text.splitlines()
+    match = re.search(r"\bmismatch seed (\d+)\b", lines[0]) if lines else None
+    if not match:
+        raise RecordError(f"{path}: its first line names no mismatch seed")
+    values = {}
+    for number, line in enumerate(lines, 1):
+        words = line.split("#")[0].split()
+        if not words:
+            continue
+        try:
+            values[words[0]] = float(words[1]) if len(words) == 2 else float("nan")
+        except ValueError:
+            values[words[0]] = float("nan")
+        if not math.isfinite(values[words[0]]):
+            raise RecordError(f"{path}:{number}: unreadable line '{line}'")
+    missing = [name for name in part_params.REPLACED if name not in values]
+    if missing:
+        raise RecordError(f"{path}: no {', '.join(missing)}")
+    try:
+        out = part_params.part_figures(values)
+    except part_params.BenchError as error:
+        raise RecordError(f"{path}: {error}") from None
+    return {"path": Path(path), "seed": int(match.group(1)), "offset_v": values["cmp_offset_v"],
+            "bit_error_pct": worst_magnitude([out["cancel_a_bit_error_pct"], out["cancel_b_bit_error_pct"]]),
+            "half_error_pct": worst_magnitude([out["cancel_a_half_error_pct"], out["cancel_b_half_error_pct"]])}
+
+
+def find_parts(folder, corners, minimum):
+    """{corner: parts} from the parts bench's sample folders CORNER_sample_K, in order of K. Every sample folder
+    must hold its part_params.txt, and each corner at least `minimum` parts."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise RecordError(f"no folder {folder}")
+    parts = {}
+    for corner in corners:
+        samples = []
+        for sample in folder.iterdir():
+            match = re.fullmatch(rf"{re.escape(corner)}_sample_(\d+)", sample.name)
+            if match and sample.is_dir():
+                samples.append((int(match.group(1)), sample / "part_params.txt"))
+        parts[corner] = [read_part(file) for _, file in sorted(samples)]
+        if len(parts[corner]) < minimum:
+            raise RecordError(f"{corner}: {len(parts[corner])} parts in {folder}, at least {minimum} needed")
+        seeds = [part["seed"] for part in parts[corner]]
+        if len(set(seeds)) != len(seeds):
+            raise RecordError(f"{corner}: two parts of one seed")
+    return parts
+
+
 def shift_pct(out_on, out_quiet, signal):
     if signal == 0:
         raise RecordError("no signal to compare the shift with")
@@ -162,8 +230,8 @@ def params_file(corner):
     return path
 
 
-def run(binary, work, name, corner, record, extra=()):
-    command = [str(binary), f"+record={record}", f"+model_params={params_file(corner)}"] + list(extra)
+def run(binary, work, name, params, record, extra=()):
+    command = [str(binary), f"+record={record}", f"+model_params={params}"] + list(extra)
     result = subprocess.run(command, capture_output=True, text=True, cwd=work)
     (work / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
@@ -171,10 +239,10 @@ def run(binary, work, name, corner, record, extra=()):
     return parse_points(result.stdout)
 
 
-def header(target, what):
-    files = ", ".join(f"model/params/{corner}.txt" for corner in CORNERS)
+def header(target, what, files=None):
+    files = files or "parameter files " + ", ".join(f"model/params/{corner}.txt" for corner in CORNERS)
     return [f"# made by make {target}: {what}",
-            f"# parameter files {files}; every figure comes from the channel model (rx_channel_model) with",
+            f"# {files}; every figure comes from the channel model (rx_channel_model) with",
             "# rx_controller in Verilator, not from transistors"]
 
 
@@ -193,7 +261,7 @@ def each_corner(function, binary, work, lines):
 # records
 
 def linearity(binary, work, corner):
-    points = run(binary, work, f"linearity_{corner}", corner, "linearity")
+    points = run(binary, work, f"linearity_{corner}", params_file(corner), "linearity")
     touch = [point["touch_ff"] for point in points]
     out = [point["out_v"] for point in points]
     if touch != [float(step) for step in range(301)]:
@@ -212,7 +280,7 @@ def linearity(binary, work, corner):
 
 
 def windows(binary, work, corner):
-    points = run(binary, work, f"windows_{corner}", corner, "windows")
+    points = run(binary, work, f"windows_{corner}", params_file(corner), "windows")
     if len(points) != 8:
         raise RecordError(f"{len(points)} windows instead of 8")
     lines = [f"{corner}: rate_khz periods gain_mv_per_ff full_scale_ff"]
@@ -226,7 +294,7 @@ def windows(binary, work, corner):
 
 
 def settling(binary, work, corner):
-    points = run(binary, work, f"settling_{corner}", corner, "settling")
+    points = run(binary, work, f"settling_{corner}", params_file(corner), "settling")
     charge = {point["tx_khz"]: point["touch_v"] - point["zero_v"] for point in points}
     if 100.0 not in charge:
         raise RecordError("no 100 kHz run")
@@ -245,7 +313,7 @@ def settling(binary, work, corner):
 
 def display(binary, work, corner):
     rates = ",".join(f"{rate:g}" for rate in DISPLAY_KHZ)
-    points = run(binary, work, f"display_{corner}", corner, "display", [f"+display_khz={rates}"])
+    points = run(binary, work, f"display_{corner}", params_file(corner), "display", [f"+display_khz={rates}"])
     quiet = {point["tx_khz"]: point for point in points if point["display_khz"] == 0}
     if set(quiet) != {400.0, 100.0}:
         raise RecordError("no quiet frame at each Tx rate")
@@ -271,22 +339,22 @@ def display(binary, work, corner):
 
 
 def calibration(binary, work, parts, workers):
-    offsets = [float(np.random.default_rng(1000 + part).normal(0.0, CMP_OFFSET_SIGMA_V)) for part in range(parts)]
+    """Every part of {corner: parts} at every vote setting; each part keeps its mismatch seed as its decision-noise
+    seed."""
     # the longest searches first, so the workers finish together
-    jobs = [(corner, part, votes) for votes in reversed(VOTES) for corner in CORNERS for part in range(parts)]
+    jobs = [(corner, index, votes) for votes in reversed(VOTES) for corner in CORNERS
+            for index in range(len(parts[corner]))]
 
     def one(job):
-        corner, part, votes = job
-        name = f"calibration_{corner}_part{part}_votes{votes}"
-        points = run(binary, work, name, corner, "calibration",
-                     [f"+model_seed={part + 1}", f"+cmp_offset_v={offsets[part]:.6e}", "+low_ff=-100", "+high_ff=100",
-                      f"+votes={VOTE_SETTING[votes]}"])
-        gain = [point for point in points if "gain" in point]
-        steps = [point for point in points if "votes" in point]
-        if len(gain) != 1 or len(steps) != 201:
-            raise RecordError(f"{name}: {len(steps)} calibrations instead of 201")
-        per_ff = (gain[0]["plus_v"] - gain[0]["minus_v"]) / 200.0
-        return job, per_ff, steps
+        corner, index, votes = job
+        part = parts[corner][index]
+        name = f"calibration_{corner}_seed{part['seed']}_votes{votes}"
+        points = run(binary, work, name, part["path"], "calibration",
+                     [f"+model_seed={part['seed']}", "+low_ff=-100", "+high_ff=100", f"+votes={VOTE_SETTING[votes]}"])
+        try:
+            return calibration_points(points, 201)
+        except RecordError as error:
+            raise RecordError(f"{name}: {error}") from None
 
     results = {}
     failed = []
@@ -294,26 +362,35 @@ def calibration(binary, work, parts, workers):
         futures = {job: pool.submit(one, job) for job in jobs}
         for job, future in futures.items():
             try:
-                _, per_ff, steps = future.result()
-                results[job] = (per_ff, steps)
+                results[job] = future.result()
             except RecordError as error:
-                failed.append(f"{job[0]} part {job[1]} at {job[2]} votes: FAILED, {error}")
+                seed = parts[job[0]][job[1]]["seed"]
+                failed.append(f"{job[0]} seed {seed} at {job[2]} votes: FAILED, {error}")
 
-    return calibration_lines(results, offsets, parts, failed), bool(failed)
+    return calibration_lines(results, parts, failed), bool(failed)
 
 
-def calibration_lines(results, offsets, parts, failed=()):
-    """The record's table from {(corner, part, votes): (gain per fF, points)}."""
-    lines = [f"parts: {parts} at each corner, part k with decision noise seed k + 1 and a comparator offset drawn from "
-             f"a normal spread of {1000 * CMP_OFFSET_SIGMA_V:.3f} mV rms (fixed seeds); the same parts at every corner",
-             "offsets_mv: " + " ".join(f"{1000 * value:+.3f}" for value in offsets),
+def calibration_lines(results, parts, failed=()):
+    """The record's table from {(corner, part index, votes): (gain per fF, points)} and {corner: parts}."""
+    counts = sorted({len(parts[corner]) for corner in CORNERS})
+    lines = [f"parts: {' or '.join(str(count) for count in counts)} at each corner, each a mismatch sample of the "
+             "parts bench (tools/part_params.py, rx_bias, rx_cancel and rx_comparator as schematics): the "
+             "corner's parameter file with the charge of every bit and half unit of both cancellation arrays and the "
+             "comparator offset of that sample, and the sample's mismatch seed as its decision-noise seed",
              "each part is calibrated at every baseline from -100 to 100 fF in 1 fF steps (delay 3, lead 2, 400 kHz); "
              "the residual is the output of the second 8-period frame after the search, divided by the gain per fF "
              "of 8-period frames at code 0 (+100 and -100 fF), with the channel's own offset left in",
-             "a part is counted above 6 fF when any of its 201 calibrations is", ""]
+             "a part is counted above 6 fF when any of its 201 calibrations is; bit errors are each line's largest "
+             "against the bit's binary share of its five bits, and the half unit's against half an LSB, in % of an "
+             "LSB, the worse of the two lines", ""]
     lines += list(failed)
     lines.append("corner votes calibrations share_above_6ff_pct parts_above_6ff mean_abs_ff worst_ff swing_frames")
-    detail = ["", "per part: corner votes part offset_mv calibrations_above_6ff worst_ff"]
+    table = ["", "parts: corner seed offset_mv worst_bit_error_pct worst_half_error_pct"]
+    for corner in CORNERS:
+        for part in parts[corner]:
+            table.append(f"{corner} {part['seed']} {1000 * part['offset_v']:+.3f} {part['bit_error_pct']:+.3f} "
+                         f"{part['half_error_pct']:+.3f}")
+    detail = ["", "per part: corner votes seed offset_mv calibrations_above_6ff worst_ff"]
     spread = ["", "residual spread: corner votes, then the count of calibrations in each 1 fF bin of |residual| "
                   "from 0-1 to 9-10 fF and above 10 fF"]
     baselines = ["", "per baseline, over the parts: corner votes baseline_ff lowest_ff highest_ff"]
@@ -321,15 +398,15 @@ def calibration_lines(results, offsets, parts, failed=()):
         for votes in VOTES:
             by_part = {}
             swings = 0
-            for part in range(parts):
-                if (corner, part, votes) not in results:
+            for index, part in enumerate(parts[corner]):
+                if (corner, index, votes) not in results:
                     continue
-                per_ff, steps = results[(corner, part, votes)]
-                by_part[part] = [step["out_v"] / per_ff for step in steps]
+                per_ff, steps = results[(corner, index, votes)]
+                by_part[index] = [step["out_v"] / per_ff for step in steps]
                 swings += sum(int(step["swing"]) for step in steps)
-                above = sum(abs(value) > RESIDUAL_LIMIT_FF for value in by_part[part])
-                detail.append(f"{corner} {votes} {part} {1000 * offsets[part]:+.3f} {above} "
-                              f"{worst_magnitude(by_part[part]):+.3f}")
+                above = sum(abs(value) > RESIDUAL_LIMIT_FF for value in by_part[index])
+                detail.append(f"{corner} {votes} {part['seed']} {1000 * part['offset_v']:+.3f} {above} "
+                              f"{worst_magnitude(by_part[index]):+.3f}")
             if not by_part:
                 lines.append(f"{corner} {votes}: no part finished")
                 continue
@@ -341,14 +418,14 @@ def calibration_lines(results, offsets, parts, failed=()):
             counts = np.histogram(np.minimum(magnitudes, 10.5), bins=np.arange(12))[0]
             spread.append(f"{corner} {votes} " + " ".join(str(count) for count in counts))
             by_baseline = {}
-            for part in by_part:
-                per_ff, steps = results[(corner, part, votes)]
+            for index in by_part:
+                per_ff, steps = results[(corner, index, votes)]
                 for step in steps:
                     by_baseline.setdefault(step["baseline_ff"], []).append(step["out_v"] / per_ff)
             for baseline in sorted(by_baseline):
                 values = by_baseline[baseline]
                 baselines.append(f"{corner} {votes} {baseline:g} {min(values):+.3f} {max(values):+.3f}")
-    lines += detail + spread + baselines
+    lines += table + detail + spread + baselines
     return lines
 
 
@@ -356,7 +433,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("record", choices=["linearity", "calibration", "display", "windows", "settling"])
     parser.add_argument("--out", help="work folder (default: a new one under /tmp)")
-    parser.add_argument("--parts", type=int, default=4)
+    parser.add_argument("--parts", type=int, default=32, help="fewest parts at each corner (calibration)")
+    parser.add_argument("--parts-dir", help="the parts bench's folder of samples, OUT/spec/parts (calibration)")
     parser.add_argument("--jobs", type=int, default=4)
     args = parser.parse_args(argv)
 
@@ -382,13 +460,20 @@ def main(argv=None):
                     "behind Tx, lead 2), 300 fF against 0 fF, error against 100 kHz; the sweep ends at 492 kHz, "
                     "the fastest rate of an even number of clk cycles below 500 kHz",
     }[args.record]
-    lines = header(target, what)
+    files = None
+    if args.record == "calibration":
+        files = (f"parameter files {args.parts_dir}/CORNER_sample_K/part_params.txt of the parts bench, each over "
+                 "model/params/CORNER.txt")
+    lines = header(target, what, files)
     try:
-        binary = build(work)
         if args.record == "calibration":
-            body, failed = calibration(binary, work, args.parts, args.jobs)
+            if not args.parts_dir:
+                raise RecordError("no --parts-dir")
+            parts = find_parts(args.parts_dir, CORNERS, args.parts)
+            body, failed = calibration(build(work), work, parts, args.jobs)
             lines += body
         else:
+            binary = build(work)
             function = {"linearity": linearity, "display": display, "windows": windows, "settling": settling}
             failed = bool(each_corner(function[args.record], binary, work, lines))
     except RecordError as error:
