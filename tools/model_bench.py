@@ -612,7 +612,7 @@ def build_records(runner):
 
 
 def blocks_and_parts(runner, vdd):
-    # both import this module
+    # imported here, because part_params and model_records import this module
     import part_params
 
     values = measure_blocks(runner, vdd)
@@ -641,6 +641,8 @@ def calibrate_parts(runner, binary, params, parts):
                                                              len(CALIBRATION_BASELINES_FF))
         except model_records.RecordError as error:
             raise BenchError(f"calibration of part {seed}: {error}") from None
+        if [step["baseline_ff"] for step in steps] != list(CALIBRATION_BASELINES_FF):
+            raise BenchError(f"calibration of part {seed}: baselines {[step['baseline_ff'] for step in steps]}")
         return [step["out_v"] / per_ff for step in steps]
 
     with ThreadPoolExecutor(len(parts)) as pool:
