@@ -242,19 +242,19 @@ def test_calibration_table_from_parts():
     for corner in mr.CORNERS:
         for votes in mr.VOTES:
             for index in range(2):
-                residuals = [1.0, -2.0] if votes > 1 else [7.0 * (1 - 2 * index), 0.5]
+                residuals = [1.0, -2.0] if votes > 0 else [7.0 * (1 - 2 * index), 0.5]
                 steps = [{"out_v": gain * value, "swing": 0.0, "baseline_ff": 0.0, "code": 0.0} for value in residuals]
                 results[(corner, index, votes)] = (gain, steps)
-    del results[("fast_hot", 1, 255)]
-    lines = mr.calibration_lines(results, parts, ["fast_hot seed 6 at 255 votes: FAILED, crash"])
+    del results[("fast_hot", 1, 3)]
+    lines = mr.calibration_lines(results, parts, ["fast_hot seed 6 at setting 3: FAILED, crash"])
     assert lines[0].startswith("parts: 2 at each corner")
-    assert "fast_hot seed 6 at 255 votes: FAILED, crash" in lines
-    assert "tt 1 4 50.00 2/2 3.750 +7.000 0" in lines
-    assert "slow_cold 15 4 0.00 0/2 1.500 -2.000 0" in lines
-    assert "fast_hot 255 2 0.00 0/1 1.500 -2.000 0" in lines
+    assert "fast_hot seed 6 at setting 3: FAILED, crash" in lines
+    assert "tt 0 4 50.00 2/2 3.750 +7.000 0" in lines
+    assert "slow_cold 1 4 0.00 0/2 1.500 -2.000 0" in lines
+    assert "fast_hot 3 2 0.00 0/1 1.500 -2.000 0" in lines
     assert "slow_cold 5 +1.000 +1.200 -0.100" in lines
     assert "fast_hot 6 -0.500 -0.400 +0.050" in lines
-    assert "tt 1 6 -0.500 1 -7.000" in lines
-    assert "tt 1 2 0 0 0 0 0 0 2 0 0 0" in lines
-    assert "tt 1 0 -7.000 +7.000" in lines
-    assert "fast_hot 255 0 -2.000 +1.000" in lines
+    assert "tt 0 6 -0.500 1 -7.000" in lines
+    assert "tt 0 2 0 0 0 0 0 0 2 0 0 0" in lines
+    assert "tt 0 0 -7.000 +7.000" in lines
+    assert "fast_hot 3 0 -2.000 +1.000" in lines

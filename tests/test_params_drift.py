@@ -45,10 +45,16 @@ def test_a_zero_parameter_that_moves_is_infinite():
     assert name == "line_c" and math.isinf(worst)
 
 
-def test_a_parameter_in_one_set_only_is_an_error():
+def test_a_parameter_in_one_set_only_drifts_without_bound():
     values = params_drift.read_params(CASES / "committed.txt")
+    worst, name, lines = params_drift.drift(dict(values, extra=1.0), values)
+    assert name == "extra" and math.isinf(worst)
+    assert "extra only in the measured set" in lines
+
+
+def test_no_parameters_is_an_error():
     with pytest.raises(params_drift.DriftError):
-        params_drift.drift(dict(values, extra=1.0), values)
+        params_drift.drift({}, {})
 
 
 def test_an_unreadable_line_is_an_error():

@@ -23,6 +23,8 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
+import params_drift
+
 
 class BenchError(Exception):
     pass
@@ -734,6 +736,17 @@ def main(argv=None):
         with open(params, "w") as handle:
             handle.write(format_parameters(values, source))
         error = gain_error_pct(model_per_ff, transistor_per_ff)
+
+        # the controller's bench and the records read the committed file, so it must still be this run's
+        committed = os.path.join(root, "model", "params", f"{corner}.txt")
+        try:
+            drift, drift_name, drift_lines = params_drift.drift(params_drift.read_params(params),
+                                                                params_drift.read_params(committed))
+        except params_drift.DriftError as failure:
+            raise BenchError(f"parameter drift: {failure}") from None
+        with open(os.path.join(folder, "params_drift.txt"), "w") as handle:
+            handle.write(f"# this run against {committed}\n" + "\n".join(drift_lines) + "\n")
+
         residuals = calibrate_parts(runner, records_binary, params, parts)
         worst_ff = max(abs(value) for values_ff in residuals.values() for value in values_ff)
     except BenchError as error:
@@ -756,6 +769,8 @@ def main(argv=None):
     print(f"decision_noise_mv = {values['decision_noise_v'] * 1e3:.4g}")
     print(f"calibration_worst_ff = {worst_ff:.4g}")
     print(f"calibration_parts = {len(residuals)}")
+    print(f"params_drift = {drift:.4g}")
+    print(f"params_drift_worst: {drift_name}")
     return 0
 
 

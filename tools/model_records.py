@@ -16,8 +16,15 @@ import part_params
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = ["benches/model_records_tb.sv", "rtl/rx_controller.sv", "model/rx_channel_model.sv"]
 CORNERS = ["tt", "slow_cold", "fast_hot"]
-VOTES = [1, 15, 63, 255]
-VOTE_SETTING = {1: 0, 15: 1, 63: 2, 255: 3}
+# the controller's votes setting: majority of each search step, uncounted warm-up and averaged decisions of the
+# refinement; a decision takes six Tx periods of 2.5 us
+VOTES = [0, 1, 2, 3]
+SEARCH = {0: (1, 0, 2), 1: (15, 8, 64), 2: (15, 16, 256), 3: (15, 32, 1024)}
+
+
+def search_ms(setting):
+    majority, warm, averaged = SEARCH[setting]
+    return (6 * majority + warm + averaged) * 6 * 2.5e-3
 
 RESIDUAL_LIMIT_FF = 6.0
 LINEARITY_LIMIT_PCT = 2.0
@@ -212,8 +219,10 @@ def highest_rate_within(rates, errors, limit=SETTLING_LIMIT_PCT):
 # simulation
 
 def build(work):
-    command = ["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style", "--unroll-count", "4",
-               "--top-module", "model_records_tb", "-Mdir", str(work / "obj"), "-o", "model_records_tb"]
+    # -O3 in both Verilator and the compiler: about 15 % off the calibration record
+    command = ["verilator", "--binary", "--timing", "-O3", "-CFLAGS", "-O3", "-j", "4", "-Wno-fatal", "-Wno-lint",
+               "-Wno-style", "--unroll-count", "4", "--top-module", "model_records_tb", "-Mdir", str(work / "obj"),
+               "-o", "model_records_tb"]
     command += [str(ROOT / source) for source in SOURCES]
     with open(work / "build.log", "w") as log:
         result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, cwd=work)
@@ -350,7 +359,7 @@ def calibration(binary, work, parts, workers):
         part = parts[corner][index]
         name = f"calibration_{corner}_seed{part['seed']}_votes{votes}"
         points = run(binary, work, name, part["path"], "calibration",
-                     [f"+model_seed={part['seed']}", "+low_ff=-100", "+high_ff=100", f"+votes={VOTE_SETTING[votes]}"])
+                     [f"+model_seed={part['seed']}", "+low_ff=-100", "+high_ff=100", f"+votes={votes}"])
         try:
             return calibration_points(points, 201)
         except RecordError as error:
@@ -365,7 +374,7 @@ def calibration(binary, work, parts, workers):
                 results[job] = future.result()
             except RecordError as error:
                 seed = parts[job[0]][job[1]]["seed"]
-                failed.append(f"{job[0]} seed {seed} at {job[2]} votes: FAILED, {error}")
+                failed.append(f"{job[0]} seed {seed} at setting {job[2]}: FAILED, {error}")
 
     return calibration_lines(results, parts, failed), bool(failed)
 
@@ -382,18 +391,21 @@ def calibration_lines(results, parts, failed=()):
              "of 8-period frames at code 0 (+100 and -100 fF), with the channel's own offset left in",
              "a part is counted above 6 fF when any of its 201 calibrations is; bit errors are each line's largest "
              "against the bit's binary share of its five bits, and the half unit's against half an LSB, in % of an "
-             "LSB, the worse of the two lines", ""]
+             "LSB, the worse of the two lines",
+             "settings (votes): " + "; ".join(f"{setting}: majority of {SEARCH[setting][0]} per search step, "
+                                            f"{SEARCH[setting][2]} decisions averaged after {SEARCH[setting][1]}, "
+                                            f"search {search_ms(setting):.2f} ms" for setting in VOTES), ""]
     lines += list(failed)
-    lines.append("corner votes calibrations share_above_6ff_pct parts_above_6ff mean_abs_ff worst_ff swing_frames")
+    lines.append("corner setting calibrations share_above_6ff_pct parts_above_6ff mean_abs_ff worst_ff swing_frames")
     table = ["", "parts: corner seed offset_mv worst_bit_error_pct worst_half_error_pct"]
     for corner in CORNERS:
         for part in parts[corner]:
             table.append(f"{corner} {part['seed']} {1000 * part['offset_v']:+.3f} {part['bit_error_pct']:+.3f} "
                          f"{part['half_error_pct']:+.3f}")
-    detail = ["", "per part: corner votes seed offset_mv calibrations_above_6ff worst_ff"]
-    spread = ["", "residual spread: corner votes, then the count of calibrations in each 1 fF bin of |residual| "
+    detail = ["", "per part: corner setting seed offset_mv calibrations_above_6ff worst_ff"]
+    spread = ["", "residual spread: corner setting, then the count of calibrations in each 1 fF bin of |residual| "
                   "from 0-1 to 9-10 fF and above 10 fF"]
-    baselines = ["", "per baseline, over the parts: corner votes baseline_ff lowest_ff highest_ff"]
+    baselines = ["", "per baseline, over the parts: corner setting baseline_ff lowest_ff highest_ff"]
     for corner in CORNERS:
         for votes in VOTES:
             by_part = {}

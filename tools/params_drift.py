@@ -32,11 +32,12 @@ def read_params(path):
 
 def drift(measured, committed):
     """The worst drift as a share of its tolerance, the parameter it belongs to and one line per parameter."""
-    missing = sorted(set(committed) ^ set(measured))
-    if missing:
-        raise DriftError(f"parameters in only one of the two sets: {', '.join(missing)}")
     worst, worst_name, lines = -1.0, "", []
-    for name in sorted(committed):
+    # a parameter in one set only drifts without bound, so a renamed or new parameter fails the row but not the run
+    for name in sorted(set(committed) ^ set(measured)):
+        lines.append(f"{name} only in the {'committed' if name in committed else 'measured'} set")
+        worst, worst_name = float("inf"), name
+    for name in sorted(set(committed) & set(measured)):
         old, new = committed[name], measured[name]
         tolerance = ABSOLUTE.get(name, RELATIVE * abs(old))
         if tolerance == 0:
@@ -46,4 +47,6 @@ def drift(measured, committed):
         lines.append(f"{name} committed {old:.6g} measured {new:.6g} drift {share:.3g} of its tolerance")
         if share > worst:
             worst, worst_name = share, name
+    if worst < 0:
+        raise DriftError("no parameters")
     return worst, worst_name, lines
