@@ -195,10 +195,18 @@ model-linearity model-display model-windows model-settling:
 	rm -rf build/records/$(@:model-%=%)
 	python3 tools/model_records.py $(@:model-%=%) --out build/records/$(@:model-%=%)
 
-model-calibration: all
-	rm -rf build/records/calibration $(PARTS_OUT) $(PARTS_OUT).log
+# the parts depend on the arrays, the comparator and their bias only, so a run is kept until one of those changes;
+# the record writes each part's own values over the committed model/params
+PARTS_CELLS := $(addprefix build/xschem/,rx_bias.spice rx_cancel.spice rx_comparator.spice)
+
+$(PARTS_OUT)/done: $(PARTS_CELLS) tools/part_params.py
+	rm -rf $(PARTS_OUT) $(PARTS_OUT).log
 	signoff sim $(CONFIG) parts --corner $(subst $(eval) ,$(comma),$(MODEL_CORNERS)) --samples $(RECORD_PARTS) \
 	  -j $(PARTS_JOBS) --out $(PARTS_OUT) 2>&1 | tee $(PARTS_OUT).log
+	touch $@
+
+model-calibration: all $(PARTS_OUT)/done
+	rm -rf build/records/calibration
 	python3 tools/model_records.py calibration --parts-dir $(PARTS_OUT)/spec/parts --parts $(RECORD_PARTS) \
 	  --jobs $(RECORD_JOBS) --out build/records/calibration
 

@@ -258,3 +258,23 @@ def test_calibration_table_from_parts():
     assert "tt 0 2 0 0 0 0 0 0 2 0 0 0" in lines
     assert "tt 0 0 -7.000 +7.000" in lines
     assert "fast_hot 3 0 -2.000 +1.000" in lines
+
+
+def test_parts_are_written_over_the_committed_parameters(tmp_path):
+    parts = mr.find_parts(Path(__file__).resolve().parent / "cases" / "parts", ["tt"], 2, tmp_path)
+    committed = {}
+    for line in (mr.ROOT / "model" / "params" / "tt.txt").read_text().splitlines():
+        words = line.split("#")[0].split()
+        if words:
+            committed[words[0]] = float(words[1])
+    for part in parts["tt"]:
+        written = {}
+        for line in part["path"].read_text().splitlines():
+            words = line.split("#")[0].split()
+            if words:
+                written[words[0]] = float(words[1])
+        assert part["path"].parent == tmp_path / "parts"
+        assert set(written) == set(committed)
+        for name, value in written.items():
+            expected = part["values"][name] if name in part["values"] else committed[name]
+            assert value == pytest.approx(expected, rel=1e-5)

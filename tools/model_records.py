@@ -165,13 +165,16 @@ def read_part(path):
     except part_params.BenchError as error:
         raise RecordError(f"{path}: {error}") from None
     return {"path": Path(path), "seed": int(match.group(1)), "offset_v": values["cmp_offset_v"],
+            "values": {name: values[name] for name in part_params.REPLACED},
             "bit_error_pct": worst_magnitude([out["cancel_a_bit_error_pct"], out["cancel_b_bit_error_pct"]]),
             "half_error_pct": worst_magnitude([out["cancel_a_half_error_pct"], out["cancel_b_half_error_pct"]])}
 
 
-def find_parts(folder, corners, minimum):
+def find_parts(folder, corners, minimum, work=None):
     """{corner: parts} from the parts bench's sample folders CORNER_sample_K, in order of K. Every sample folder
-    must hold its part_params.txt, and each corner at least `minimum` parts."""
+    must hold its part_params.txt, and each corner at least `minimum` parts. With a work folder, each part's own
+    values (its arrays' charges and comparator offset) are written over the committed model/params/CORNER.txt
+    there, so that the parts follow the committed parameters even when the parts bench ran on older ones."""
     folder = Path(folder)
     if not folder.is_dir():
         raise RecordError(f"no folder {folder}")
@@ -188,6 +191,18 @@ def find_parts(folder, corners, minimum):
         seeds = [part["seed"] for part in parts[corner]]
         if len(set(seeds)) != len(seeds):
             raise RecordError(f"{corner}: two parts of one seed")
+        if work is not None:
+            nominal = params_file(corner)
+            (Path(work) / "parts").mkdir(parents=True, exist_ok=True)
+            for part in parts[corner]:
+                try:
+                    text = part_params.part_file(nominal.read_text(), part["values"],
+                                                 f"part of mismatch seed {part['seed']} from {part['path']}, "
+                                                 f"over {nominal.relative_to(ROOT)}")
+                except part_params.BenchError as error:
+                    raise RecordError(f"{nominal}: {error}") from None
+                part["path"] = Path(work) / "parts" / f"{corner}_seed{part['seed']}.txt"
+                part["path"].write_text(text)
     return parts
 
 
@@ -474,14 +489,14 @@ def main(argv=None):
     }[args.record]
     files = None
     if args.record == "calibration":
-        files = (f"parameter files {args.parts_dir}/CORNER_sample_K/part_params.txt of the parts bench, each over "
-                 "model/params/CORNER.txt")
+        files = (f"each part's own values from {args.parts_dir}/CORNER_sample_K/part_params.txt of the parts "
+                 "bench, written over model/params/CORNER.txt")
     lines = header(target, what, files)
     try:
         if args.record == "calibration":
             if not args.parts_dir:
                 raise RecordError("no --parts-dir")
-            parts = find_parts(args.parts_dir, CORNERS, args.parts)
+            parts = find_parts(args.parts_dir, CORNERS, args.parts, work)
             body, failed = calibration(build(work), work, parts, args.jobs)
             lines += body
         else:
