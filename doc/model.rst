@@ -1,7 +1,7 @@
 Channel model
 =============
 
-``model/rx_channel_model.sv`` is a real-number SystemVerilog model of the whole receive channel, panel lines included, driven by the controller's outputs. It compiles in Verilator 5 (``--binary``) and in Icarus (``iverilog -g2012``) and advances on every rising edge of the 25.6 MHz clock, in four trapezoidal sub-steps per clock cycle. The inputs sampled at an edge are those that held over the cycle that ends there, so they must be driven with nonblocking assignments, as the controller drives them.
+``model/rx_channel_model.sv`` is a real-number SystemVerilog model of the whole receive channel, panel lines included, driven by the controller's outputs. It compiles in Verilator 5 (``--binary``) and in Icarus (``iverilog -g2012``) and advances on every rising edge of the 25.6 MHz clock, in two trapezoidal sub-steps per clock cycle (19.5 ns). Four sub-steps move the gain per fF of the model bench's frame by 0.06 % at tt, 0.02 % at slow_cold and 0.09 % at fast_hot, and take about 60 % more time in the records. The inputs sampled at an edge are those that held over the cycle that ends there, so they must be driven with nonblocking assignments, as the controller drives them.
 
 Equations
 ---------

@@ -1,5 +1,5 @@
 module rx_channel_model #(
-  parameter int SUBSTEPS = 4
+  parameter int SUBSTEPS = 2
 ) (
   input  logic       clk,
   input  logic       tx, chop, cph, int_rst, int_os, int_cal, int_hold, cmp_clk,
