@@ -56,7 +56,7 @@ The parts that the model leaves out are the buffer's offset servo (a corner near
 Parts
 -----
 
-A part is a parameter file in which the twelve cancellation charges and ``cmp_offset_v`` come from one mismatch sample of the blocks at the file's corner, and every other value is the nominal file's. ``tools/part_params.py`` writes one ngspice deck that holds rx_bias, both cancellation arrays at the pins on their own bias currents (``ib_cana``, ``ib_canb``) and rx_comparator, and runs it once, so the arrays and the comparator belong to the same sample. The arrays see the nominal runs above, each bit and the half unit alone against code 0, on both lines at once. The comparator's inputs sit on ``vmid``, the integrator's output common mode, and it is strobed as in a calibration hold (16 clk high between 2 ns edges, each decision read 12 clk after the rise, a strobe every 1.25 us). Its trip point is found by 12 steps of bisection of ``out_p - out_n`` within +-10 mV, each step a transient of three decisions (2 ns largest time step) of which the majority counts. The transistors decide high above the trip point, so ``cmp_offset_v`` is minus the trip point. With a 5 mV source in series with the comparator's ``out_p`` input, a run of the deck at tt without mismatch (schematic) gave ``cmp_offset_v`` = +5.002 mV, as the model's decision ``out_p - out_n + cmp_offset_v > 0`` requires.
+A part is a parameter file in which the twelve cancellation charges and ``cmp_offset_v`` come from one mismatch sample of the blocks at the file's corner, and every other value is the nominal file's. ``tools/part_params.py`` writes one ngspice deck that holds rx_bias, both cancellation arrays at the pins on their own bias currents (``ib_cana``, ``ib_canb``) and rx_comparator, and runs it once, so the arrays and the comparator belong to the same sample. The arrays go through the runs of the nominal bench, each bit and the half unit alone against code 0, both lines at once. The comparator's inputs sit on ``vmid``, the integrator's output common mode, and it is strobed as in a calibration hold (16 clk high between 2 ns edges, each decision read 12 clk after the rise, a strobe every 1.25 us). Its trip point is found by 12 steps of bisection of ``out_p - out_n`` within +-10 mV, each step a transient of three decisions of which the majority counts. The search runs at trtol 1 with a largest time step of 2 ns, because at the default trtol the trip point followed the time step (channel model failures, 'Comparator offset that followed the time step'). The transistors decide high above the trip point, so ``cmp_offset_v`` is minus the trip point. With a 5 mV source in series with the comparator's ``out_p`` input, a run of the deck at tt without mismatch (schematic) gave ``cmp_offset_v`` = +4.998 mV, as the model's decision ``out_p - out_n + cmp_offset_v > 0`` requires. Without mismatch the search gives 2.4 uV or less at tt, slow_cold and fast_hot.
 
 The ``parts`` command bench runs the deck once for each corner and sample with signoff's header and writes ``part_params.txt`` over ``model/params/CORNER.txt``, its first line naming the sample's mismatch seed. It prints each line's largest bit error against the bit's binary share of the five bits' charge (``cancel_a_bit_error_pct``, ``cancel_b_bit_error_pct``), the half unit's error against half an LSB (``cancel_a_half_error_pct``, ``cancel_b_half_error_pct``), all in % of that line's LSB, and ``cmp_offset_mv``. No row reads them. ``signoff sim signoff/nisrx.toml parts --corner tt --samples 32 -j 2 --out DIR`` gives 32 parts at tt in ``DIR/spec/parts/tt_sample_K``. The model bench draws parts of its own seeds with ``draw_parts``, which turns on ``MC_MM_SWITCH`` and sets the seed in the corner's header and stops if the header lacks either line.
 

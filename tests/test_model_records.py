@@ -210,6 +210,7 @@ def test_parts_in_sample_order(tmp_path):
     (tmp_path / "tt_vdd_1.62").mkdir()
     parts = mr.find_parts(tmp_path, ["tt"], 3)
     assert [part["seed"] for part in parts["tt"]] == [1, 2, 10]
+    assert all(part["path"].is_absolute() for part in parts["tt"])
 
 
 def test_parts_too_few_or_missing_fail(tmp_path):

@@ -165,7 +165,7 @@ def read_part(path):
 def find_parts(folder, corners, minimum):
     """{corner: parts} from the parts bench's sample folders CORNER_sample_K, in order of K. Every sample folder
     must hold its part_params.txt, and each corner at least `minimum` parts."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     if not folder.is_dir():
         raise RecordError(f"no folder {folder}")
     parts = {}

@@ -57,6 +57,8 @@ alterparam strobe=1
 alterparam bits=0
 alterparam half=0
 reset
+* at the default trtol of 7 the trip point moved by up to 1.9 mV with the largest time step at fast_hot
+option trtol=1
 set low = -SPAN
 set high = SPAN
 repeat STEPS

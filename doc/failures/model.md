@@ -23,3 +23,7 @@ A copy of the settling deck that saved the buffer output and the integrator's in
 The model now carries `int_gain`, read by the model bench from the lead 0 step of the integrator as the output ramp over the movement of that node (2107 at tt, 2294 at slow_cold, 1501 at fast_hot). The same probe showed that the lead branch discharges through rint whenever the input switches are open, while the model had held its voltage, so the model discharges it as well. The remaining 0.3 points lie in the buffer output's shape around the chopper edges and were not followed further. The lead branch's extraction includes about 30 fF of parasitic capacitance to ground at lead 0 (133 fF measured against about 100 fF drawn), which moves the model's figure the wrong way and is not the cause.
 
 With both changes `make model-settling` gives 2.4 % at tt (2.0 % at slow_cold, 1.7 % at fast_hot) against the 2.1 % of the tt settling bench. The model bench's `gain_error_pct` rose from 1.1 to 1.6 % at tt (1.7 to 2.2 % at slow_cold, 0.4 to 1.4 % at fast_hot), because at either rate the transistor integrator delivers about 1 % more than the model's equations on the same buffer output, which the leak no longer hides. That common part is still open.
+
+## Comparator offset that followed the time step
+
+The parts bench's first comparator search ran at ngspice's default trtol of 7 (the deck has no XSPICE devices, so the configuration's xtrtol does not apply). For mismatch sample 13 at fast_hot (`signoff sim signoff/nisrx.toml parts --corner fast_hot --samples 32`, leaves as schematics) the trip point came out at 4.03 mV with a largest time step of 2 ns, 3.70 mV at 1 ns, 2.21 mV at 0.2 ns and 2.36 mV at 0.1 ns. The regeneration of the latch took too few steps and set the decision. At tt the same sample moved by 20 uV only. With trtol 1 the search gives 2.151 mV at 2 ns, 1 ns and 0.2 ns alike, and at trtol 0.3 with 2 ns as well, so the search now sets trtol 1 for its own runs and keeps the 2 ns step, about 40 s for twelve steps. The cancellation runs stay at the nominal bench's settings. The 96 parts of that first run gave a comparator spread of 1.37 mV rms at fast_hot against 0.71 mV at tt, and were run again.
