@@ -175,7 +175,7 @@ def find_parts(folder, corners, minimum, work=None):
     must hold its part_params.txt, and each corner at least `minimum` parts. With a work folder, each part's own
     values (its arrays' charges and comparator offset) are written over the committed model/params/CORNER.txt
     there, so that the parts follow the committed parameters even when the parts bench ran on older ones."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     if not folder.is_dir():
         raise RecordError(f"no folder {folder}")
     parts = {}

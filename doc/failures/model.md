@@ -27,3 +27,7 @@ With both changes `make model-settling` gives 2.4 % at tt (2.0 % at slow_cold, 1
 ## Gain below the transistors at every corner
 
 The model bench put the model 1.68 % below the transistors at tt, 2.20 % at slow_cold and 1.47 % at fast_hot, so a slip that lowered the transistor gain by up to 5 % passed the 3 % row while one that raised it by 0.9 % failed. A copy of the tt frame that saved the pins, the amplifier outputs and the integrator's nodes, set beside the model stage by stage, showed three causes, the integrator's part left open above among them. The backward-Euler sub-steps moved the line's charge onto the pin too early. Cint and the lead branch were read from the integrator's input current, which includes charge that stays on the input network's capacitance to ground. The amplifier fits were set by their top points, 5 to 20 MHz, above the frame's band. The model now takes trapezoidal sub-steps, reads Cint and the lead branch from the voltage across Cint and fits the amplifiers from 300 kHz to 3 MHz. The bench gives +0.19 % at tt, -0.07 % at slow_cold and +0.26 % at fast_hot (model over transistors), with each step in the Channel model document, section Model bench.
+
+## Comparator offset that followed the time step
+
+The parts bench's first comparator search ran at ngspice's default trtol of 7 (the deck has no XSPICE devices, so the configuration's xtrtol does not apply). For mismatch sample 13 at fast_hot (`signoff sim signoff/nisrx.toml parts --corner fast_hot --samples 32`, leaves as schematics) the trip point came out at 4.03 mV with a largest time step of 2 ns, 3.70 mV at 1 ns, 2.21 mV at 0.2 ns and 2.36 mV at 0.1 ns. The regeneration of the latch took too few steps and set the decision. At tt the same sample moved by 20 uV only. With trtol 1 the search gives 2.151 mV at 2 ns, 1 ns and 0.2 ns alike, and at trtol 0.3 with 2 ns as well, so the search now sets trtol 1 for its own runs and keeps the 2 ns step, about 40 s for twelve steps. The cancellation runs stay at the nominal bench's settings. The 96 parts of that first run gave a comparator spread of 1.37 mV rms at fast_hot against 0.71 mV at tt, and were run again.
