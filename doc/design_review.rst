@@ -28,7 +28,7 @@ Plan review
    * - 3
      - The chain's own offset is chopped into a square wave that ramps the integrator. With Rint at one thirty-second, 25 mV at the chopper ramps 1.2 V and picks the wrong side.
      - blocks calibration with mismatch
-     - Rint is one eighth while calibrating (a ramp of 12 times the offset), the comparator offset is below 2.5 mV at 3 sigma, and the CA and buffer inputs are sized for the offset.
+     - Cint is one eighth while calibrating (a ramp of 12 times the offset), the comparator offset is below 2.5 mV at 3 sigma, and the CA and buffer inputs are sized for the offset.
      - Held in the first cut: the offset reached about 25 mV sigma and five of nine calibration samples chose the wrong line. An offset servo in the buffer now holds the chain offset at the chopper to about 2.5 mV sigma, and the step peaks stay near 200 mV. Calibration bench prints the integrator peak in every step (built)
    * - 4
      - A four-period decision carries about 34 uV (10.6 fF) of noise, so one vote leaves about half of all parts above 6 fF, while the noiseless transient passes.
@@ -146,7 +146,7 @@ The first cut was reviewed by reading its netlists and running short decks at on
    * - R6
      - The settling figure includes the lead branch and hung on one exact line: 5.0 % with the line's resistance 3 % high, 14 % at 1.3 times.
      - settling on real panels
-     - The settling bench also prints the charge that crosses Cin over the chopper windows (``cin_error_pct``, about 6 % at the far end). The lead is a three-bit host setting of 100 to 450 fF, with seven times each step in the calibration branch, and the README gives the line time constant that each setting covers.
+     - The settling bench also prints the charge that crosses Cin over the chopper windows (``cin_error_pct``, about 6 % at the far end). The lead is a three-bit host setting of 100 to 450 fF, which calibration keeps as it is, and the README gives the line time constant that each setting covers.
      - ``make sweep-line``, recorded in ``doc/sweeps/line_resistance.txt`` (built)
    * - R7
      - A Tx line that crosses between the pin and the far end is neither case that the benches ran.

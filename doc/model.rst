@@ -10,7 +10,7 @@ Each Rx line is the ten-section ladder of the testbenches (``line_r``, ``line_c`
 
 The Tx source ramps to ``vtx`` in ``tx_edge`` and reaches the lines through ``tx_r``, a lag of ``tx_r`` (Cm_a + Cm_b). The cancellation rail follows ``cph`` as a linear ramp of ``cancel_edge``. Each set bit adds ``cancel_unit_q`` times its weight, and the half unit ``cancel_half_q``, per full rail swing.
 
-The charge ``Cin (dv_pin_a - dv_pin_b)`` enters the charge amplifier, which is ``Rfb || Cfb`` followed by a pole ``ca_tau``. The buffer has the gain ``buffer_gain`` over ``1 + s buffer_tau + (s buffer_tau2)^2``. While the integrator runs (``int_rst``, ``int_os`` and ``int_hold`` low), the buffer output plus ``offset_v`` drives ``rint`` beside the lead branch (``lead_c + lead * lead_step_c`` in series with ``lead_r``), and the chopper adds the charge to ``out_p - out_n`` over ``cint`` with the sign of ``chop``. With ``int_cal`` the input resistance is ``rint_cal`` and the lead branch's admittance grows by ``lead_cal_ratio``. The amplifier's finite DC gain ``int_gain`` leaves the output over that gain on its virtual ground, so Cint leaks through the input resistance with the time constant ``int_gain rint cint``. Reset and offset sampling clear the output, and hold freezes it. Whenever the integrator is not running, the lead branch discharges through ``rint``, a loop that moves no charge into Cint. The outputs are ``vdd/2`` plus and minus half the difference.
+The charge ``Cin (dv_pin_a - dv_pin_b)`` enters the charge amplifier, which is ``Rfb || Cfb`` followed by a pole ``ca_tau``. The buffer has the gain ``buffer_gain`` over ``1 + s buffer_tau + (s buffer_tau2)^2``. While the integrator runs (``int_rst``, ``int_os`` and ``int_hold`` low), the buffer output plus ``offset_v`` drives ``rint`` beside the lead branch (``lead_c + lead * lead_step_c`` in series with ``lead_r``), and the chopper adds the charge to ``out_p - out_n`` over ``cint`` with the sign of ``chop``. With ``int_cal`` the charge goes onto ``cint_cal`` in place of ``cint``, and the input network stays as it is. The amplifier's finite DC gain ``int_gain`` leaves the output over that gain on its virtual ground, so the Cint in use leaks through ``rint`` with the time constant ``int_gain rint cint`` in a frame and ``int_gain rint cint_cal`` in calibration. Reset and offset sampling clear the output, and hold freezes it. Whenever the integrator is not running, the lead branch discharges through ``rint``, a loop that moves no charge into Cint. The outputs are ``vdd/2`` plus and minus half the difference.
 
 At each rising edge of ``cmp_clk`` the comparator decides on ``out_p - out_n + cmp_offset_v`` plus one Gaussian draw of rms ``decision_noise_v`` (xorshift and Box-Muller, seeded by ``+model_seed=N``). A frame in which ``|out_p - out_n|`` passes twice ``swing_v`` is counted in ``swing_flags``, printed at the end of the run.
 
@@ -40,8 +40,8 @@ The parameters are read from the file named by ``+model_params=FILE``, one ``nam
      - rx_integrator transients, a 100 mV differential step with the chopper held, at lead 0 and lead 4: steady input current, output step against the input charge, and the charge and first moment of the excess current
    * - ``int_gain``
      - the lead 0 step: output ramp over the movement of the node between ``rint`` and the chopper, fitted over the second half of the window
-   * - ``rint_cal``, ``lead_cal_ratio``
-     - the same step of 20 mV with ``cal`` high at lead 2
+   * - ``cint_cal``
+     - the same step of 20 mV with ``cal`` high at lead 2: output step against the input charge
    * - ``cancel_unit_q``, ``cancel_half_q``, ``cancel_edge``, ``cancel_array_c``
      - rx_cancel transients with the pin held at 0 V: charge per rail edge at code 0, all five bits and the half unit alone, the rail's 10 to 90 % time, and the charge of a 100 mV pin step
    * - ``decision_noise_v``

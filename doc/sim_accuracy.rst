@@ -71,7 +71,7 @@ Note: that d_cosim run was not probed for ``valid``; a 30 us copy of the channel
 Calibration steps
 -----------------
 
-A calibration step integrates through Rint/8 and swings the integrator by up to about 200 mV in a few periods, much faster than a frame. The first runs with xtrtol 7 left code -15 for the -100 fF baseline at tt and 1.98 V (``signoff sim signoff/nisrx.toml calibration --corner tt --samples 2``, which runs the crossed row at tt), a residual of 22 fF. Hand-made copies of that one calibration (118 us, XSPICE gates) at other settings:
+A calibration step integrates onto Cint/8 and swings the integrator by up to about 200 mV in a few periods, much faster than a frame. The first runs with xtrtol 7 left code -15 for the -100 fF baseline at tt and 1.98 V (``signoff sim signoff/nisrx.toml calibration --corner tt --samples 2``, which runs the crossed row at tt), a residual of 22 fF. Hand-made copies of that one calibration (118 us, XSPICE gates) at other settings:
 
 .. list-table::
    :header-rows: 1

@@ -19,7 +19,7 @@ module rx_channel_model #(
   localparam int SECTIONS = 10;
 
   // parameter names, in file order
-  localparam int COUNT = 34;
+  localparam int COUNT = 33;
   function automatic string name_of(int i);
     case (i)
       0:  return "vdd";
@@ -41,21 +41,20 @@ module rx_channel_model #(
       16: return "buffer_tau";
       17: return "buffer_tau2";
       18: return "rint";
-      19: return "rint_cal";
-      20: return "cint";
+      19: return "cint";
+      20: return "cint_cal";
       21: return "int_gain";
       22: return "lead_c";
       23: return "lead_step_c";
       24: return "lead_r";
-      25: return "lead_cal_ratio";
-      26: return "cancel_unit_q";
-      27: return "cancel_half_q";
-      28: return "cancel_array_c";
-      29: return "cancel_edge";
-      30: return "offset_v";
-      31: return "cmp_offset_v";
-      32: return "decision_noise_v";
-      33: return "swing_v";
+      25: return "cancel_unit_q";
+      26: return "cancel_half_q";
+      27: return "cancel_array_c";
+      28: return "cancel_edge";
+      29: return "offset_v";
+      30: return "cmp_offset_v";
+      31: return "decision_noise_v";
+      32: return "swing_v";
       default: return "";
     endcase
   endfunction
@@ -70,8 +69,8 @@ module rx_channel_model #(
   endfunction
 
   real vdd, vtx, tx_r, tx_edge, line_r, line_c, display_c, display_mismatch, pad_c, pin_bias_r;
-  real cin, rfb, cfb, ca_tau, buffer_gain, buffer_tau, buffer_tau2, rint, rint_cal, cint, int_gain;
-  real lead_c, lead_step_c, lead_r, lead_cal_ratio;
+  real cin, rfb, cfb, ca_tau, buffer_gain, buffer_tau, buffer_tau2, rint, cint, cint_cal, int_gain;
+  real lead_c, lead_step_c, lead_r;
   real cancel_unit_q, cancel_half_q, cancel_array_c, cancel_edge;
   real offset_v, cmp_offset_v, decision_noise_v, swing_v;
   int  cm_section;
@@ -205,13 +204,12 @@ module rx_channel_model #(
     buffer_tau = p("buffer_tau");
     buffer_tau2 = p("buffer_tau2");
     rint = p("rint");
-    rint_cal = p("rint_cal");
     cint = p("cint");
+    cint_cal = p("cint_cal");
     int_gain = p("int_gain");
     lead_c = p("lead_c");
     lead_step_c = p("lead_step_c");
     lead_r = p("lead_r");
-    lead_cal_ratio = p("lead_cal_ratio");
     cancel_unit_q = p("cancel_unit_q");
     cancel_half_q = p("cancel_half_q");
     cancel_array_c = p("cancel_array_c");
@@ -222,7 +220,7 @@ module rx_channel_model #(
     swing_v = p("swing_v");
     if (cm_section < 0 || cm_section > SECTIONS)
       $fatal(1, "rx_channel_model: cm_section must lie in 0..%0d", SECTIONS);
-    if (line_r <= 0 || line_c <= 0 || cin <= 0 || rfb <= 0 || cfb <= 0 || rint <= 0 || rint_cal <= 0
+    if (line_r <= 0 || line_c <= 0 || cin <= 0 || rfb <= 0 || cfb <= 0 || rint <= 0 || cint_cal <= 0
         || cint <= 0 || int_gain <= 0 || lead_r <= 0 || tx_edge <= 0 || cancel_edge <= 0 || ca_tau < 0 || buffer_tau < 0 || buffer_tau2 < 0
         || pin_bias_r <= 0 || decision_noise_v < 0)
       $fatal(1, "rx_channel_model: a parameter that must be positive is not");
@@ -298,7 +296,7 @@ module rx_channel_model #(
 
   always @(posedge clk) if (ready) begin
     real pin_a, pin_b, dq_pin, line_old, rail_old, tx_tau, vcom_step;
-    real q_a, q_b, c_lead, r_lead, r_in, lead_new, dq_in;
+    real q_a, q_b, c_lead, c_int, lead_new, dq_in;
     bit run;
 
     if (cm_a_ff * 1e-15 != cm_now[0] || cm_b_ff * 1e-15 != cm_now[1]) begin
@@ -347,20 +345,19 @@ module rx_channel_model #(
                      / (buffer_tau2 * buffer_tau2 / H + H + buffer_tau);
       buffer_out += H * buffer_slope;
 
-      // integrator: rint beside the lead branch, chopped into cint
-      r_in = int_cal ? rint_cal : rint;
-      c_lead = (lead_c + lead_step_c * lead) * (int_cal ? lead_cal_ratio : 1.0);
-      r_lead = lead_r / (int_cal ? lead_cal_ratio : 1.0);
+      // integrator: rint beside the lead branch, chopped into cint, which calibration cuts to cint_cal
+      c_int = int_cal ? cint_cal : cint;
+      c_lead = lead_c + lead_step_c * lead;
       if (run) begin
-        lead_new = (c_lead * lead_v + (H / r_lead) * (buffer_out + offset_v)) / (c_lead + H / r_lead);
-        dq_in = H * (buffer_out + offset_v) / r_in + c_lead * (lead_new - lead_v);
+        lead_new = (c_lead * lead_v + (H / lead_r) * (buffer_out + offset_v)) / (c_lead + H / lead_r);
+        dq_in = H * (buffer_out + offset_v) / rint + c_lead * (lead_new - lead_v);
         lead_v = lead_new;
-        // the amplifier's finite gain leaves out_diff / int_gain on the virtual ground, so cint leaks through r_in
-        out_diff += (chop ? 1.0 : -1.0) * dq_in / cint - H * out_diff / (int_gain * r_in * cint);
+        // the amplifier's finite gain leaves out_diff / int_gain on the virtual ground, so c_int leaks through rint
+        out_diff += (chop ? 1.0 : -1.0) * dq_in / c_int - H * out_diff / (int_gain * rint * c_int);
         if (out_diff > 2.0 * swing_v || out_diff < -2.0 * swing_v) frame_swing = 1;
       end else begin
         // with the input switches open the lead branch discharges through rint, a loop that sends no charge to cint
-        lead_v = c_lead * lead_v / (c_lead + H / (r_lead + r_in));
+        lead_v = c_lead * lead_v / (c_lead + H / (lead_r + rint));
         if (int_rst || int_os) out_diff = 0.0;
       end
     end

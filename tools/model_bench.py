@@ -66,7 +66,7 @@ CANCEL_PIN_STEP = 0.1
 ORDER = [
     "vdd", "vtx", "tx_r", "tx_edge", "line_r", "line_c", "display_c", "display_mismatch", "pad_c",
     "pin_bias_r", "cm_section", "cin", "rfb", "cfb", "ca_tau", "buffer_gain", "buffer_tau", "buffer_tau2",
-    "rint", "rint_cal", "cint", "int_gain", "lead_c", "lead_step_c", "lead_r", "lead_cal_ratio", "cancel_unit_q",
+    "rint", "cint", "cint_cal", "int_gain", "lead_c", "lead_step_c", "lead_r", "cancel_unit_q",
     "cancel_half_q", "cancel_array_c", "cancel_edge", "offset_v", "cmp_offset_v", "decision_noise_v",
     "swing_v",
 ]
@@ -484,8 +484,7 @@ def measure_blocks(runner, vdd):
     values["lead_c"] = normal["lead_c"]
     values["lead_step_c"] = (wide["lead_c"] - normal["lead_c"]) / 4
     values["lead_r"] = (normal["lead_r"] + wide["lead_r"]) / 2
-    values["rint_cal"] = cal["rint"]
-    values["lead_cal_ratio"] = cal["lead_c"] / (normal["lead_c"] + 2 * values["lead_step_c"])
+    values["cint_cal"] = cal["cint"]
     if values["lead_step_c"] <= 0:
         raise BenchError("integrator: the lead setting does not add capacitance")
     # the model's chop = 1 integrates its input upwards; map the transistor's input onto that

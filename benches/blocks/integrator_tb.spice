@@ -16,7 +16,7 @@ vmid vmid 0 {vdd/2}
 * kit references for the ideal slope at this corner: one Rint unit and Cint
 xrref rref 0 0 sky130_fd_pr__res_high_po W=0.35 L=50.54
 irref 0 rref 1u
-xcref cref 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1
+xcref cref 0 sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=8 m=8
 vcref cref 0 dc 0 ac 1
 
 * demodulated input is +vsig, one trapezoid per chopper phase. it returns to vcm well before
@@ -109,7 +109,7 @@ echo "gain_error_pct = $&gain_error_pct"
 echo "droop_mv = $&droop_mv"
 echo "out_cm_mv = $&out_cm_mv"
 
-* calibration: Rint/8 over the first Tx period
+* calibration: Cint/8 over the first Tx period
 alterparam calon = 1
 reset
 tran 2n 5.1u
@@ -123,7 +123,7 @@ echo "cal_ratio = $&cal_ratio"
 set cal_ratio = "$&cal_ratio"
 
 * lead check: the calibration ratio for the late input must match the one above,
-* which holds only if the zero branch scales with Rint
+* which holds only if calibration leaves the input network as it is
 alterparam late = 1
 alterparam calon = 0
 reset

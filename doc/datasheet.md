@@ -3,14 +3,14 @@
 nisrx is a differential receive channel for the touch controller of large display panels, in SKY130 1.8 V devices. It senses the difference in mutual capacitance between two adjacent Rx lines of a panel driven at 400 kHz and turns it into a differential voltage, integrated over a window of 8 to 64 Tx periods. A series capacitor at each Rx pin lets the panel line float, so the charge of a Tx edge on the far end of the line reaches the channel within the line's own diffusion time. A 5-bit cancellation array at each pin removes the baseline difference between the two lines, and an on-chip controller finds its code at power-up.
 
 ```
- rx_a ──┬─[Cin]─┐  ┌──Rfb‖Cfb──┐                          ┌─Cint─┐
+ rx_a ──┬─[Cin]─┐  ┌──Rfb‖Cfb──┐                          ┌─Cint─┐ (/8 cal)
         │       ├──┤ rx_frontend ├── rx_buffer ── chopper ─ Rint ─┤ amp  ├──┬── out_p/out_n
- rx_b ──┼─[Cin]─┘  └──Rfb‖Cfb──┘     (gain 10)     (/8 cal)   COFF  │
+ rx_b ──┼─[Cin]─┘  └──Rfb‖Cfb──┘     (gain 10)                COFF  │
         │                                                           └── rx_comparator ── controller
  rx_cancel at each pin (5 bits + half unit, slewed rail) ◄──── code, phases ────────┘
 ```
 
-The charge amplifier (`rx_frontend`, the drawn core) is a folded-cascode fully differential amplifier with a resistive common-mode loop and 4 pF series capacitors in a common-centroid array. The buffer (`rx_buffer`) has a resistive gain of 10. The integrator (`rx_integrator`) demodulates against the Tx phase with a chopper, samples its own offset on 5 pF per side before each window and integrates onto 2 pF MIM capacitors. `rx_comparator` is a StrongARM latch, `rx_cancel` the cancellation array and `rx_bias` the bias and reference block. The controller (`rtl/rx_controller.sv`) is synthesisable SystemVerilog for the kit's sky130_fd_sc_hd cells.
+The charge amplifier (`rx_frontend`, the drawn core) is a folded-cascode fully differential amplifier with a resistive common-mode loop and 4 pF series capacitors in a common-centroid array. The buffer (`rx_buffer`) has a resistive gain of 10. The integrator (`rx_integrator`) demodulates against the Tx phase with a chopper, samples its own offset on 5 pF per side before each window and integrates onto 2 pF MIM capacitors, of which seven eighths are switched out while calibrating. `rx_comparator` is a StrongARM latch, `rx_cancel` the cancellation array and `rx_bias` the bias and reference block. The controller (`rtl/rx_controller.sv`) is synthesisable SystemVerilog for the kit's sky130_fd_sc_hd cells.
 
 ## Pins
 
@@ -52,7 +52,7 @@ Every figure below was taken with that panel and drive (benches/panel.spice and 
 
 1. Apply the supply and `iref`, and hold `rst_n` low for at least 2 ms. The buffer's offset servo has a time constant near 0.4 ms and must settle before the calibration starts.
 2. Set `delay` and `lead` for the Tx line in use (far-end crossings: delay 3, lead 2), `votes`, and `cal_en` high, then release `rst_n`. The controller drives Tx at 400 kHz for one whole warm-up period and starts the search.
-3. Each search step integrates four Tx periods with Rint at one eighth and takes the majority of `votes` decisions. The first step picks the side, then bits 4 to 0 are tried from the top with the half unit on the other line, so the code rounds to the nearest step. A step lasts six Tx periods (reset, four periods, hold), so the whole search takes 90 us at one vote, 1.4 ms at 15, 5.7 ms at 63 and 23 ms at 255.
+3. Each search step integrates four Tx periods with Cint at one eighth and takes the majority of `votes` decisions. The first step picks the side, then bits 4 to 0 are tried from the top with the half unit on the other line, so the code rounds to the nearest step. A step lasts six Tx periods (reset, four periods, hold), so the whole search takes 90 us at one vote, 1.4 ms at 15, 5.7 ms at 63 and 23 ms at 255.
 4. `cal_done` rises and `code` holds the result until the next reset. Frames then run at the rate and window set by `rate` and `len`: one period of integrator reset and offset sampling, the window, and one period of hold during which `valid` is high and the output can be converted.
 
 With `cal_en` low the controller loads `code_in` instead, and takes a new `code_in` at the end of the next frame's reset period.

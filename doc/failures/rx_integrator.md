@@ -36,7 +36,7 @@ The block bench drove a square wave that flipped exactly at each chopper edge. W
 
 ## Lead lost in calibration
 
-With Rint cut to one unit in calibration, the same 600 kΩ and 0.1 pF branch gave a zero at 65 ns against its pole at 60 ns, so calibration weighted the slow baseline charge about 3 to 4 % less against the fast cancellation pulse than a normal frame did. The codes came out about 0.8 LSB low in magnitude (21 and −21 for ±100 fF at tt, where 22 and −22 are right). A second branch per side of 84.9 kΩ and 0.7 pF, with a transmission gate on the xa side closed by cal, now makes the calibration admittance eight times the normal one. The block bench's late-input check (lead_scaling_pct) reads −0.07 % at tt against −9.9 % without it, and the calibration bench gives codes 22, −22 and 13 at tt in two of its three mismatch samples.
+With Rint cut to one unit in calibration, the same 600 kΩ and 0.1 pF branch gave a zero at 65 ns against its pole at 60 ns, so calibration weighted the slow baseline charge about 3 to 4 % less against the fast cancellation pulse than a normal frame did. The codes came out about 0.8 LSB low in magnitude (21 and −21 for ±100 fF at tt, where 22 and −22 are right). A second branch per side of 84.9 kΩ and 0.7 pF, with a transmission gate on the xa side closed by cal, now makes the calibration admittance eight times the normal one. The block bench's late-input check (lead_scaling_pct) reads −0.07 % at tt against −9.9 % without it, and the calibration bench gives codes 22, −22 and 13 at tt in two of its three mismatch samples. The copy never scaled exactly as Rint did, and it has since been removed: calibration now keeps the input network and cuts Cint to one eighth (see the note Calibration weight of rx_integrator).
 
 ## Phase margin in offset sampling
 
@@ -48,4 +48,4 @@ With os open, ga and gb have no dc path, so the operating point of the integrati
 
 ## Lead matched to one line
 
-The single 100 fF lead branch equalised exactly the bench's line. A review run found the settling figure at 5.0 % with the line's section resistance 3 % above nominal, 7.0 % at 1.1 times and 14 % at 1.3 times (tt, delay 3), while the 100 kHz charge did not move, and the far end sat at 4.1 % on the nominal line. The lead capacitor is now set by the host for each Tx line, as the chopper delay is: `lead1` and `lead0` add 100 fF and 200 fF beside Cla through transmission gates on the xa side, so the lead runs from 100 to 400 fF with the same 600 kΩ. The calibration branch gets seven times each step (700 fF and 1.4 pF), switched by the NAND of cal with the lead bit, so calibration keeps the frame's weighting at every setting. On the nominal line at tt (`signoff sim signoff/nisrx.toml settling --corner tt --at lead=0,1,2,3`, schematic before the core was drawn) the four settings gave 4.1, 2.2, -0.9 and -4.7 %. Setting 1 is the far-end setting of the testbenches and gives 2.2 % at tt, 1.5 % at slow_cold and 1.6 % at fast_hot. Each setting covers a band of line time constants, which the README gives from `make sweep-line`.
+The single 100 fF lead branch equalised exactly the bench's line. A review run found the settling figure at 5.0 % with the line's section resistance 3 % above nominal, 7.0 % at 1.1 times and 14 % at 1.3 times (tt, delay 3), while the 100 kHz charge did not move, and the far end sat at 4.1 % on the nominal line. The lead capacitor is now set by the host for each Tx line, as the chopper delay is: `lead1` and `lead0` add 100 fF and 200 fF beside Cla through transmission gates on the xa side, so the lead runs from 100 to 400 fF with the same 600 kΩ. The calibration branch got seven times each step (700 fF and 1.4 pF), switched by the NAND of cal with the lead bit. Since calibration cuts Cint instead, the lead setting acts alike in both modes. On the nominal line at tt (`signoff sim signoff/nisrx.toml settling --corner tt --at lead=0,1,2,3`, schematic before the core was drawn) the four settings gave 4.1, 2.2, -0.9 and -4.7 %. Setting 1 is the far-end setting of the testbenches and gives 2.2 % at tt, 1.5 % at slow_cold and 1.6 % at fast_hot. Each setting covers a band of line time constants, which the README gives from `make sweep-line`.
