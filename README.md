@@ -123,7 +123,7 @@ The project needs these on the machine:
 | rate | in | 1 for a 400 kHz Tx, 0 for 100 kHz (characterisation only) |
 | len1, len0 | in | integration window of 8, 16, 32 or 64 Tx periods |
 | cal_en | in | 1 runs the calibration after reset at 400 kHz, 0 loads `code_in` |
-| votes1, votes0 | in | decisions per calibration step: 1, 15, 63 or 255 |
+| votes1, votes0 | in | calibration setting 0 to 3: majority of 1, 15, 15 or 15 decisions per search step, then 2, 64, 256 or 1024 single decisions averaged |
 | code_in5 to code_in0 | in | cancellation code loaded when `cal_en` is 0 (bit 5 selects line b) |
 | delay1, delay0 | in | chopper delay after each Tx edge, 0 to 3 clk cycles, set by the host for each Tx line |
 | lead2, lead1, lead0 | in | lead capacitor beside each integrator input resistor, 100 fF plus 50 fF per step, set by the host for each Tx line |
