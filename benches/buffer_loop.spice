@@ -38,7 +38,7 @@ set cm_pm = 1e3
 set margin_mv = 1e4
 set runs = 0
 
-* normal load (Rint with its lead branch), then calibration (Rint/8 with the calibration branch)
+* normal load (Rint with its lead branch), then calibration, which keeps that input network and cuts Cint to one eighth
 foreach k 1 2
   alter vcal dc = 0
   set state = normal

@@ -11,9 +11,9 @@ makes the estimate high for flicker noise.
 
 The signal is the gain of the 400 kHz frame, taken from a transient, so the
 figure carries the frame's settling. The decision noise of one four-period
-calibration step is printed from the same spectra. A decision runs with Rint at
-one eighth, which divides the behind and frozen parts by up to eight, so the
-printed decision figure is high by that much in those two parts.
+calibration step is printed from the same spectra. A decision keeps the input
+network of a frame and cuts Cint to one eighth, so every part refers to the
+input as in a frame.
 """
 
 import argparse
