@@ -33,8 +33,8 @@ Plan review
    * - 4
      - A four-period decision carries about 34 uV (10.6 fF) of noise, so one vote leaves about half of all parts above 6 fF, while the noiseless transient passes.
      - risks calibration in silicon
-     - Each step takes the majority of 1, 15, 63 or 255 decisions (``votes``). The transistor bench runs one vote.
-     - majority logic in the controller (built); ``make model-calibration``, the residual distribution at 1, 15, 63 and 255 votes in ``doc/model/calibration.txt`` (built)
+     - Each search step takes a majority of 1 or 15 decisions, and a refinement averages the codes of 2 to 1024 single decisions (``votes`` 0 to 3, row C6). The transistor bench runs ``votes`` 0.
+     - majority and refinement logic in the controller (built); ``make model-calibration``, the residual distribution at every ``votes`` setting in ``doc/model/calibration.txt`` (built)
    * - 5
      - The error frozen on COFF was left out of the noise estimate, and sources behind the chopper were weighted with the chopped window.
      - risks noise
@@ -244,12 +244,27 @@ These cases were found by review runs of the controller in Icarus and by buildin
      - None. That reset period is itself a whole 100 kHz period of Tx ahead of the window, and 100 kHz is for characterisation only.
      - read from the RTL; not checked by ``logic``, which checks the warm-up after reset
    * - C4
-     - The model reads a code about 1.5 % lighter in an ordinary frame than in a calibration step, because the lead branch's calibration ratio (6.1) differs from the input resistor's (7.4). With half a step of rounding and the noise left after 255 votes, 0.1 to 1.1 % of calibrations end above 6 fF.
+     - A code weighed less in a frame than in a calibration step. Calibration shorted seven of the eight Rint units and added a copy of the lead branch, which scaled the input resistance by 7.42 and the lead admittance by 6.08 at tt, and the lead weighs the early pin charge of the array more than the far-end Tx charge. Block bench ``integrator_weight``: 0.16 to 1.02 % at tt and 0.37 to 1.90 % at slow_cold over the lead settings, 6.2 % at slow_cold with 300 fF.
      - risks the residual in silicon
-     - None in this issue. 255 votes is the product setting, and the transistor calibration row (one vote, no noise) holds at every corner with mismatch.
-     - ``make model-calibration`` (``doc/model/calibration.txt``)
+     - Calibration keeps Rint, the lead branch and the chopper and cuts Cint to one eighth (one of eight MIM units always in place, seven behind a gate). The rest, 0.21 to 0.75 % over corners and lead settings, comes from the integrator amplifier's finite DC gain (``doc/failures/integrator_cal_weight.md``).
+     - project row ``calibration_weight`` (at most 1 %, every corner and lead setting); ``calibration`` and ``calibration_crossed`` (built)
    * - C5
      - Found while shortening CI: the controller in d_cosim lost or gained clk cycles when an analog step held more than one clk edge, because the co-simulation cannot step back with ngspice. At the 10 ns step every run still printed about 100 such warnings, though ``valid`` rose on time.
      - channel figures at the simulator's mercy
      - The channel decks run the controller's Yosys netlist as XSPICE gates (``make xspice``), with xtrtol 3 and a 100 ns max step; trtol 7 was found to misjudge a calibration step (``doc/sim_accuracy.rst``).
      - ``tests/test_xspice_controller.py``; every channel bench (built)
+   * - C6
+     - With a majority of 255 decisions in every search step, the step nearest the baseline still decides with about 1.2 fF rms of noise (15.6 fF per four-period decision at 27 C), on top of half a step of rounding (2.4 fF). A wrong decision at a threshold 3.6 fF away leaves more than 6 fF, and 0.1 to 0.5 % of the model's calibrations did.
+     - risks the residual in silicon
+     - A refinement follows the search. Each single decision moves the signed code by one step with the half unit on line b, so the noise spreads the decisions over the codes around the baseline, and the floor of the mean of the last 1024 codes (``votes`` 3, 17.2 ms in all) keeps the rounded baseline with about 0.6 fF rms of error at tt (1.25 times 15.6 fF over the root of 1024).
+     - ``logic`` follows every refinement decision and the final code (built); project row ``model_calibration`` at every corner; ``make model-calibration`` (``doc/model/calibration.txt``)
+   * - C7
+     - The model took the array as ideal binary weights (one unit from all five bits over 31) and drew the comparator offset from the plan's 0.83 mV rms, so a part's own array error and offset never reached the calibration record.
+     - record understates the tail
+     - Every bit and half unit of each line's array has its own charge, and the parts bench (``tools/part_params.py``) measures both arrays and the comparator offset of one mismatch sample. The model bench draws four such parts at its corner, and the record 32 per corner.
+     - project row ``model_calibration``; ``make model-calibration`` (built)
+   * - C8
+     - The model read 1.68, 2.20 and 1.47 % below the transistors at tt, slow_cold and fast_hot, which left a one-sided window in the 3 % row: a slip that lowered the transistor gain by up to 5 % passed.
+     - weakens the model row
+     - Trapezoidal sub-steps for the lines and amplifiers (backward Euler moved the far end's charge to the pin too early), Cint and the lead branch read from the charge on Cint instead of the input current, and amplifier fits over 300 kHz to 3 MHz (``doc/model.rst``, Model bench). The model bench now reads 0.12, 0.19 and 0.18 % (``make model-params`` at commit 8a2874c).
+     - ``model`` at every corner; project row ``model_params_drift`` holds ``model/params`` to the bench's own block runs (built)
