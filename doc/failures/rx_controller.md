@@ -31,3 +31,7 @@ Scratch reruns of that deck at tt with the eight phase bits saved showed the cau
 Other settings moved the error without removing it. The flow's clock tree (a root and 8 leaf clkbuf_16) gave the same 43 to 41 step, `trtol=1` gave a step from 15 to 17 (a 63-cycle period) at twice the time points, and Gear integration left the counter stuck. The clock source's rising ramp now has a corner every 0.1 ns over its second half, where the flip-flops switch. Each corner is a breakpoint after which ngspice restarts with a short first-order step, so the edge is resolved in steps of about 10 to 50 ps. The bench reads the phase counter after every clock edge of the measured period and fails unless tx, chop and the counter each repeat after exactly 64 cycles. The netlist also carries the flow's clock tree now, because its buffers draw part of the controller's power.
 
 With both changes the logic part of `power` at tt (kit cells from the Yosys netlist, no wiring parasitics) ran tx, chop and the phase counter exactly 64 cycles between the first two chopper rises (2500 ns), and the cells drew 82.8 uW over that period. The earlier 49.5 uW came from one clock buffer and a miscounted period, and is void. The breakpoints nearly triple the time points of the logic run, which took 11 min 49 s on one core in a standalone rerun; the whole bench (`signoff sim signoff/nisrx.toml power --corner tt`) took 14 min.
+
+## Calibrations above 6 fF with noise
+
+The model's calibration record at 255 votes per step left 0.12 % of calibrations above 6 fF at tt and 0.50 % at slow_cold, worst 6.9 fF, with the model of the time. A majority of 255 decisions still decides with about 1.25 times 15.6 fF over the root of 255, or 1.2 fF rms, at whichever step meets a threshold near the baseline, and half a step of rounding (2.4 fF) stands on top of that. A wrong decision at a threshold 3.6 fF from the baseline, about three standard deviations, leaves more than 6 fF. More votes per step would have pushed the search past 25 ms, and the array keeps its five binary bits, so the rounding stays. The search now ends with a refinement in which each single decision steps the signed code by one with the half unit on line b, and the floor of the mean of the last 1024 codes is kept. Because the decision noise is several steps wide, the refinement's decisions fall on the codes around the baseline and every one of them informs the mean, so the error of the kept code is about 1.25 times 15.6 fF over the root of 1024, 0.6 fF rms, and the whole calibration takes 17.2 ms. The search before it needs only 15 votes a step, because the refinement walks off any error it leaves.
