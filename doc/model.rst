@@ -118,29 +118,29 @@ Records too long for CI are make targets that run the model with the controller 
      - fast_hot
    * - ``make model-linearity``
      - worst deviation from the endpoint line, every fF from 0 to 300 fF, 32 periods at 400 kHz
-     - -0.0095 %
-     - -0.0094 %
-     - -0.0095 %
+     - -0.0101 %
+     - -0.0100 %
+     - -0.0102 %
    * - ``make model-display``
      - shift by a 100 kHz display pulse, worst of four phases, 400 kHz Tx
-     - -0.009 %
-     - -0.012 %
-     - -0.009 %
+     - -0.006 %
+     - -0.008 %
+     - -0.010 %
    * -
      - the same at a 100 kHz Tx
-     - -20.7 %
-     - -20.7 %
-     - -20.7 %
+     - -20.6 %
+     - -20.6 %
+     - -20.6 %
    * - ``make model-settling``
      - settling error at 400 kHz, and the Tx rate at which it reaches 5 %
-     - 2.4 %, 457 kHz
-     - 2.0 %, 475 kHz
-     - 1.7 %, 463 kHz
+     - 2.2 %, 460 kHz
+     - 1.9 %, 474 kHz
+     - 1.5 %, 466 kHz
    * - ``make model-windows``
      - full-scale touch for 8, 16, 32 and 64 periods at 400 kHz
-     - above 2000, 1104, 558, 285 fF
-     - above 2000, 1090, 550, 279 fF
-     - above 2000, 1135, 578, 300 fF
+     - above 2000, 1083, 547, 280 fF
+     - above 2000, 1078, 543, 276 fF
+     - above 2000, 1102, 562, 292 fF
    * - ``make model-calibration``
      - share of calibrations above 6 fF at 1, 15, 63 and 255 votes
      - 58, 15, 1.7, 0.12 %
@@ -149,4 +149,4 @@ Records too long for CI are make targets that run the model with the controller 
 
 The calibration record runs four parts at each corner, each a decision-noise seed with a comparator offset drawn from 0.83 mV rms, through every baseline from -100 to 100 fF in 1 fF steps at each vote setting. Its residual is the second 8-period frame after the search divided by the gain per fF at code 0, with the channel's own offset left in. At 255 votes the worst residual is 6.5 fF at tt, 6.9 fF at slow_cold and 5.9 fF at fast_hot. The tail above 6 fF comes from half a code step of rounding (2.5 fF at slow_cold), from a code weighing about 1.5 % less in an ordinary frame than in a calibration step (the lead branch's calibration ratio differs from the input resistor's), and from the decision noise that 255 votes leave.
 
-The display pulse at 400 kHz is in band and moves the 400 kHz output by up to 15 %, and its third and fifth harmonics reach the Tx rate near 133 and 80 kHz (5.2 % and 3.0 % at tt). The 8-period window holds the whole 2000 fF of Cm inside the integrator's swing. The settling sweep runs whole even numbers of clk cycles per period and ends at 492 kHz.
+The display pulse at 400 kHz is in band and moves the 400 kHz output by up to 15 %, and its third and fifth harmonics reach the Tx rate near 133 and 80 kHz (5.4 % and 3.1 % at tt). The 8-period window holds the whole 2000 fF of Cm inside the integrator's swing. The settling sweep runs whole even numbers of clk cycles per period and ends at 492 kHz.
