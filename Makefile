@@ -185,6 +185,7 @@ model-params: all
 RECORDS := linearity calibration display windows settling
 RECORD_PARTS ?= 32
 RECORD_JOBS ?= 4
+RECORD_VOTES ?= 0,1,2,3
 PARTS_JOBS ?= 2
 PARTS_OUT := build/parts
 
@@ -210,7 +211,7 @@ $(PARTS_OUT)/done: $(PARTS_CELLS) tools/part_params.py
 model-calibration: all $(PARTS_OUT)/done
 	rm -rf build/records/calibration
 	python3 tools/model_records.py calibration --parts-dir $(PARTS_OUT)/spec/parts --parts $(RECORD_PARTS) \
-	  --jobs $(RECORD_JOBS) --out build/records/calibration
+	  --votes $(RECORD_VOTES) --jobs $(RECORD_JOBS) --out build/records/calibration
 
 # datasheet: the figure table from a whole sign-off run's values, then the plots from the committed records
 DATASHEET_VALUES ?= build/signoff/nisrx/spec/values.csv

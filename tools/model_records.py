@@ -362,11 +362,11 @@ def display(binary, work, corner):
     return lines
 
 
-def calibration(binary, work, parts, workers):
+def calibration(binary, work, parts, workers, settings=VOTES):
     """Every part of {corner: parts} at every vote setting; each part keeps its mismatch seed as its decision-noise
     seed."""
     # the longest searches first, so the workers finish together
-    jobs = [(corner, index, votes) for votes in reversed(VOTES) for corner in CORNERS
+    jobs = [(corner, index, votes) for votes in sorted(settings, reverse=True) for corner in CORNERS
             for index in range(len(parts[corner]))]
 
     def one(job):
@@ -391,10 +391,10 @@ def calibration(binary, work, parts, workers):
                 seed = parts[job[0]][job[1]]["seed"]
                 failed.append(f"{job[0]} seed {seed} at setting {job[2]}: FAILED, {error}")
 
-    return calibration_lines(results, parts, failed), bool(failed)
+    return calibration_lines(results, parts, failed, settings), bool(failed)
 
 
-def calibration_lines(results, parts, failed=()):
+def calibration_lines(results, parts, failed=(), settings=VOTES):
     """The record's table from {(corner, part index, votes): (gain per fF, points)} and {corner: parts}."""
     counts = sorted({len(parts[corner]) for corner in CORNERS})
     lines = [f"parts: {' or '.join(str(count) for count in counts)} at each corner, each a mismatch sample of the "
@@ -409,7 +409,7 @@ def calibration_lines(results, parts, failed=()):
              "LSB, the worse of the two lines",
              "settings (votes): " + "; ".join(f"{setting}: majority of {SEARCH[setting][0]} per search step, "
                                             f"{SEARCH[setting][2]} decisions averaged after {SEARCH[setting][1]}, "
-                                            f"search {search_ms(setting):.2f} ms" for setting in VOTES), ""]
+                                            f"search {search_ms(setting):.2f} ms" for setting in settings), ""]
     lines += list(failed)
     lines.append("corner setting calibrations share_above_6ff_pct parts_above_6ff mean_abs_ff worst_ff swing_frames")
     table = ["", "parts: corner seed offset_mv worst_bit_error_pct worst_half_error_pct"]
@@ -422,7 +422,7 @@ def calibration_lines(results, parts, failed=()):
                   "from 0-1 to 9-10 fF and above 10 fF"]
     baselines = ["", "per baseline, over the parts: corner setting baseline_ff lowest_ff highest_ff"]
     for corner in CORNERS:
-        for votes in VOTES:
+        for votes in settings:
             by_part = {}
             swings = 0
             for index, part in enumerate(parts[corner]):
@@ -463,11 +463,15 @@ def main(argv=None):
     parser.add_argument("--parts", type=int, default=32, help="fewest parts at each corner (calibration)")
     parser.add_argument("--parts-dir", help="the parts bench's folder of samples, OUT/spec/parts (calibration)")
     parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--votes", default=",".join(str(setting) for setting in VOTES),
+                        help="vote settings of the calibration record, for example 3 or 0,1,2,3")
     args = parser.parse_args(argv)
 
     work = Path(args.out or tempfile.mkdtemp(prefix=f"model_{args.record}_", dir="/tmp")).resolve()
     work.mkdir(parents=True, exist_ok=True)
     target = f"model-{args.record}"
+    if args.record == "calibration" and args.votes != ",".join(str(setting) for setting in VOTES):
+        target += f" RECORD_VOTES={args.votes}"
     record = ROOT / "doc" / "model" / f"{args.record}.txt"
     record.parent.mkdir(parents=True, exist_ok=True)
 
@@ -497,7 +501,10 @@ def main(argv=None):
             if not args.parts_dir:
                 raise RecordError("no --parts-dir")
             parts = find_parts(args.parts_dir, CORNERS, args.parts, work)
-            body, failed = calibration(build(work), work, parts, args.jobs)
+            settings = [int(word) for word in args.votes.split(",")]
+            if not settings or any(setting not in VOTES for setting in settings):
+                raise RecordError(f"vote settings {args.votes}: each must be one of {VOTES}")
+            body, failed = calibration(build(work), work, parts, args.jobs, settings)
             lines += body
         else:
             binary = build(work)
