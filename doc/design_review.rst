@@ -257,12 +257,12 @@ These cases were found by review runs of the controller in Icarus and by buildin
      - With a majority of 255 decisions in every search step, the step nearest the baseline still decides with about 1.2 fF rms of noise (15.6 fF per four-period decision at 27 C), on top of half a step of rounding (2.4 fF). A wrong decision at a threshold 3.6 fF away leaves more than 6 fF, and 0.1 to 0.5 % of the model's calibrations did.
      - risks the residual in silicon
      - A refinement follows the search. Each single decision moves the signed code by one step with the half unit on line b, so the noise spreads the decisions over the codes around the baseline, and the floor of the mean of the last 1024 codes (``votes`` 3, 17.2 ms in all) keeps the rounded baseline with about 0.6 fF rms of error at tt (1.25 times 15.6 fF over the root of 1024).
-     - ``logic`` follows every refinement decision and the final code (built); project row ``model_calibration`` at every corner; ``make model-calibration`` (``doc/model/calibration.txt``)
+     - ``logic`` follows every refinement decision and the final code (built); project row ``model_calibration`` at every corner, 3.08 to 3.76 fF at ``votes`` 3 (built); ``make model-calibration`` over 32 parts a corner (open, not made for this design)
    * - C7
      - The model took the array as ideal binary weights (one unit from all five bits over 31) and drew the comparator offset from the plan's 0.83 mV rms, so a part's own array error and offset never reached the calibration record.
      - record understates the tail
      - Every bit and half unit of each line's array has its own charge, and the parts bench (``tools/part_params.py``) measures both arrays and the comparator offset of one mismatch sample. The model bench draws four such parts at its corner, and the record 32 per corner.
-     - project row ``model_calibration``; ``make model-calibration`` (built)
+     - project row ``model_calibration`` (built); ``make model-calibration`` with 32 parts a corner (open)
    * - C8
      - The model read 1.68, 2.20 and 1.47 % below the transistors at tt, slow_cold and fast_hot, which left a one-sided window in the 3 % row: a slip that lowered the transistor gain by up to 5 % passed.
      - weakens the model row

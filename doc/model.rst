@@ -142,11 +142,11 @@ Records too long for CI are make targets that run the model with the controller 
      - above 2000, 1078, 543, 276 fF
      - above 2000, 1102, 562, 292 fF
    * - ``make model-calibration``
-     - share of calibrations above 6 fF at 1, 15, 63 and 255 votes
-     - 58, 15, 1.7, 0.12 %
-     - 60, 17, 4.0, 0.50 %
-     - 65, 23, 3.9, 0 %
+     - share of calibrations above 6 fF at each ``votes`` setting, 32 parts a corner
+     - not made for this design
+     - not made for this design
+     - not made for this design
 
-The calibration record runs four parts at each corner, each a decision-noise seed with a comparator offset drawn from 0.83 mV rms, through every baseline from -100 to 100 fF in 1 fF steps at each vote setting. Its residual is the second 8-period frame after the search divided by the gain per fF at code 0, with the channel's own offset left in. At 255 votes the worst residual is 6.5 fF at tt, 6.9 fF at slow_cold and 5.9 fF at fast_hot. The tail above 6 fF comes from half a code step of rounding (2.5 fF at slow_cold), from a code weighing about 1.5 % less in an ordinary frame than in a calibration step (the lead branch's calibration ratio differs from the input resistor's), and from the decision noise that 255 votes leave.
+The calibration record takes 32 parts at each corner from the parts bench (``tools/part_params.py``), each a mismatch sample of both cancellation arrays and the comparator written over the corner's committed parameter file, with its mismatch seed as its decision-noise seed, and runs every baseline from -100 to 100 fF in 1 fF steps at each ``votes`` setting (``RECORD_VOTES``). Its residual is the second 8-period frame after the calibration divided by the gain per fF at code 0, with the channel's own offset left in. The committed ``doc/model/calibration.txt`` is still the record of the former design (four parts with a typed-in comparator offset, 255 votes a step, Rint switched in calibration, 0.12 to 0.50 % of calibrations above 6 fF at 255 votes). The record of this design is not made yet and stands in ``signoff/pending``. The model bench's own four parts at nine baselines give 3.08, 3.61 and 3.76 fF at tt, slow_cold and fast_hot (``make model-params`` at commit 8a2874c).
 
 The display pulse at 400 kHz is in band and moves the 400 kHz output by up to 15 %, and its third and fifth harmonics reach the Tx rate near 133 and 80 kHz (5.4 % and 3.1 % at tt). The 8-period window holds the whole 2000 fF of Cm inside the integrator's swing. The settling sweep runs whole even numbers of clk cycles per period and ends at 492 kHz.

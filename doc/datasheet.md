@@ -57,16 +57,9 @@ Every figure below was taken with that panel and drive (benches/panel.spice and 
 
 With `cal_en` low the controller loads `code_in` instead, and takes a new `code_in` at the end of the next frame's reset period.
 
-The decision noise of one four-period step is 15.6 fF rms at 27 C (a .noise estimate, bench `noise` on the extracted core), so the vote setting decides the residual in silicon. The model's calibration record (`make model-calibration`, `doc/model/calibration.txt`, model) runs the controller's search with that decision noise (25.6 mV rms at the comparator at tt) and a comparator offset spread of 0.83 mV rms, four parts at each corner over every baseline from -100 to 100 fF in 1 fF steps. The share of calibrations that end above 6 fF:
+The decision noise of one four-period decision is 15.6 fF rms at 27 C (a .noise estimate, bench `noise` on the extracted core), 14.8 fF at slow_cold and 17.9 fF at fast_hot (model bench), so the refinement decides the residual in silicon. At `votes` 3 the mean of 1024 decisions carries about 1.25 times that over the root of 1024, 0.6 fF rms at tt and 0.7 fF at fast_hot, beside half a code step of rounding (2.4 fF at tt). The model bench calibrates four mismatch parts at `votes` 3 with that decision noise at nine baselines from -97 to +97 fF at each corner (project row `model_calibration`, model): the worst residual is 3.08 fF at tt, 3.61 fF at slow_cold and 3.76 fF at fast_hot (`make model-params` at commit 8a2874c). Use `votes` 3 in silicon.
 
-| Votes | Search time | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| 1 | 90 us | 58 % | 60 % | 65 % |
-| 15 | 1.4 ms | 15 % | 17 % | 23 % |
-| 63 | 5.7 ms | 1.7 % | 4.0 % | 3.9 % |
-| 255 | 23 ms | 0.12 % | 0.50 % | 0 % |
-
-Use 255 votes in silicon. It meets the 6 fF residual in at least 99.5 % of calibrations at every corner, and the worst residual in the record is 6.9 fF (slow_cold). No setting meets 6 fF in every part. The tail comes from half a code step of rounding, from a code weighing about 1.5 % less in a frame than in a calibration step, and from the noise that 255 votes leave.
+The model's calibration record over 32 parts a corner and every baseline from -100 to 100 fF (`make model-calibration`) has not been made for this design yet. It stands in `signoff/pending`, and `doc/model/calibration.txt` still holds the record of the former design (255 votes a step, Rint switched in calibration), whose worst residual was 6.9 fF.
 
 ## Tx line settings
 
