@@ -103,21 +103,21 @@ The drawn core's own configuration adds one row: the common-mode error of rx_fro
 
 ## Characterisation from the model
 
-The channel model (`model/rx_channel_model.sv`, doc/model.rst) takes its parameters from block runs at each corner and agrees with the transistors' 400 kHz gain within 2.2 % (1.7 % at tt). The records in `doc/model/` come from it, with the controller in Verilator, and are made by `make model-records`.
+The channel model (`model/rx_channel_model.sv`, doc/model.rst) takes its parameters from block runs at each corner and agrees with the transistors' 400 kHz gain within 0.2 % at every corner (model bench of `make model-params` at commit 8a2874c: 0.12 % at tt, 0.19 % at slow_cold, 0.18 % at fast_hot). The records in `doc/model/` come from it, with the controller in Verilator, and are made by `make model-records`.
 
 | Record | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Output for 300 fF, 32 periods at 400 kHz | 536 mV | 545 mV | 518 mV |
-| Worst deviation from a straight line, every fF from 0 to 300 fF | 0.010 % | 0.009 % | 0.010 % |
-| Settling error at 400 kHz (transistors: see the table above) | 2.4 % | 2.0 % | 1.7 % |
-| Tx rate up to which settling holds 5 % | 457 kHz | 475 kHz | 463 kHz |
-| Full-scale touch at 400 kHz, 16, 32 and 64 periods | 1104, 558, 285 fF | 1090, 550, 279 fF | 1135, 578, 300 fF |
-| Full-scale touch at 100 kHz, 16, 32 and 64 periods | 1096, 572, 312 fF | 1082, 559, 298 fF | 1146, 618, 357 fF |
-| Shift by a 100 kHz display pulse, 400 kHz Tx | 0.009 % | 0.012 % | 0.009 % |
-| Shift by a 100 kHz display pulse, 100 kHz Tx | 20.7 % | 20.7 % | 20.8 % |
-| Shift by a 400 kHz display pulse, 400 kHz Tx | 15.0 % | 15.3 % | 14.8 % |
+| Output for 300 fF, 32 periods at 400 kHz | 547 mV | 551 mV | 533 mV |
+| Worst deviation from a straight line, every fF from 0 to 300 fF | 0.010 % | 0.010 % | 0.010 % |
+| Settling error at 400 kHz (transistors: see the table above) | 2.2 % | 1.9 % | 1.5 % |
+| Tx rate up to which settling holds 5 % | 460 kHz | 474 kHz | 466 kHz |
+| Full-scale touch at 400 kHz, 16, 32 and 64 periods | 1083, 547, 280 fF | 1078, 543, 276 fF | 1102, 562, 292 fF |
+| Full-scale touch at 100 kHz, 16, 32 and 64 periods | 1076, 562, 307 fF | 1071, 554, 295 fF | 1116, 602, 349 fF |
+| Shift by a 100 kHz display pulse, 400 kHz Tx | 0.006 % | 0.008 % | 0.010 % |
+| Shift by a 100 kHz display pulse, 100 kHz Tx | 20.6 % | 20.6 % | 20.6 % |
+| Shift by a 400 kHz display pulse, 400 kHz Tx | 15.4 % | 15.7 % | 15.2 % |
 
-Full scale is the largest touch whose frame keeps the integrator within 0.5 V per side. The 8-period window holds the whole 2 pF of Cm at both rates. The gain per fF is 0.45 mV at 8 periods and doubles with each longer window at 400 kHz. A display pulse at the Tx rate or at its odd subharmonics (133 and 80 kHz) is in band and moves the output by up to 15 %, while the specified 100 kHz pulse leaves it within 0.012 %. At a 100 kHz Tx the 100 kHz pulse moves the output by about 21 %, which is why 100 kHz is for characterisation only.
+Full scale is the largest touch whose frame keeps the integrator within 0.5 V per side. The 8-period window holds the whole 2 pF of Cm at both rates. The gain per fF is 0.45 mV at 8 periods and doubles with each longer window at 400 kHz. A display pulse at the Tx rate or at its odd subharmonics (133 and 80 kHz) is in band and moves the output by up to 15 %, while the specified 100 kHz pulse leaves it within 0.010 %. At a 100 kHz Tx the 100 kHz pulse moves the output by about 21 %, which is why 100 kHz is for characterisation only.
 
 ## Plots
 
@@ -126,7 +126,7 @@ The plots are drawn by `make plots` (`tools/datasheet_plots.py`) from the commit
 ![Output against touch](plots/output_vs_touch.png)
 ![Settling against Tx rate](plots/settling_vs_rate.png)
 ![Input-referred noise against temperature](plots/noise_vs_temperature.png)
-![Calibration residual against baseline](plots/calibration_residual.png)
+![Calibration residual against baseline, former design (record not yet made for this one)](plots/calibration_residual.png)
 ![Display shift against display frequency](plots/display_vs_frequency.png)
 
 ## Layout
