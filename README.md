@@ -44,6 +44,8 @@ Figures from the whole `make check` run of `.ci/run` in a fresh clone of commit 
 
 The drawn core is clean in DRC (KLayout and Magic) and matches its schematic in LVS with Netgen, on 58,854 um2. The noise stretch goal of 20 uV is missed at 27 C and 85 C. Two Cm positions along the line miss the settling limit with their best setting (see Tx line settings). They are project rows, listed in `signoff/pending` with three recorded attempts. The same list holds the specification's d_cosim path for the controller, which no row runs now, and a 'tool:' row for the extraction's double count of each MIM capacitor's plates. Both configurations end SIGNOFF PASS in the run that the table quotes, and only SIGNOFF PASS is signed off. Five planted faults are caught in the same run: a Miller capacitor of the wrong unit in the integrator, a Cin unit on the wrong side in the layout (in `signoff/rx_frontend.toml`), the integrator's `lead2` pin on the `lead1` line in the channel netlist (seen only by the model row), the warm-up rate select in the controller and a controller register left out of the reset. The datasheet, `doc/datasheet.md`, gives every figure at every corner from the same run. That CI run took 28 minutes on this machine (`make check` 1685 s), within the 30-minute target. Five whole CI runs of the last commits took 26.4 to 30.8 minutes on the same machine, so the margin is about 2 minutes (see `doc/cpu.rst` and the three attempts in `doc/attempts/ci-time-*.rst`).
 
+The table above is from the run of b45eae0, before the calibration was reworked. A whole `make check` of commit 8a2874c (the same circuits, logic and model as the last commit) in a fresh clone gave these changed figures, all met: calibration residual at `votes` 0 0.75 to 2.26 fF over the nine samples, crossed 0.67 to 1.97 fF; model against the transistors 0.12 % at tt, 0.19 % at slow_cold and 0.18 % at fast_hot; integrator phase margins 67.3 deg differential and 54.1 deg CMFB at fast_hot (schematic); and the new project rows `calibration_weight` at most 0.75 % (slow_cold, lead 7; limit 1 %), `model_calibration` 3.08 to 3.76 fF (limit 6 fF) and `model_params_drift` 0. That run ended SIGNOFF ERROR only because the power bench passed its 30-minute time-out while other simulations loaded the machine; `doc/cpu.rst` names the run that followed.
+
 Before calibration, the output at code 0 reads the baseline plus the channel's own offset, which ranged from -5.3 to +10.4 fF over the nine samples (`offset_ff`, the midpoint of the frames at +100 and -100 fF), so the +100 fF baseline read 94.7 to 110.4 fF. The residual after calibration is the output at the code found, with that offset left in, because the calibration cancels the offset together with the baseline. The calibration row is judged with one vote per step in a noiseless transient. The noise bench prints the noise of one four-period decision (`decision_ff`): 15.6 fF rms at 27 C (13.9 at -20 C, 17.8 at 85 C). Nearly all of it comes from sources ahead of the chopper, which a calibration step sees as a frame does. A calibration step divides Cint by eight and keeps the input network, so the behind and frozen parts refer to the input as in a frame. One vote therefore leaves many parts above 6 fF in silicon. The search therefore ends with a refinement that averages the codes of 1024 single decisions (`votes` 3, 17.2 ms in all), whose mean carries about 0.6 fF rms of that noise at tt. The model bench calibrates four mismatch parts with that noise at nine baselines at each corner (project row `model_calibration`): worst 3.08, 3.61 and 3.76 fF at tt, slow_cold and fast_hot. The longer record over 32 parts and every baseline (`make model-calibration`) is not made for this design yet and stands in `signoff/pending`.
 
 ## Use
