@@ -273,3 +273,8 @@ The same ``.ci/run`` in fresh clones of the later commits, on the same machine, 
      - 1472 s, 197 s
 
 The same benches take from 1583 to 1846 s on this machine from one run to the next, so the 30-minute target holds with about 2 minutes to spare and was missed once, by 46 s. In the run of 0a48a2d the four crossed calibration runs started 19.4 minutes into the spec check and took 6 minutes each. The calibration bench now runs its three baselines side by side (``tools/calibration_bench.py``). In the run of 4c33bd1 those extra runs starved the standard-cell part of ``power``, which took 23.4 minutes and set the end of the spec check. The extra runs of the calibration and model benches therefore run at nice 10, and in the run of b45eae0 ``power`` took 15.9 minutes and the crossed calibration runs, 5.2 to 5.7 minutes each, set the end at 24.5 minutes.
+
+Runs of the calibration rework
+------------------------------
+
+The rework adds 24 short runs of ``integrator_weight`` (row ``calibration_weight``), two refinement decisions to every transistor calibration (a 152 us transient in place of 118 us) and, to each model bench, the parts' block runs and 36 calibrations of the model. ``.ci/run`` in a fresh clone of commit 8a2874c passed every item of the spec check but ``power``, whose command passed signoff's 30-minute time-out: the parts bench, the calibration record and other simulations loaded the machine to a load average of 20 to 35 for most of that run, which took 3288 s for the spec check alone. The run was stopped during the faults. A second run, of commit 9b772ea on an otherwise idle machine, was still in its spec check 17 minutes in, with the calibration samples and the power bench running, when this was written; its time is not recorded here.
