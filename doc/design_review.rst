@@ -268,3 +268,8 @@ These cases were found by review runs of the controller in Icarus and by buildin
      - weakens the model row
      - Trapezoidal sub-steps for the lines and amplifiers (backward Euler moved the far end's charge to the pin too early), Cint and the lead branch read from the charge on Cint instead of the input current, and amplifier fits over 300 kHz to 3 MHz (``doc/model.rst``, Model bench). The model bench now reads 0.12, 0.19 and 0.18 % (``make model-params`` at commit 8a2874c).
      - ``model`` at every corner; project row ``model_params_drift`` holds ``model/params`` to the bench's own block runs (built)
+   * - C9
+     - At slow_cold a 0 to vdd clock ran no frame: ``clk`` skipped the input bridge, and ngspice's own bridge switches at 1.65 V.
+     - no frame at 1.62 V
+     - ``clk`` through ``rx_channel_in``
+     - ``channel`` bench, every corner (built)

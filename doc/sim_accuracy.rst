@@ -9,6 +9,39 @@ The channel decks (``channel``, ``settling``, ``linearity``, ``display``, ``cali
 
 The noise, loop, start-up and block benches are unchanged. The settling sweeps made before this change (``make sweep-line`` and ``make sweep-position``, in ``doc/sweeps/``) ran the controller in d_cosim at the 10 ns step and were not run again; ``make crossed`` runs block testbenches without the controller.
 
+Master clock
+------------
+
+``rx_channel`` takes ``clk`` through the same half-supply bridge as its other inputs. The channel bench, which holds the channel row at every corner, feeds it from a pulse source swinging 0 V to vdd with 1 ns edges through 50 Ohm. Every other channel deck feeds an XSPICE ``d_osc`` clock as a digital net into ``rx_channel_digital_clock``, the same channel without that one bridge (``benches/stimulus.spice``), because an analog clock costs the whole circuit its time points. Each corner of the pulse is a breakpoint, after which ngspice cuts the step to a tenth of the shorter of the last step and the gap to the next breakpoint and lets it at most double per step, so every 1 ns edge and every flat part of the clock take several steps. ``signoff sim signoff/nisrx.toml channel --corner tt`` (rx_frontend extracted, the other leaves as schematics) took 53,586 time points per 87 us transient and 203 s with the pulse clock, against 5,951 and 54 to 58 s with the digital clock, and read 544.56 against 544.77 mV.
+
+Cheaper analog clocks were tried in hand-made copies of the first 10 us of the channel deck at slow_cold, against 729 time points and 3.8 s of transient with the digital clock:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock into ``rx_channel``
+     - Time points
+     - Transient time
+     - Tx period
+   * - pulse source, 1 ns edges, 50 Ohm
+     - 6,519
+     - 20.2 s
+     - 2.5 us exactly
+   * - ``d_osc`` through a ``dac_bridge``, 1 ns edges, 50 Ohm
+     - 2,770
+     - 12.6 s
+     - 2.5 us within 0.7 ns
+   * - the same with 4 ns edges
+     - 2,761
+     - 13.6 s
+     - 2.5 us within 3.4 ns
+   * - XSPICE ``square`` source, 1 ns edges, 50 Ohm
+     - 3,199
+     - 13.6 s
+     - 2.5 us exactly
+
+The input bridge samples the clock only at the solver's time points, and the ``dac_bridge`` ramps are not breakpoints, so its Tx edges move by up to a few ns. The ``square`` source places its edges with temporary breakpoints, which cost fewer points, but in the calibration deck at tt no comparator strobe came after 76 us and the search never finished. A ``pwl`` triangle repeated with ``r=0`` lost clk cycles. None of these would keep the whole sign-off near its time, so the digital clock stays in the other decks, as ``signoff/pending`` records.
+
 Frames
 ------
 

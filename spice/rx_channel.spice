@@ -3,7 +3,21 @@
 * the controller's gates, rx_controller_gates (make xspice)
 .include build/xspice/rx_controller.spice
 
+* every input, clk too, switches at half the supply
+.model rx_channel_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n
+
 .subckt rx_channel vdd vss rx_a rx_b out_p out_n iref clk rst_n rate len1 len0 cal_en votes1 votes0
++ code_in5 code_in4 code_in3 code_in2 code_in1 code_in0 delay1 delay0 lead2 lead1 lead0 tx valid cal_done code5 code4 code3 code2 code1 code0
+aclock [clk] [clkd] rx_channel_in
+xchannel vdd vss rx_a rx_b out_p out_n iref clkd rst_n rate len1 len0 cal_en votes1 votes0
++ code_in5 code_in4 code_in3 code_in2 code_in1 code_in0 delay1 delay0 lead2 lead1 lead0 tx valid cal_done code5 code4 code3 code2 code1 code0
++ rx_channel_digital_clock
+.ends rx_channel
+
+* the channel with clk as a digital net. every deck but the channel row's drives it from an XSPICE clock,
+* because each edge of an analog clock is a breakpoint of the whole circuit, which took the channel bench
+* nine times the time points (doc/sim_accuracy.rst)
+.subckt rx_channel_digital_clock vdd vss rx_a rx_b out_p out_n iref clk rst_n rate len1 len0 cal_en votes1 votes0
 + code_in5 code_in4 code_in3 code_in2 code_in1 code_in0 delay1 delay0 lead2 lead1 lead0 tx valid cal_done code5 code4 code3 code2 code1 code0
 
 * bias and references
@@ -47,7 +61,6 @@ ain [rst_n rate len1 len0 cal_en votes1 votes0 code_in0 code_in1 code_in2 code_i
 + [rst_nd rated len1d len0d cal_end votes1d votes0d code_in0d code_in1d code_in2d code_in3d code_in4d code_in5d
 + delay1d delay0d cmpd]
 + rx_channel_in
-.model rx_channel_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n
 aout [txd chopd cphd int_rstd int_osd int_cald int_holdd cmp_clkd
 + bits_a0d bits_a1d bits_a2d bits_a3d bits_a4d half_ad bits_b0d bits_b1d bits_b2d bits_b3d bits_b4d half_bd
 + validd cal_doned code0d code1d code2d code3d code4d code5d]
@@ -57,4 +70,4 @@ aout [txd chopd cphd int_rstd int_osd int_cald int_holdd cmp_clkd
 + rx_channel_out
 .model rx_channel_out dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
 
-.ends rx_channel
+.ends rx_channel_digital_clock

@@ -14,7 +14,7 @@ A fully differential folded-cascode charge amplifier (`rx_frontend`) turns the d
 
 ## Results
 
-Figures from the whole `make check` run of `.ci/run` in a fresh clone of commit b45eae0 (both configurations), kept in `doc/records/signoff_values.csv`. rx_frontend is simulated from signoff's extraction of its layout (capacitance only) with each group of parallel fingers merged into one instance (`make merged`), the other leaves are schematics with estimated wire loads, and the controller runs as its Yosys netlist in XSPICE gates, with a 100 ns max step at xtrtol 3 (`doc/sim_accuracy.rst`). The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and C). Rows with mismatch use three fixed-seed samples at each corner. Every bench runs the far-end Tx line setting (delay 3, lead 2), except the near line of `near_tx`, which runs with no delay.
+Figures from the whole `make check` run of `.ci/run` in a fresh clone of commit b45eae0 (both configurations), kept in `doc/records/signoff_values.csv`. rx_frontend is simulated from signoff's extraction of its layout (capacitance only) with each group of parallel fingers merged into one instance (`make merged`), the other leaves are schematics with estimated wire loads, and the controller runs as its Yosys netlist in XSPICE gates, with a 100 ns max step at xtrtol 3 (`doc/sim_accuracy.rst`). The channel bench drives `clk` from a pulse source swinging 0 V to vdd with 1 ns edges through 50 Ohm, and the other channel benches feed the clock as a digital net past its input bridge. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and C). Rows with mismatch use three fixed-seed samples at each corner. Every bench runs the far-end Tx line setting (delay 3, lead 2), except the near line of `near_tx`, which runs with no delay.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
@@ -42,7 +42,7 @@ Figures from the whole `make check` run of `.ci/run` in a fresh clone of commit 
 | Routing and design rule violations | 0 | 0 | | stock sky130hd flow, bench `flow` |
 | Worst slack, slow and fast library corners, 5 % derate | at least 0 ns | 0.304 ns slow, 0.115 ns fast (both hold) | | OpenSTA on the routed controller, bench `flow` |
 
-The drawn core is clean in DRC (KLayout and Magic) and matches its schematic in LVS with Netgen, on 58,854 um2. The noise stretch goal of 20 uV is missed at 27 C and 85 C. Two Cm positions along the line miss the settling limit with their best setting (see Tx line settings). They are project rows, listed in `signoff/pending` with three recorded attempts. The same list holds the specification's d_cosim path for the controller, which no row runs now, and a 'tool:' row for the extraction's double count of each MIM capacitor's plates. Both configurations end SIGNOFF PASS in the run that the table quotes, and only SIGNOFF PASS is signed off. Five planted faults are caught in the same run: a Miller capacitor of the wrong unit in the integrator, a Cin unit on the wrong side in the layout (in `signoff/rx_frontend.toml`), the integrator's `lead2` pin on the `lead1` line in the channel netlist (seen only by the model row), the warm-up rate select in the controller and a controller register left out of the reset. The datasheet, `doc/datasheet.md`, gives every figure at every corner from the same run. That CI run took 28 minutes on this machine (`make check` 1685 s), within the 30-minute target. Five whole CI runs of the last commits took 26.4 to 30.8 minutes on the same machine, so the margin is about 2 minutes (see `doc/cpu.rst` and the three attempts in `doc/attempts/ci-time-*.rst`).
+The drawn core is clean in DRC (KLayout and Magic) and matches its schematic in LVS with Netgen, on 58,854 um2. The noise stretch goal of 20 uV is missed at 27 C and 85 C. Two Cm positions along the line miss the settling limit with their best setting (see Tx line settings). They are project rows, listed in `signoff/pending` with three recorded attempts. The same list holds the specification's d_cosim path for the controller, which no row runs now, the digital clock of every channel bench but the channel row's, and a 'tool:' row for the extraction's double count of each MIM capacitor's plates. Both configurations end SIGNOFF PASS in the run that the table quotes, and only SIGNOFF PASS is signed off. Five planted faults are caught in the same run: a Miller capacitor of the wrong unit in the integrator, a Cin unit on the wrong side in the layout (in `signoff/rx_frontend.toml`), the integrator's `lead2` pin on the `lead1` line in the channel netlist (seen only by the model row), the warm-up rate select in the controller and a controller register left out of the reset. The datasheet, `doc/datasheet.md`, gives every figure at every corner from the same run. That CI run took 28 minutes on this machine (`make check` 1685 s), within the 30-minute target. Five whole CI runs of the last commits took 26.4 to 30.8 minutes on the same machine, so the margin is about 2 minutes (see `doc/cpu.rst` and the three attempts in `doc/attempts/ci-time-*.rst`).
 
 The table above is from the run of b45eae0, before the calibration was reworked. A whole `make check` of commit 8a2874c (the same circuits, logic and model as the last commit) in a fresh clone gave these changed figures, all met: calibration residual at `votes` 0 0.75 to 2.26 fF over the nine samples, crossed 0.67 to 1.97 fF; model against the transistors 0.12 % at tt, 0.19 % at slow_cold and 0.18 % at fast_hot; integrator phase margins 67.3 deg differential and 54.1 deg CMFB at fast_hot (schematic); and the new project rows `calibration_weight` at most 0.75 % (slow_cold, lead 7; limit 1 %), `model_calibration` 3.08 to 3.76 fF (limit 6 fF) and `model_params_drift` 0. That run ended SIGNOFF ERROR only because the power bench passed its 30-minute time-out while other simulations loaded the machine; `doc/cpu.rst` names the run that followed.
 

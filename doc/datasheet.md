@@ -40,13 +40,13 @@ The charge amplifier (`rx_frontend`, the drawn core) is a folded-cascode fully d
 | Supply | 1.62 to 1.98 V |
 | Temperature | -20 to 85 C |
 | Bias current into `iref` | 5 uA |
-| Master clock | 25.6 MHz |
+| Master clock | 25.6 MHz, 0 to vdd |
 | Tx rate | 400 kHz (100 kHz for characterisation) |
 | Panel line | 3 kOhm and 1 nF per Rx line in ten sections, 2 pF of Cm at the far end |
 | Tx drive | 3.3 V from 200 Ohm with 20 ns edges |
 | Pad and protection | 1 pF per Rx pin |
 
-Every figure below was taken with that panel and drive (benches/panel.spice and benches/stimulus.spice).
+Every figure below was taken with that panel and drive (benches/panel.spice and benches/sources.spice).
 
 ## Power-up and calibration
 
@@ -67,7 +67,7 @@ The chopper delay and the lead capacitor make up for the charge that is still ar
 
 ## Figures
 
-The table holds every row of the specification and the project's own rows at every corner, from one whole run of `signoff run signoff/nisrx.toml` and `signoff run signoff/rx_frontend.toml`: `.ci/run` in a fresh clone of commit b45eae0, which ended SIGNOFF PASS for both configurations (`doc/records/signoff_values.csv`, `doc/records/signoff_run.txt`). The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and C). "Extracted core" means rx_frontend from signoff's extraction of its layout (capacitance only), with each group of parallel fingers merged into one instance (`doc/sim_accuracy.rst`), and the other leaves as schematics with estimated wire loads. Rows with mismatch give the least and greatest of three fixed-seed samples. Noise is given at tt at -20, 27 and 85 C. In every channel bench the controller runs as its Yosys netlist in XSPICE gates, and each transient has a 100 ns max step at xtrtol 3 (`doc/sim_accuracy.rst`).
+The table holds every row of the specification and the project's own rows at every corner, from one whole run of `signoff run signoff/nisrx.toml` and `signoff run signoff/rx_frontend.toml`: `.ci/run` in a fresh clone of commit b45eae0, which ended SIGNOFF PASS for both configurations (`doc/records/signoff_values.csv`, `doc/records/signoff_run.txt`). The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and C). "Extracted core" means rx_frontend from signoff's extraction of its layout (capacitance only), with each group of parallel fingers merged into one instance (`doc/sim_accuracy.rst`), and the other leaves as schematics with estimated wire loads. Rows with mismatch give the least and greatest of three fixed-seed samples. Noise is given at tt at -20, 27 and 85 C. In every channel bench the controller runs as its Yosys netlist in XSPICE gates, and each transient has a 100 ns max step at xtrtol 3. The channel bench drives `clk` from a pulse source swinging 0 V to vdd with 1 ns edges through 50 Ohm, and the other channel benches feed the clock as a digital net past its input bridge (`doc/sim_accuracy.rst`).
 
 <!-- figures: written by tools/datasheet_table.py from doc/records/signoff_values.csv -->
 | Row | Limit | tt | slow_cold | fast_hot | Unit | Source |

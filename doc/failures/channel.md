@@ -47,3 +47,9 @@ Fix: the channel decks now simulate the controller as its Yosys netlist in XSPIC
 ## Calibration step misjudged at trtol 7
 
 With the gates, xtrtol 7 (ngspice's default trtol outside XSPICE circuits) kept frames within 0.01 % of a fine reference, but the crossed calibration row run at tt and 1.98 V (`signoff sim signoff/nisrx.toml calibration --corner tt --samples 2`) kept code -15 for a -100 fF baseline and read 22 fF. The sign step, which integrates through Rint/8, came out 8 to 16 % short at any max step, and later decisions went the wrong way. At xtrtol 3 every strobe's integrator voltage lies within 0.2 mV of a run at trtol 1 and a 10 ns step, and the search keeps -19. The decks run at xtrtol 3 (`doc/sim_accuracy.rst`).
+
+## Clock input without a bridge
+
+At slow_cold the channel did nothing with a clock that swings the supply. `rx_channel` passed every controller input through the half-supply bridge `rx_channel_in` except `clk`, which went straight into the XSPICE gates, so ngspice put its own bridge on that net with a threshold at half of its `vcc` parameter, 1.65 V unless a deck sets it. A 1.62 V clock never crosses it, and at 1.8 V it crosses only in the last tenth of each edge. The benches had not shown it, because `benches/stimulus.spice` fed the clock as an XSPICE digital net. With `clk` from a pulse source swinging 0 V to vdd with 1 ns edges through 50 Ohm, `signoff sim signoff/nisrx.toml channel --corner slow_cold` found no `valid` pulse in either 87 us transient (commit fa86e52).
+
+Fix: `rx_channel` takes `clk` through `rx_channel_in` like every other input, into `rx_channel_digital_clock`, the channel as it stood. The channel bench feeds `rx_channel` from that pulse source at every corner. `signoff sim signoff/nisrx.toml channel` (rx_frontend extracted, the other leaves as schematics) then read 549.98 mV at slow_cold and 544.56 mV at tt, where the bench with the digital clock had read 550.25 and 544.77 mV. The other channel decks still feed a digital clock, into `rx_channel_digital_clock` (`doc/sim_accuracy.rst`, Master clock).
