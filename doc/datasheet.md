@@ -53,7 +53,7 @@ Every figure below was taken with that panel and drive (benches/panel.spice and 
 1. Apply the supply and `iref`, and hold `rst_n` low for at least 2 ms. The buffer's offset servo has a time constant near 0.4 ms and must settle before the calibration starts.
 2. Set `delay` and `lead` for the Tx line in use (far-end crossings: delay 3, lead 2), `votes`, and `cal_en` high, then release `rst_n`. The controller drives Tx at 400 kHz for one whole warm-up period and starts the search.
 3. Each decision integrates four Tx periods with Cint at one eighth and lasts six Tx periods (reset, four periods, hold). The search takes the majority of 1 decision per step at `votes` 0 and of 15 at the other settings. The first step picks the side, then bits 4 to 0 are tried from the top with the half unit on the other line, so the code rounds to the nearest step. A refinement follows in which every single decision moves the signed code up or down by one step, with the half unit on line b. After a warm-up of 0, 8, 16 or 32 decisions the codes of the next 2, 64, 256 or 1024 decisions (`votes` 0 to 3) are averaged, and the floor of the mean is kept, which is the baseline rounded to the nearest step. The noise spreads the refinement's decisions over the codes around the baseline, so their mean uses every decision, where a majority uses only the decisions of the step nearest the baseline. The whole calibration takes 0.12 ms at `votes` 0, 2.4 ms at 1, 5.4 ms at 2 and 17.2 ms at 3.
-4. `cal_done` rises and `code` holds the result until the next reset. Frames then run at the rate and window set by `rate` and `len`: one period of integrator reset and offset sampling, the window, and one period of hold during which `valid` is high and the output can be converted.
+4. `cal_done` rises and `code` holds the result until the next reset. The cancelled charge follows vdd while the Tx charge does not, so a held code cancels the baseline as calibrated only at the supply at which it was found. After the supply moves, reset the channel to calibrate again. Frames then run at the rate and window set by `rate` and `len`: one period of integrator reset and offset sampling, the window, and one period of hold during which `valid` is high and the output can be converted.
 
 With `cal_en` low the controller loads `code_in` instead, and takes a new `code_in` at the end of the next frame's reset period.
 
