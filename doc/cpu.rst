@@ -278,3 +278,8 @@ Runs of the calibration rework
 ------------------------------
 
 The rework adds 24 short runs of ``integrator_weight`` (row ``calibration_weight``), two refinement decisions to every transistor calibration (a 152 us transient in place of 118 us) and, to each model bench, the parts' block runs and 36 calibrations of the model. ``.ci/run`` in a fresh clone of commit 8a2874c passed every item of the spec check but ``power``, whose command passed signoff's 30-minute time-out: the parts bench, the calibration record and other simulations loaded the machine to a load average of 20 to 35 for most of that run, which took 3288 s for the spec check alone. The run was stopped during the faults. A second run, of commit 9b772ea on an otherwise idle machine, was still in its spec check 17 minutes in, with the calibration samples and the power bench running, when this was written; its time is not recorded here.
+
+Clock input bridge
+------------------
+
+The channel bench feeds ``rx_channel`` from a pulse clock since commit fa86e52, which takes about nine times the time points of the digital clock (``doc/sim_accuracy.rst``, Master clock). ``.ci/run`` in a fresh clone of commit 2faeed0 with an empty HOME folder, on an otherwise idle machine, ended SIGNOFF PASS for both configurations. ``make check`` took 1498 s: 1241 s of spec check and 250 s of faults. The three channel runs took 4.5 minutes each, where the linearity runs, four frames of the same length with the digital clock, took 1.2 to 1.3 minutes. The longest runs were ``power`` (18.9 minutes, which set the end of the spec check), ``flow`` (9.9), ``model`` (7.9 to 8.3) and the calibration runs (3.5 to 7.0).

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand. The table keeps each finding, what was done about it and where it is exercised. A second set of cases, found later by reading the plan, follows it, and then the cases found by reviewing the first cut and by running each block at the crossed corners. Figures in the first two tables come from the schematic of the first cut. Figures in the last two come from the whole sign-off run that the README's results table quotes, with rx_frontend simulated from its extracted layout and the other leaves as schematics, unless the cell names another run. Status words: *built* means the fix is in the circuit or logic and its test runs; *open* means it is listed in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand. The table keeps each finding, what was done about it and where it is exercised. A second set of cases, found later by reading the plan, follows it, and then the cases found by reviewing the first cut and by running each block at the crossed corners. Figures in the first two tables come from the schematic of the first cut. Figures in the last two come from the whole sign-off run of commit b45eae0, with rx_frontend simulated from its extracted layout and the other leaves as schematics, unless the cell names another run. Status words: *built* means the fix is in the circuit or logic and its test runs; *open* means it is listed in ``signoff/pending``.
 
 Plan review
 -----------

@@ -22,6 +22,8 @@ SOURCES = {
     "reset": "RTL, Icarus",
     "flow": "sky130hd flow",
     "noise": "extracted core, .noise estimate",
+    "integrator_loop": "schematic",
+    "integrator_weight": "schematic",
 }
 
 

@@ -67,39 +67,42 @@ The chopper delay and the lead capacitor make up for the charge that is still ar
 
 ## Figures
 
-The table holds every row of the specification and the project's own rows at every corner, from one whole run of `signoff run signoff/nisrx.toml` and `signoff run signoff/rx_frontend.toml`: `.ci/run` in a fresh clone of commit b45eae0, which ended SIGNOFF PASS for both configurations (`doc/records/signoff_values.csv`, `doc/records/signoff_run.txt`). The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and C). "Extracted core" means rx_frontend from signoff's extraction of its layout (capacitance only), with each group of parallel fingers merged into one instance (`doc/sim_accuracy.rst`), and the other leaves as schematics with estimated wire loads. Rows with mismatch give the least and greatest of three fixed-seed samples. Noise is given at tt at -20, 27 and 85 C. In every channel bench the controller runs as its Yosys netlist in XSPICE gates, and each transient has a 100 ns max step at xtrtol 3. The channel bench drives `clk` from a pulse source swinging 0 V to vdd with 1 ns edges through 50 Ohm, and the other channel benches feed the clock as a digital net past its input bridge (`doc/sim_accuracy.rst`).
+The table holds every row of the specification and the project's own rows at every corner, from one whole run of `signoff run signoff/nisrx.toml` and `signoff run signoff/rx_frontend.toml`: `.ci/run` in a fresh clone of commit 2faeed0, which ended SIGNOFF PASS for both configurations (`doc/records/signoff_values.csv`, `doc/records/signoff_run.txt`). The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and C). "Extracted core" means rx_frontend from signoff's extraction of its layout (capacitance only), with each group of parallel fingers merged into one instance (`doc/sim_accuracy.rst`), and the other leaves as schematics with estimated wire loads. Rows with mismatch give the least and greatest of three fixed-seed samples. Noise is given at tt at -20, 27 and 85 C. In every channel bench the controller runs as its Yosys netlist in XSPICE gates, and each transient has a 100 ns max step at xtrtol 3. The channel bench drives `clk` from a pulse source swinging 0 V to vdd with 1 ns edges through 50 Ohm, and the other channel benches feed the clock as a digital net past its input bridge (`doc/sim_accuracy.rst`).
 
 <!-- figures: written by tools/datasheet_table.py from doc/records/signoff_values.csv -->
 | Row | Limit | tt | slow_cold | fast_hot | Unit | Source |
 |---|---|---|---|---|---|---|
-| output for a 300 fF touch over 32 periods at 400 kHz, typical | 400 to 800 | 544 |  |  | mV | extracted core, bench `channel` |
-| output for a 300 fF touch over 32 periods at 400 kHz | 400 to 800 | 544 | 555 | 523 | mV | extracted core, bench `channel` |
-| charge per Tx period at 400 kHz against 100 kHz, 8 periods after 2 | at most 5 | 2.16 | 1.47 | 1.56 | % | extracted core, bench `settling` |
-| deviation of the output from a straight line, 0 to 300 fF | at most 2 | 0.00491 | 0.00507 | 0.00566 | % | extracted core, bench `linearity` |
-| input-referred noise at the Rx electrode, 32-period window (.noise estimate) | at most 30 | 18 to 23.6 |  |  | uV rms | extracted core, .noise estimate, bench `noise` |
-| input-referred noise, stretch goal (.noise estimate) (stretch goal) | at most 20 | 18 to 23.6 |  |  | uV rms | extracted core, .noise estimate, bench `noise` |
-| supply power of the running channel | at most 1.6 | 1.02 |  |  | mW | extracted core, bench `power` |
-| shift of the 32-period output at a 400 kHz Tx by a 1 V display pulse, share of a 300 fF signal, with mismatch | at most 10 | 0.0101 to 0.0975 | 0.0772 to 0.209 | 0.0135 to 0.0768 | % | extracted core, bench `display` |
-| baseline residual after calibration with one vote per step, baselines up to 100 fF, with mismatch | at most 6 | 1.36 to 3.29 | 0.677 to 1.97 | 2.29 to 3.9 | fF | extracted core, bench `calibration` |
-| model output per fF against the transistors at the same corner | at most 3 | 1.68 | 2.2 | 1.47 | % | model against extracted core, bench `model` |
+| output for a 300 fF touch over 32 periods at 400 kHz, typical | 400 to 800 | 545 |  |  | mV | extracted core, bench `channel` |
+| output for a 300 fF touch over 32 periods at 400 kHz | 400 to 800 | 545 | 550 | 529 | mV | extracted core, bench `channel` |
+| charge per Tx period at 400 kHz against 100 kHz, 8 periods after 2 | at most 5 | 2.14 | 1.46 | 1.51 | % | extracted core, bench `settling` |
+| deviation of the output from a straight line, 0 to 300 fF | at most 2 | 0.00454 | 0.00389 | 0.00431 | % | extracted core, bench `linearity` |
+| input-referred noise at the Rx electrode, 32-period window (.noise estimate) | at most 30 | 17.9 to 23.5 |  |  | uV rms | extracted core, .noise estimate, bench `noise` |
+| input-referred noise, stretch goal (.noise estimate) (stretch goal) | at most 20 | 17.9 to 23.5 |  |  | uV rms | extracted core, .noise estimate, bench `noise` |
+| supply power of the running channel | at most 1.6 | 1.04 |  |  | mW | extracted core, bench `power` |
+| shift of the 32-period output at a 400 kHz Tx by a 1 V display pulse, share of a 300 fF signal, with mismatch | at most 10 | 0.0197 to 0.234 | 0.159 to 0.289 | 0.00723 to 0.16 | % | extracted core, bench `display` |
+| baseline residual after calibration with one vote per step, baselines up to 100 fF, with mismatch | at most 6 | 1.35 to 2.07 | 0.754 to 2.26 | 1.09 to 2.11 | fF | extracted core, bench `calibration` |
+| model output per fF against the transistors at the same corner | at most 3 | 0.12 | 0.195 | 0.184 | % | model against extracted core, bench `model` |
 | charge amplifier differential phase margin, buffer as load | at least 60 | 110 | 109 | 112 | deg | extracted core, bench `ca_loop` |
 | charge amplifier CMFB phase margin | at least 45 | 60.5 | 62.3 | 56.7 | deg | extracted core, bench `ca_loop` |
-| buffer differential phase margin, integrator as load, both gain settings | at least 60 | 72.6 | 81.1 | 64.5 | deg | extracted core, bench `buffer_loop` |
-| buffer CMFB phase margin | at least 45 | 88.7 | 97.2 | 78.8 | deg | extracted core, bench `buffer_loop` |
-| integrator differential phase margin, integrating and offset sampling, comparator as load | at least 60 | 79.1 | 81.7 | 65.5 | deg | extracted core, bench `integrator_loop` |
-| integrator CMFB phase margin | at least 45 | 63.8 | 79.7 | 53.5 | deg | extracted core, bench `integrator_loop` |
+| buffer differential phase margin, integrator as load, both gain settings | at least 60 | 72.7 | 81.3 | 64.7 | deg | extracted core, bench `buffer_loop` |
+| buffer CMFB phase margin | at least 45 | 89.7 | 98 | 79.7 | deg | extracted core, bench `buffer_loop` |
+| integrator differential phase margin, integrating and offset sampling, comparator as load | at least 60 | 81.2 | 85.1 | 67.3 | deg | schematic, bench `integrator_loop` |
+| integrator CMFB phase margin | at least 45 | 64.4 | 80.1 | 54.1 | deg | schematic, bench `integrator_loop` |
 | worst CMFB output common-mode error 20 us after a supply ramp, from either rail | at most 30 | 9.89 | 8.75 | 12.7 | mV | extracted core, bench `startup` |
 | failures of the controller's self-checking bench around the model | at most 0 | 0 |  |  |  | RTL with the model, Verilator, bench `logic` |
 | controller outputs unknown after reset, Icarus | at most 0 | 0 |  |  |  | RTL, Icarus, bench `reset` |
 | routing and design rule violations after the stock sky130hd flow | at most 0 | 0 |  |  |  | sky130hd flow, bench `flow` |
-| worst setup or hold slack at the slow corner, 5 % derate | at least 0 | 0.304 |  |  | ns | sky130hd flow, bench `flow` |
-| worst setup or hold slack at the fast corner, 5 % derate | at least 0 | 0.115 |  |  | ns | sky130hd flow, bench `flow` |
-| baseline residual after calibration with MIM and supply extremes crossed | at most 6 |  | 0.646 to 1.94 | 1.51 to 1.82 | fF | extracted core, bench `calibration` |
+| worst setup or hold slack at the slow corner, 5 % derate | at least 0 | 0.351 |  |  | ns | sky130hd flow, bench `flow` |
+| worst setup or hold slack at the fast corner, 5 % derate | at least 0 | 0.138 |  |  | ns | sky130hd flow, bench `flow` |
+| baseline residual after calibration with MIM and supply extremes crossed | at most 6 |  | 0.667 to 1.97 | 1.51 to 1.8 | fF | extracted core, bench `calibration` |
 | output for a touch on a tx line crossing next to the pins, share of the far-end output | 90 to 110 | 102 |  |  | % | extracted core, bench `near_tx` |
-| baseline covered by the cancellation array at 400 kHz | at least 105 |  | 158 to 193 | 109 to 134 | fF | extracted core, bench `cancel_span` |
+| baseline covered by the cancellation array at 400 kHz | at least 105 |  | 158 to 193 | 109 to 133 | fF | extracted core, bench `cancel_span` |
+| difference between a calibration step and a frame in the ratio of a pin charge's output to a far-end charge's, every lead setting (1 % is 1 fF at a 100 fF baseline) | at most 1 | 0.234 to 0.364 | 0.209 to 0.748 | 0.634 to 0.716 | % | schematic, bench `integrator_weight` |
+| worst baseline residual of the model's power-up calibration at votes 3 with decision noise, four mismatch parts at nine baselines from -97 to +97 fF | at most 6 | 3.08 | 3.61 | 3.76 | fF | model against extracted core, bench `model` |
+| largest drift of the model bench's parameters from the committed model/params file of its corner, as a share of its tolerance (0.5 % of the value, 20 uV for offsets) | at most 1 | 0 | 0 | 0 |  | model against extracted core, bench `model` |
 <!-- end of figures -->
 
-The drawn core's own configuration adds one row: the common-mode error of rx_frontend with rx_buffer 20 us after a supply ramp is 2.1, 3.6 and 3.2 mV at tt, slow_cold and fast_hot against 30 mV (extracted layout, bench `frontend_startup`). The noise stretch goal of 20 uV is missed at 27 C (20.4 uV) and 85 C (23.6 uV). Power is 0.94 mW for the analog blocks over two running frames and 0.083 mW for the controller as kit standard cells over the first Tx period after reset, which holds every periodic activity of a frame once. Before calibration the +100 fF baseline reads with the channel's own offset, -5.3 to +10.4 fF over the nine samples (94.7 to 110.4 fF at +100 fF). The controller's routed block has 593 cells on 13,154 um2, and its worst slack at both library corners is a hold slack.
+The drawn core's own configuration adds one row: the common-mode error of rx_frontend with rx_buffer 20 us after a supply ramp is 2.1, 3.6 and 3.2 mV at tt, slow_cold and fast_hot against 30 mV (extracted layout, bench `frontend_startup`). The noise stretch goal of 20 uV is missed at 27 C (20.3 uV) and 85 C (23.5 uV). Power is 0.94 mW for the analog blocks over two running frames and 0.10 mW for the controller as kit standard cells over the first Tx period after reset, which holds every periodic activity of a frame once. Before calibration the +100 fF baseline reads with the channel's own offset, -3.0 to +6.0 fF over the nine samples (97.0 to 106.0 fF at +100 fF). The controller's routed block has 853 cells besides its fill and tap cells on a die of 24,798 um2, and its worst slack at both library corners is a hold slack.
 
 ## Characterisation from the model
 
